@@ -1,0 +1,39 @@
+# thrquad: D-band I/Q upconverter on IHP SG13G2.
+#   make demo    the whole circuit at the typical corner and 150 GHz: gain, image rejection, LO leakage
+#   make check   the tests, then `signoff run` on each configuration in signoff/ (what CI runs)
+#   make tables  remake tables/ (gm, f_T, C_be, C_bc, V_be of one npn13G2 at each corner)
+#   make probes  rewrite the generated HBT probe blocks of the whole-circuit decks
+# Both demo and check first install the Python packages that the project imports (make deps).
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
+
+.PHONY: deps demo check test probes probes-check tables signoff clean
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+demo: deps
+	signoff sim signoff/thrquad.toml upconv --corner tt --samples 0 --at flo=150e9 \
+	  | $(PYTHON) -m thrquad.demo
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+probes:
+	$(PYTHON) -m thrquad.probes benches/upconv.sp thrquad xdut $(TOP_PORTS)
+
+probes-check:
+	$(PYTHON) -m thrquad.probes --check benches/upconv.sp thrquad xdut $(TOP_PORTS)
+
+tables:
+	$(PYTHON) -m thrquad.tables
+
+signoff:
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+check: deps probes-check test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+lodrv_bias: the LO driver's DC current with and without the LO, and its cascode V_ce (R5, R7, R12)
+* lo pin (0 dBm available from 50 ohm) -> match_lo -> balun_lo -> lostage -> hybrid -> the LO
+* ports of the I and Q mixers (mixer.sp with its leaf mixquad), loaded as in thrquad: the
+* mixers' baseband inputs from bbbuf (pins at the 2.4 V common mode from 50 ohm a side, no
+* tones), their shared collectors through inter to rfbuf, balun_rf and 50 ohm.
+* Ideal sources only at the IP's edge: supply, LO from 50 ohm, baseband DC from 50 ohm, IREF.
+*
+* The same chain as benches/lo_swing.sp (lo pin to the quads, loaded as in thrquad); the LO
+* stage's supply pin is fed through a 0 V probe (vpr), which carries both sides' collector current
+* (the chokes are all that lostage feeds from vcc).
+* Figures (schematic): idrv_lo_ma, idrv_nolo_ma: mean over 0.2 ns (linearized at 0.1 ps) after
+* a 0.4 ns settle, with
+* the LO at 0 dBm and with it off; idrv_ratio = idrv_lo / idrv_nolo; vce_top_max_v and
+* vce_bot_max_v: the highest V_ce of the cascode's upper and lower devices over that window with
+* the LO applied (terminals of the devices at the core's nets, both sides).
+
+.param flo=150e9 alo=0.632
+* Convergence aids: the operating point failed at fast_cold and slow_cold (NaN in the
+* self-heating at the first iterations). 10 Gohm from every node to gnd (ngspice rshunt) and
+* starting guesses on the bias lines (their slow_cold values); neither moves the solution.
+.options rshunt=1e10
+.nodeset v(iref)=1.1 v(vbn_hv)=1.1 v(vbn_lv)=0.48 v(vcas)=2.05 v(vlocm)=2.26 v(vb_rf)=1.04
++ v(vb_lo)=1.17
+.csparam c_flo={flo}
+
+.include ../cells/passive/balun.sp
+.include ../cells/passive/hybrid.sp
+.include ../cells/passive/lines.sp
+.include ../cells/mixer.sp
+.include ../cells/lostage.sp
+
+vcc vcc 0 {vdd}
+iref vcc iref 100u
+xbias iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias
+
+* ---- LO source: 0 dBm available from 50 ohm (0.632 V pk open circuit) ---------------------------
+vlo los 0 dc 0 sin(0 {alo} {flo})
+rlo los lo 50
+xmatch lo lom 0 match_lo
+xbal lom lb_p lb_n 0 balun_lo
+vpr vcc vccl 0
+xlo lb_p lb_n ld_p ld_n vccl 0 vb_lo vcas lostage
+xhyb ld_p ld_n li_p li_n lq_p lq_n 0 hybrid
+
+* ---- baseband pins at 2.4 V from 50 ohm a side, no tones -------------------------------
+vbb bbs 0 2.4
+rbip bbs bip 50
+rbin bbs bin 50
+rbqp bbs bqp 50
+rbqn bbs bqn 50
+xbbi bip bin mi_p mi_n vcc 0 vbn_lv vbn_hv bbbuf
+xbbq bqp bqn mq_p mq_n vcc 0 vbn_lv vbn_hv bbbuf
+
+* ---- the two mixers, their shared collectors, inter, RF buffer and 50 ohm ------------------
+xmi mi_p mi_n li_p li_n mx_p mx_n 0 vbn_lv vlocm mixer
+xmq mq_p mq_n lq_p lq_n mx_p mx_n 0 vbn_lv vlocm mixer
+xint mx_p mx_n rb_p rb_n vcc 0 inter
+xrfb rb_p rb_n ro_p ro_n vcc 0 vb_rf vcas rfbuf
+xbrf ro_p ro_n rf 0 balun_rf
+rrf rf 0 50
+
+.control
+set noaskquit
+save i(vpr) v(xlo.cp) v(xlo.cn) v(xlo.xcore.ca_p) v(xlo.xcore.ca_n) v(xlo.xcore.ea1p) v(xlo.xcore.ea1n)
+tran 0.1p 0.6n 0.4n 0.1p
+linearize i(vpr) v(xlo.cp) v(xlo.cn) v(xlo.xcore.ca_p) v(xlo.xcore.ca_n) v(xlo.xcore.ea1p) v(xlo.xcore.ea1n)
+let ilo = mean(i(vpr))
+let vtop = max(vecmax(v(xlo.cp) - v(xlo.xcore.ca_p)), vecmax(v(xlo.cn) - v(xlo.xcore.ca_n)))
+let vbot = max(vecmax(v(xlo.xcore.ca_p) - v(xlo.xcore.ea1p)), vecmax(v(xlo.xcore.ca_n) - v(xlo.xcore.ea1n)))
+let idrv_lo_ma = ilo*1000
+echo "vce_top_max_v = $&vtop"
+echo "vce_bot_max_v = $&vbot"
+echo "idrv_lo_ma = $&idrv_lo_ma"
+* values survive the next run as variables, not vectors
+set ilo_s = "$&idrv_lo_ma"
+alterparam alo=0
+reset
+tran 0.1p 0.6n 0.4n 0.1p
+linearize i(vpr)
+let inolo = mean(i(vpr))
+let idrv_nolo_ma = inolo*1000
+let idrv_ratio = $ilo_s/idrv_nolo_ma
+echo "idrv_nolo_ma = $&idrv_nolo_ma"
+echo "idrv_ratio = $&idrv_ratio"
+.endc
+.end

@@ -1,0 +1,170 @@
+rfbuf_gain: inter + rfbuf + balun_rf, driven by a current source standing for the mixers
+* The mixers' output is an ideal differential current source between mix_p and mix_n (standing for
+* the two mixers' wanted current: 0.9 mA pk nominal, architecture.md "Level and gain budget").
+* Their collector capacitance and DC current are four npn13G2 a side with the bases on vlocm and
+* the emitters fed by ideal 1.25 mA sinks (standing for the mixers' lower pairs).
+* Bias from cells/bias.sp with the bench's ideal 100 uA IREF. Load: 50 ohm at rf.
+* Prints (schematic):
+*   zt_rf_ohm     |V(rf) / i_mix| at 150 GHz, transimpedance to the 50 ohm port (.ac)
+*   zt_flat_db    max - min of |zt| over 140 to 160 GHz (.ac)
+*   gi_in_db      current into the buffer over the mixers' current at 150 GHz (inter's gain)
+*   gp_rf_db      power gain of rfbuf + balun_rf at 150 GHz: P(rf) over the power into the buffer
+*   pout_dbm      P(rf) for 0.9 mA pk of mixer current at 150 GHz (.ac)
+*   oip3_rf_dbm   two tones 149.75 / 150.25 GHz, 0.25 mA pk each: fundamental + (fund - IM3)/2,
+*                 the lower of both IM3 products, from one 4 ns coherent window (transient)
+*   p1db_dbm      output power where the 150 GHz gain has fallen 1 dB (staircase of drive, transient)
+*   vce_max_v     highest V_ce of the buffer's upper devices during the two-tone window
+
+vcc vcc 0 {vdd}
+iref vcc iref dc 100u
+xb iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias
+
+* quads stand-in, 4 a side (two mixers, two devices of each quad a side)
+xqa1 mix_p vlocm ea1 0 npn13G2 Nx=1
+xqa2 mix_p vlocm ea2 0 npn13G2 Nx=1
+xqa3 mix_p vlocm ea3 0 npn13G2 Nx=1
+xqa4 mix_p vlocm ea4 0 npn13G2 Nx=1
+xqb1 mix_n vlocm eb1 0 npn13G2 Nx=1
+xqb2 mix_n vlocm eb2 0 npn13G2 Nx=1
+xqb3 mix_n vlocm eb3 0 npn13G2 Nx=1
+xqb4 mix_n vlocm eb4 0 npn13G2 Nx=1
+ia1 ea1 0 1.25m
+ia2 ea2 0 1.25m
+ia3 ea3 0 1.25m
+ia4 ea4 0 1.25m
+ib1 eb1 0 1.25m
+ib2 eb2 0 1.25m
+ib3 eb3 0 1.25m
+ib4 eb4 0 1.25m
+
+* the mixers' wanted current: AC 1 A for .ac; two tones or a staircase for the transients
+.param a2t=0.25m
+isig mix_n mix_p dc 0 ac 1 sin(0 {a2t} 149.75e9) 
+isig2 mix_n mix_p dc 0 sin(0 {a2t} 150.25e9)
+
+* staircase of drive for p1db: 22 steps of 1.5 dB from 0.3 mA pk, 0.25 ns each (off: ast = 0)
+.param ast=0
+vstair stair 0 pwl(0.0000e+00 3.0000e-04 2.5000e-10 3.0000e-04 2.5100e-10 3.5655e-04 5.0000e-10 3.5655e-04 5.0100e-10 4.2376e-04 7.5000e-10 4.2376e-04 7.5100e-10 5.0364e-04 1.0000e-09 5.0364e-04 1.0010e-09 5.9858e-04 1.2500e-09 5.9858e-04 1.2510e-09 7.1141e-04 1.5000e-09 7.1141e-04 1.5010e-09 8.4551e-04 1.7500e-09 8.4551e-04 1.7510e-09 1.0049e-03 2.0000e-09 1.0049e-03 2.0010e-09 1.1943e-03 2.2500e-09 1.1943e-03 2.2510e-09 1.4195e-03 2.5000e-09 1.4195e-03 2.5010e-09 1.6870e-03 2.7500e-09 1.6870e-03 2.7510e-09 2.0050e-03 3.0000e-09 2.0050e-03 3.0010e-09 2.3830e-03 3.2500e-09 2.3830e-03 3.2510e-09 2.8322e-03 3.5000e-09 2.8322e-03 3.5010e-09 3.3661e-03 3.7500e-09 3.3661e-03 3.7510e-09 4.0006e-03 4.0000e-09 4.0006e-03 4.0010e-09 4.7547e-03 4.2500e-09 4.7547e-03 4.2510e-09 5.6509e-03 4.5000e-09 5.6509e-03 4.5010e-09 6.7162e-03 4.7500e-09 6.7162e-03 4.7510e-09 7.9822e-03 5.0000e-09 7.9822e-03 5.0010e-09 9.4868e-03 5.2500e-09 9.4868e-03 5.2510e-09 1.1275e-02 5.5000e-09 1.1275e-02)
+rstair stair 0 1k
+bst mix_n mix_p i = {ast}*v(stair)*sin(2*pi*150e9*time)
+
+xint mix_p mix_n ip in vcc 0 inter
+* ammeters into the buffer (0 V)
+vap ip bp 0
+van in bn 0
+xdut bp bn op on vcc 0 vb_rf vcas rfbuf
+xbal op on rf 0 balun_rf
+rl rf 0 50
+
+.include ../cells/passive/lines.sp
+.include ../cells/passive/balun.sp
+
+.control
+set noaskquit
+op
+ac lin 41 130e9 170e9
+let zt = mag(v(rf))
+let fr = real(frequency)
+meas ac zt150 find zt at=150e9
+meas ac zt140 find zt at=140e9
+meas ac zt160 find zt at=160e9
+let vd = v(bp) - v(bn)
+let iin = i(vap)
+let pin = 0.5*real(vd*conj(iin))
+let prf = 0.5*mag(v(rf))^2/50
+let gp = prf/pin
+let gi = mag(iin)
+meas ac gp150 find gp at=150e9
+meas ac gi150 find gi at=150e9
+let zt_rf_ohm = zt150
+let zmx = vecmax(zt[8,32])
+let zmn = vecmin(zt[8,32])
+let zt_flat_db = 20*log10(zmx/zmn)
+let gi_in_db = 20*log10(gi150)
+let gp_rf_db = 10*log10(gp150)
+let pout_dbm = 10*log10(0.5*(0.9e-3*zt150)^2/50/1e-3)
+echo "zt_rf_ohm = $&zt_rf_ohm"
+echo "zt_flat_db = $&zt_flat_db"
+echo "gi_in_db = $&gi_in_db"
+echo "gp_rf_db = $&gp_rf_db"
+echo "pout_dbm = $&pout_dbm"
+
+* two tones, one coherent 4 ns window after 0.6 ns
+tran 0.05p 4.6n 0.6n 0.1p
+let vce = vecmax(v(op) - v(xdut.m_p))
+let vcn = vecmax(v(on) - v(xdut.m_n))
+let vce_max_v = vce
+if vcn > vce
+  let vce_max_v = vcn
+end
+echo "vce_max_v = $&vce_max_v"
+linearize v(rf)
+let tt = time - 0.6e-9
+let n = length(tt)
+let vr = v(rf)[0,n-2]
+let t2 = tt[0,n-2]
+let a1c = 2*mean(vr*cos(2*pi*149.75e9*t2))
+let a1s = 2*mean(vr*sin(2*pi*149.75e9*t2))
+let a2c = 2*mean(vr*cos(2*pi*150.25e9*t2))
+let a2s = 2*mean(vr*sin(2*pi*150.25e9*t2))
+let l3c = 2*mean(vr*cos(2*pi*149.25e9*t2))
+let l3s = 2*mean(vr*sin(2*pi*149.25e9*t2))
+let u3c = 2*mean(vr*cos(2*pi*150.75e9*t2))
+let u3s = 2*mean(vr*sin(2*pi*150.75e9*t2))
+let pf = 10*log10(0.5*((a1c^2+a1s^2)+(a2c^2+a2s^2))/2/50/1e-3)
+let pl = 10*log10(0.5*(l3c^2+l3s^2)/50/1e-3)
+let pu = 10*log10(0.5*(u3c^2+u3s^2)/50/1e-3)
+let pim = pl
+if pu > pl
+  let pim = pu
+end
+let oip3_rf_dbm = pf + (pf - pim)/2
+echo "ptone_dbm = $&pf"
+echo "pim3_dbm = $&pim"
+echo "oip3_rf_dbm = $&oip3_rf_dbm"
+
+* staircase: each step's last 0.2 ns (30 cycles of 150 GHz) gives the gain at that drive
+alterparam a2t=0
+alterparam ast=1
+reset
+tran 0.1p 5.5n 0 0.2p
+linearize v(rf) v(stair)
+let dt = time[1] - time[0]
+let nw = 2000
+let k = 0
+let g0 = 0
+let pprev = 0
+let gprev = 0
+let p1 = 0
+let found = 0
+while k < 22
+  let i2 = floor((k+1)*0.25e-9/dt + 0.5) - 1
+  let i1 = i2 - nw
+  let vr = v(rf)[i1,i2-1]
+  let tw = time[i1,i2-1]
+  let ac = 2*mean(vr*cos(2*pi*150e9*tw))
+  let as = 2*mean(vr*sin(2*pi*150e9*tw))
+  let ain = v(stair)[i1+10]
+  let po = 10*log10(0.5*(ac^2+as^2)/50/1e-3)
+  let gk = po - 20*log10(ain)
+  if k = 0
+    let g0 = gk
+  end
+  if found = 0
+    if gk < g0 - 1
+      let p1 = pprev + (po - pprev)*(g0 - 1 - gprev)/(gk - gprev)
+      let found = 1
+    end
+  end
+  let pprev = po
+  let gprev = gk
+  let k = k + 1
+end
+if found = 1
+  let p1db_dbm = p1
+  echo "p1db_dbm = $&p1db_dbm"
+else
+  echo "p1db not reached: last step $&po dBm"
+end
+.endc
+.end

@@ -1,0 +1,188 @@
+"""Tests of the raw reader, the sideband splitter and the post script, on synthetic signals."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from thrquad import post, raw, sideband
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FLO, FBB = 150e9, 1.25e9
+TW = 1e-9
+
+
+def grid(seed_name="uneven_grid", t_end=TW + 4e-9, h=0.2e-12):
+    """Unevenly spaced time points like ngspice's: steps between 0.3 h and h."""
+    rng = np.random.default_rng(sum(map(ord, seed_name)))
+    steps = h * (0.3 + 0.7 * rng.random(int(2 * t_end / h)))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= t_end + h][: np.searchsorted(t, t_end) + 2]
+
+
+def iq_signal(t, a_i, a_q, phase_q_deg, lo_v=0.0, swap=0):
+    """I(t) cos(wc t) - Q(t) sin(wc t): the ideal I/Q upconverter (USB with I leading Q)."""
+    wb, wc = 2 * np.pi * FBB, 2 * np.pi * FLO
+    i_bb = a_i * np.cos(wb * t)
+    q_bb = a_q * np.sin(wb * t + np.radians(phase_q_deg))
+    if swap:
+        i_bb, q_bb = q_bb, i_bb
+    return i_bb * np.cos(wc * t) - q_bb * np.sin(wc * t) + lo_v * np.cos(wc * t + 0.3)
+
+
+def test_known_tones_give_their_figures():
+    t = grid()
+    a_w, a_i, a_lo = 0.04, 0.04 * 10 ** (-23 / 20), 0.04 * 10 ** (-31 / 20)
+    v = (a_w * np.cos(2 * np.pi * (FLO + FBB) * t + 0.7)
+         + a_i * np.cos(2 * np.pi * (FLO - FBB) * t - 1.1)
+         + a_lo * np.cos(2 * np.pi * FLO * t + 2.0)
+         + 0.01 * np.cos(2 * np.pi * 2 * FLO * t)
+         + 0.3)
+    out = sideband.split(t, v, FLO, FBB, 0, TW)
+    p_w = a_w ** 2 / 2 / 50
+    assert out["gain_db"] == pytest.approx(10 * np.log10(p_w / 50e-6), abs=0.02)
+    assert out["ir_db"] == pytest.approx(23.0, abs=0.05)
+    assert out["lo_dbc"] == pytest.approx(-31.0, abs=0.05)
+    assert out["drift_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_factor_of_two_in_amplitude_is_six_db():
+    t = grid()
+    g = []
+    for a in (0.02, 0.04):
+        v = a * np.cos(2 * np.pi * (FLO + FBB) * t) + 1e-4 * np.cos(2 * np.pi * (FLO - FBB) * t)
+        g.append(sideband.split(t, v, FLO, FBB, 0, TW)["gain_db"])
+    assert g[1] - g[0] == pytest.approx(6.02, abs=0.02)
+
+
+def test_available_power_is_minus_13_dbm():
+    assert 10 * np.log10(sideband.P_AVAIL_W / 1e-3) == pytest.approx(-13.01, abs=0.01)
+
+
+def test_swapping_i_and_q_flips_the_selected_sideband():
+    t = grid()
+    v0 = iq_signal(t, 0.05, 0.05, 2.0)
+    v1 = iq_signal(t, 0.05, 0.05, 2.0, swap=1)
+    up = sideband.split(t, v0, FLO, FBB, 0, TW)
+    assert up["ir_db"] > 30
+    # the swapped modulator puts its power in the lower sideband: judged as USB it is the image
+    assert sideband.split(t, v1, FLO, FBB, 0, TW)["ir_db"] < -30
+    low = sideband.split(t, v1, FLO, FBB, 1, TW)
+    assert low["ir_db"] == pytest.approx(up["ir_db"], abs=0.1)
+    assert low["gain_db"] == pytest.approx(up["gain_db"], abs=0.02)
+
+
+def test_quadrature_error_gives_the_textbook_image_rejection():
+    t = grid()
+    g, phi = 10 ** (0.5 / 20), 5.0
+    v = iq_signal(t, 0.05, 0.05 * g, phi)
+    c = np.cos(np.radians(phi))
+    irr = 10 * np.log10((1 + 2 * g * c + g * g) / (1 - 2 * g * c + g * g))
+    assert sideband.split(t, v, FLO, FBB, 0, TW)["ir_db"] == pytest.approx(irr, abs=0.05)
+
+
+def test_drift_reads_a_ramp():
+    t = grid()
+    env = 1 + 0.05 * (t - TW) / 4e-9
+    v = 0.04 * env * np.cos(2 * np.pi * (FLO + FBB) * t)
+    first, last = 1 + 0.05 * 0.4 / 4, 1 + 0.05 * 3.6 / 4
+    d = sideband.split(t, v, FLO, FBB, 0, TW)["drift_db"]
+    assert d == pytest.approx(20 * np.log10(last / first), abs=0.01)
+    d_down = sideband.split(t, 0.04 * (2 - env) * np.cos(2 * np.pi * (FLO + FBB) * t),
+                            FLO, FBB, 0, TW)["drift_db"]
+    assert d_down < -0.3
+
+
+def test_incoherent_frequency_and_bad_window_are_refused():
+    t = grid()
+    v = np.cos(2 * np.pi * FLO * t)
+    with pytest.raises(sideband.SplitError, match="not coherent"):
+        sideband.split(t, v, FLO, 1.1e9, 0, TW)
+    with pytest.raises(sideband.SplitError, match="outside"):
+        sideband.split(t, v, FLO, FBB, 0, 2e-9)
+    with pytest.raises(sideband.SplitError):
+        sideband.split(t, v, FLO, FBB, 2, TW)
+    with pytest.raises(sideband.SplitError, match="increasing"):
+        sideband.split(t[::-1], v, FLO, FBB, 0, TW)
+
+
+@pytest.mark.parametrize("writer", [raw.write_ascii, raw.write_binary])
+def test_raw_round_trip(tmp_path, writer):
+    t = grid()[:500]
+    v = np.sin(t * 1e10)
+    p = tmp_path / "x.raw"
+    writer(p, ["time", "v(rf)"], [t, v])
+    names, data = raw.read(p)
+    assert names == ["time", "v(rf)"]
+    assert np.allclose(data["time"], t) and np.allclose(data["v(rf)"], v)
+
+
+def test_truncated_garbled_missing_raw_fail(tmp_path):
+    t = grid()[:500]
+    p = tmp_path / "b.raw"
+    raw.write_binary(p, ["time", "v(rf)"], [t, np.cos(t)])
+    blob = p.read_bytes()
+    (tmp_path / "cut.raw").write_bytes(blob[:-13])
+    with pytest.raises(raw.RawError, match="truncated"):
+        raw.read(tmp_path / "cut.raw")
+    (tmp_path / "nohead.raw").write_bytes(blob.replace(b"No. Points", b"No. Pints"))
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "nohead.raw")
+    a = tmp_path / "a.raw"
+    raw.write_ascii(a, ["time", "v(rf)"], [t, np.cos(t)])
+    text = a.read_text().splitlines()
+    text[-3] = "\tnot-a-number"
+    (tmp_path / "garbled.raw").write_text("\n".join(text) + "\n")
+    with pytest.raises(raw.RawError, match="not a number"):
+        raw.read(tmp_path / "garbled.raw")
+    with pytest.raises(raw.RawError, match="no such"):
+        raw.read(tmp_path / "missing.raw")
+    (tmp_path / "noise.raw").write_bytes(bytes(range(256)) * 10)
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "noise.raw")
+
+
+def test_spread_picks_the_extremes_in_either_order():
+    assert post.spread([-5.0, -5.8, -5.2]) == pytest.approx(0.8)
+    assert post.spread([-5.2, -5.8, -5.0]) == pytest.approx(0.8)
+    assert post.spread([-5.8, -5.0]) == pytest.approx(0.8)
+
+
+def run_post(d, mode):
+    env = dict(os.environ, SIGNOFF_DIR=str(d), PYTHONPATH=ROOT)
+    return subprocess.run([sys.executable, "-m", "thrquad.post", mode], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_post_upconv_prints_figures_and_fails_without_its_files(tmp_path):
+    t = grid()
+    raw.write_binary(tmp_path / "rf.raw", ["time", "v(rf)"], [t, iq_signal(t, 0.05, 0.05, 0.0)])
+    (tmp_path / "upconv.par").write_text(f"flo {FLO}\nfbb {FBB}\nswap 0\ntw {TW}\n")
+    r = run_post(tmp_path, "upconv")
+    assert r.returncode == 0, r.stderr
+    figures = dict(line.split(" = ") for line in r.stdout.splitlines())
+    assert set(figures) == {"gain_db", "ir_db", "lo_dbc", "drift_db"}
+    assert float(figures["ir_db"]) > 40
+    os.remove(tmp_path / "rf.raw")
+    r = run_post(tmp_path, "upconv")
+    assert r.returncode == 1 and r.stdout == "" and "no such raw file" in r.stderr
+    (tmp_path / "upconv.par").write_text(f"flo {FLO}\nfbb\n")
+    assert run_post(tmp_path, "upconv").returncode == 1
+
+
+def test_post_flatness_spread(tmp_path):
+    t = grid()
+    lines = [f"flo {FLO}", f"tw {TW}"]
+    amps = {"1": 0.040, "2": 0.050, "3": 0.045}
+    tones = {"1": 0.25e9, "2": 0.5e9, "3": 1.25e9}
+    for k, f in tones.items():
+        v = amps[k] * np.cos(2 * np.pi * (FLO + f) * t)
+        raw.write_binary(tmp_path / f"rf_{k}.raw", ["time", "v(rf)"], [t, v])
+        lines.append(f"fbb_{k} {f}")
+    (tmp_path / "flatness.par").write_text("\n".join(lines) + "\n")
+    r = run_post(tmp_path, "flatness")
+    assert r.returncode == 0, r.stderr
+    flat = float(r.stdout.split("flat_db = ")[1])
+    assert flat == pytest.approx(20 * np.log10(0.05 / 0.04), abs=0.01)

@@ -1,0 +1,99 @@
+"""Post scripts of the whole-circuit benches: read what the deck wrote in $SIGNOFF_DIR, print
+figures as `name = number`.
+
+    python3 -m thrquad.post upconv     upconv.par + rf.raw          -> gain_db ir_db lo_dbc drift_db
+    python3 -m thrquad.post flatness   flatness.par + rf_<k>.raw    -> gain_<k>_db ... flat_db
+
+The .par files are written by the decks' .control blocks, one `key value` pair a line: the window
+start tw (s), flo, swap and, for upconv, fbb; for flatness the tone list fbb_<k>. Any missing file,
+key or unparsed line is an error (exit 1), never a figure.
+"""
+
+import os
+import sys
+
+from thrquad import raw, sideband
+
+
+def read_par(path):
+    if not os.path.isfile(path):
+        raise sideband.SplitError(f"{path}: no parameter file (did the deck run to its end?)")
+    par = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise sideband.SplitError(f"{path}:{n}: unparsed line {line.rstrip()!r}")
+            try:
+                par[words[0]] = float(words[1])
+            except ValueError:
+                raise sideband.SplitError(f"{path}:{n}: {words[1]!r} is not a number") from None
+    return par
+
+
+def need(par, key, path):
+    if key not in par:
+        raise sideband.SplitError(f"{path}: no '{key}'")
+    return par[key]
+
+
+def rf_wave(path):
+    names, data = raw.read(path)
+    if "time" not in data:
+        raise raw.RawError(f"{path}: no time vector")
+    for n in ("v(rf)", "rf"):
+        if n in data:
+            return data["time"], data[n]
+    raise raw.RawError(f"{path}: no v(rf) vector among {names}")
+
+
+def upconv(d):
+    ppath = os.path.join(d, "upconv.par")
+    par = read_par(ppath)
+    t, v = rf_wave(os.path.join(d, "rf.raw"))
+    swap = int(round(need(par, "swap", ppath)))
+    out = sideband.split(t, v, need(par, "flo", ppath), need(par, "fbb", ppath), swap,
+                         need(par, "tw", ppath))
+    for k in ("gain_db", "ir_db", "lo_dbc", "drift_db"):
+        print(f"{k} = {out[k]:.4f}")
+
+
+def flatness(d):
+    ppath = os.path.join(d, "flatness.par")
+    par = read_par(ppath)
+    tones = sorted(k for k in par if k.startswith("fbb_"))
+    if len(tones) < 2:
+        raise sideband.SplitError(f"{ppath}: fewer than two tones")
+    gains = []
+    for k in tones:
+        t, v = rf_wave(os.path.join(d, f"rf_{k[4:]}.raw"))
+        out = sideband.split(t, v, need(par, "flo", ppath), par[k], 0, need(par, "tw", ppath),
+                             drift=False)
+        gains.append(out["gain_db"])
+        print(f"gain_{k[4:]}_db = {out['gain_db']:.4f}")
+    print(f"flat_db = {spread(gains):.4f}")
+
+
+def spread(values):
+    """Largest less smallest."""
+    if not values:
+        raise sideband.SplitError("no values")
+    return max(values) - min(values)
+
+
+def main(argv):
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if len(argv) != 2 or argv[1] not in ("upconv", "flatness"):
+            raise sideband.SplitError("usage: python3 -m thrquad.post upconv|flatness")
+        {"upconv": upconv, "flatness": flatness}[argv[1]](d)
+    except (raw.RawError, sideband.SplitError) as e:
+        print(f"thrquad.post: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,80 @@
+# Design failures
+
+Each failure met while building thrquad, with its cause and its fix. Figures are from the
+schematic unless a line says otherwise; the bench that showed each is named.
+
+## Bias cell
+
+- **Copy ratio of 10 in the beta-helper references (vb_lo, vb_rf).** The first cut held one
+  reference npn13G2 at 250 uA for stage instances at 2.5 mA with R_E and R_B ratioed 1:10. The
+  two V_be differ by V_T ln 10 = 60 mV, which the 50 mV of stage degeneration cannot absorb: the
+  copy came out at 0.85 mA, not 2.5 mA (replica run, tt). Cause: a resistor ratio copies a current
+  only between devices at the same current density. Fix: the reference runs at half an instance's
+  current (V_T ln 2 = 18 mV, PTAT error about +-3 mV), with R_Er and R_Br set to lift the line by
+  that and by the stage's extra self-heating; the copy holds -6 %/+8 % over the corners
+  (benches/bias.sp, rows bias_copy_lo, bias_copy_rf).
+- **Reference V_ce past the card (1.65 V).** The reference's collector sits at the helper's base,
+  one V_be above the line: V_ce 1.65 V at tt, past the 1.6 V of the card (upconv's vce_max probe,
+  first whole-circuit run). Fix: a collector resistor (400 and 450 ohm) puts V_ce near 1.2 V,
+  where the stage instances sit, which also matches their self-heating.
+- **V_bc 0.25 V in the V_be/R generator.** An npn follower with its base on a two-diode stack and
+  its collector on an hv-PMOS diode (1.1 V under vcc) sat at V_bc 0.25 V at tt, more at
+  slow_cold (upconv's vbc_max probe). Fix: an hv-NMOS follower on a V_be + V_gs stack.
+- **False operating point in one mismatch sample of 40.** The IREF diode's gate reached the
+  vbn_hv line through a 1 kohm rppd; in sample 38 ngspice's operating point put the pin at -636 V
+  and the line at -1.5e15 V (bias bench, 40 samples at tt; also seen by bbbuf_offset). Fix: the
+  line is the diode's gate itself, reached from the pin through a 20 ohm strap; 40 of 40 samples
+  converge.
+- **rppd contact resistance counted once.** A replica bench sized 20 ohm as 3.5 ohm of contacts
+  plus the body; the kit's card has 35 ohm*um at each end, 7 ohm at w = 10 um, so the replica
+  read 23.4 ohm and 6 % less current. Fix: R = 260 ohm/sq * l/w + 70 ohm*um / w everywhere.
+
+## Baseband buffer and mixer
+
+- **Shift-resistor pole.** A 650 ohm level-shift resistor into the pair's bases (12 C_bc with a
+  Miller gain of about 5, plus the sink: about 170 fF) put f3db at 1.2 GHz, 3.0 dB of droop
+  (bbbuf_ac, tt). Fix: a 3 pF speed-up capacitor across the shift resistor (doublet near 110 MHz).
+- **Offset from the EF sink.** The hv-NMOS sink's current mismatch (0.78 % sigma) times the 0.33 V
+  shift gave 2.7 mV of input offset (bbbuf_offset, 10 samples). Fix: the EF is biased by a
+  large-area rppd divider instead (0.39 to 0.45 mV sigma from it).
+- **Output pole.** R_L = 750 ohm with 54 fF on the output gave 41 ps, over the 32 ps of R11
+  (bbbuf_ac). Fix: R_L 580 ohm at 1.8 mA, and a capacitor across R_E.
+- **Quad transistor above the card's 3 mA.** With one instance per quad transistor a device peaked
+  at 3.27 mA at 150 mV of LO and 3.63 mA at 205 mV, with 2.5 mA tails (mixer bench, tt; the second
+  review's case 3). Fix: two instances per quad transistor (peak 1.7 to 2.95 mA over the corners).
+
+## LO chain
+
+- **Per-side cascode base resistor.** A 30 ohm base resistor on each side's cascode resonated
+  with about 35 fF at the cascode node and made the driver's gain follow f_T (lo_swing, corners).
+  Fix: one cascode base node for both sides (a virtual ground for the differential mode), with the
+  30 ohm kept for the common mode only.
+- **Hybrid built for the wrong impedance.** The mixer's LO port and the LO stage's input were
+  read as differential impedances where they were per side; the hybrid came out at 60 ohm
+  instead of about 125 ohm, which gave 285 mV at the quads and 4.4 degrees of phase error
+  (lo_swing, tt). Fix: refitted at 115 ohm a side (0.2 to 0.4 degrees, 0.01 to 0.2 dB at tt).
+- **Operating point at the cold corners.** The LO benches' operating point failed at fast_cold and
+  slow_cold (NaN in the self-heating at the first iterations). Fix in those benches: 10 Gohm from
+  every node to gnd (rshunt) and starting guesses on the bias lines; neither moves the solution.
+- **LO level follows f_T (open).** The driver works near f_T/2, so its gain follows f_T (266 to
+  490 GHz over corners); with the mixers' port moving from 125 to 109 ohm a side, the level at
+  the quads runs from 110 mV (slow_hot, 160 GHz) to 286 mV (fast_cold). 160 ohm of emitter
+  degeneration and 9.6 ohm input terminations cut the driver's spread to -1.9/+1.4 dB, but the
+  chain still spreads about +-3.8 dB against the window's +-2.2 dB. Not fixed: rows lo_swing_*.
+
+## RF output
+
+- **Inductive cascode-base decoupling.** Common-mode mu fell to 0.33 to 0.5 at 80 to 200 GHz with
+  20 to 60 pH in the cascode-base decap: an inductive base turns the common-base stage into a
+  Colpitts oscillator (rfmu sweep). Fix: both sides share one base node with a 400 ohm resistive
+  common-mode path.
+- **Per-side emitter returns.** With 40 to 60 pH in each side's ground return, differential mu went
+  negative at 216 to 298 GHz. Fix: one shared return, which only the common mode sees.
+- **Common mode at fast_cold.** mu 0.83 at 50 to 100 GHz: input and output nearly lossless in
+  common mode. Fix: a coupled centre-tapped base choke (the common mode sees R_B), a 10 ohm
+  resistive collector feed without a local decap, and 2 kohm across the outputs.
+- **OIP3 into 100 ohm.** The buffer's own OIP3 was +11.0 dBm, limited by its current swing.
+  Fix: balun_rf retuned to 200 ohm differential, +13.1 dBm at tt (still +10.3 at slow_hot:
+  row rfbuf_oip3 open).
+- **Two-tone bench floor.** At TMAX 0.2 ps the IM3 floor sat at -62 dBm and read OIP3 0.6 dB high.
+  Fix: TMAX 0.1 ps with linearization at 0.05 ps.
