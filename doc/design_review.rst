@@ -41,8 +41,9 @@ Findings of the first review
        leakage budget now has a sqrt(2) larger quad term.
      - Row ``lo_leakage_mismatch`` (upconv, 10 samples, 3 LO frequencies); row
        ``bbbuf_offset`` (sigma of 10 samples); a quad-only mixer bench with 10 samples.
-     - Upconv with mismatch runs in CI. ``bbbuf_offset`` is **open**: sigma 2.11 mV against
-       the 1.7 mV allocation (tt, 10 samples). The quad-only mismatch bench is **later**.
+     - **open**. ``lo_leakage_mismatch``: 8 of 30 samples above -20 dBc, worst -15.6 dBc (tt,
+       140 GHz). ``bbbuf_offset``: sigma 2.09 mV against the 1.7 mV allocation (tt, 10 samples).
+       The quad-only mismatch bench is **later**.
    * - R2
      - OIP3 below 0 dBm at the lowest-gain corner (chain IIP3 +9.5 dBm, CG -10 dB).
      - serious
@@ -50,8 +51,8 @@ Findings of the first review
        at least +13 dBm.
      - Model row ``oip3`` at every corner. Rows ``chain_iip3`` (mixer_iip3, tt and slow_hot)
        and ``rfbuf_oip3`` (rfbuf_gain, tt and slow_hot).
-     - ``chain_iip3`` is **open**: +8.4 dBm at slow_hot against +12. ``rfbuf_oip3`` is
-       **open**: +13.1 dBm at tt, +10.3 at slow_hot. The model row is **later**.
+     - ``chain_iip3`` is **open**: +8.5 dBm at slow_hot against +12. ``rfbuf_oip3`` is
+       **open**: +13.5 dBm at tt, +10.1 at slow_hot. The model row is **later**.
    * - R3
      - The voltage stack used nominal V_be and resistors and left out fast_cold; V_bc reached
        0.26 to 0.34 V.
@@ -61,7 +62,8 @@ Findings of the first review
      - Locked rows ``vbc_max`` and ``vce_max`` (every HBT, upconv). Rows ``bbbuf_vbc``,
        ``lower_pair_vbc``, ``bbbuf_tail_vds``, ``lower_pair_tail_vds`` and ``quad_vbc`` at
        every corner. A make target sweeping IREF +-20 % at slow_cold and fast_cold.
-     - The block rows are **covered** at five corners. The IREF sweep target is **later**.
+     - **covered**. ``vbc_max`` 0.28 V worst (slow_cold), ``vce_max`` 1.51 V (fast_cold); the
+       block rows hold at five corners. The IREF sweep target is **later**.
    * - R4
      - The LO cannot reach 250 mV pk diff at the quads.
      - serious
@@ -69,9 +71,9 @@ Findings of the first review
        125 ohm a side; the hybrid is built for 115 ohm; target 150 mV (120 to 200).
      - Rows ``lo_swing_i``, ``lo_swing_q``, ``lo_quadrature_phase`` and
        ``lo_quadrature_amplitude`` (lo_swing, 140/150/160 GHz, every corner).
-     - **open**: 158 to 179 mV at tt, but 110 to 118 mV at slow_hot and 279 to 286 mV at
-       fast_cold. The driver's gain follows f_T (see failures). Phase is within 1.7 degrees and
-       amplitude within 0.23 dB everywhere run.
+     - **open**: 158 to 179 mV at tt, but 110 to 118 mV at slow_hot and up to 322 mV at
+       fast_cold. The driver's gain follows f_T (see failures). Phase error is within 1.7 degrees;
+       amplitude error reaches -0.40 dB at fast_cold, 160 GHz (row open).
    * - R5
      - The tail-less stages drift -32 % to +19 % over corners when biased by diode references
        through kilohm resistors.
@@ -80,7 +82,7 @@ Findings of the first review
        reference 1:1, the RF buffer 2:1 (B1).
      - Rows ``bias_copy_lo``, ``lodrv_current``, ``rfbuf_current`` and
        ``rfbuf_current_driven`` at every corner.
-     - **covered**. LO driver 9.8 to 10.3 mA; RF buffer 11.1 to 12.7 mA.
+     - **covered**. LO driver 9.7 to 10.3 mA; RF buffer 11.1 to 12.6 mA.
    * - R6
      - The stability bench would pass falsely with no inductance in the decoupling.
      - serious
@@ -88,8 +90,9 @@ Findings of the first review
        one cascode-base node, with a resistive common-mode path.
      - Locked row ``rfbuf_mu`` (rfmu: least mu over 1 to 400 GHz, both modes, with a 0 to
        60 pH sweep of the decoupling and ground-return inductance).
-     - **covered**. mu_min 1.12 to 1.22 over the five corners. The LO driver's mu was read once
-       (least 1.025 above 10 GHz); it has no bench yet (**later**).
+     - **covered**. mu_min 1.12 to 1.22 over the five corners. The LO driver's mu is printed
+       beside it by the lomu bench (row ``lodrv_mu``): 1.0003, its least at 1 GHz, where its
+       AC-coupled ports reflect almost all; no inductance sweep there yet.
    * - R7
      - The LO driver's upper cascode reaches 1.63 to 1.66 V at slow_cold.
      - serious
@@ -110,13 +113,14 @@ Findings of the first review
        0.2 ps. Only the RF port, the supply and the HBT terminals are saved.
      - The time of one tt upconv run, and of each CI run.
      - One tt upconv run on the schematic takes 163 s of CPU (``signoff sim``, tt, 150 GHz). The
-       CI run time is recorded in the README.
+       whole CI run took 35 min 21 s on 8 cores (227 CPU minutes): over the 30 minutes aimed at,
+       and about 2 hours on 2 cores. **open**: 50 upconv, 15 flatness and 20 trim transients.
    * - R10
      - The window sits on thermal and bias transients.
      - serious
      - Upconv prints drift_db; settle of 2 ns; bias lines settle before the window.
      - drift_db printed by upconv at every corner.
-     - **covered** (printed): -0.002 dB at tt.
+     - **covered** (printed): -0.0045 to +0.0016 dB over every upconv run.
    * - R11
      - Flatness fails at the slow corners (4 GHz output pole).
      - serious
@@ -234,4 +238,4 @@ Findings from building the first cut
    * - B5
      - The RF buffer's V_ce reaches 1.55 V at fast_cold with its 200 ohm load.
      - No fix yet. Options: a larger feed drop, or less step-up in the interstage.
-     - Row ``rfbuf_vce``, **open** (the locked 1.6 V row holds).
+     - Row ``rfbuf_vce``, **open** at 1.55 V (the locked 1.6 V row holds).

@@ -40,7 +40,34 @@ written yet. `signoff/pending` lists everything that is open, with its reason, a
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic, with the whole circuit on transistors. None comes
+from a drawn layout or from the model. They were produced by `signoff run signoff/thrquad.toml` in
+`.ci/run` on a clean clone of the first cut (report `build/signoff/thrquad/spec/table.md`). Each
+figure's row is the locked row of the specification or the project's own row of that name.
+
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | -3.1 dB | upconv, tt | met |
+| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -19.1 to +10.8 dB | upconv, slow_hot 160 GHz worst | **missed** at slow_hot |
+| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 36.5 to 61.6 dB | upconv swap=1, five corners | met |
+| image_rejection | >= 20 dB | 33.8 to 65.5 dB | upconv, five corners | met |
+| image_rejection_mismatch (10 samples) | >= 20 dB | 21.9 dB worst | upconv, tt | met |
+| lo_leakage | <= -20 dBc | -32.5 dBc worst | upconv, slow_hot | met |
+| lo_leakage_mismatch (10 samples) | <= -20 dBc | -15.6 dBc worst, 8 of 30 over | upconv, tt | **missed** |
+| gain_flatness: 250 MHz, 500 MHz, 1.25 GHz | <= 1 dB | 0.29 dB worst | flatness, five corners | met |
+| supply_current | <= 80 mA | 47.7 mA | upconv, tt | met |
+| vce_max, every HBT over the window | <= 1.6 V | 1.51 V | upconv, fast_cold 160 GHz | met |
+| vbc_max, every HBT over the window | <= 0.3 V | 0.28 V | upconv, slow_cold 160 GHz | met |
+| rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.12 | rfmu, fast_cold | met |
+| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -35.6 dBc worst | trim, tt | met |
+| spur_sideband, spur_lo, oip3, model_agreement, oip3_stretch | | not measured | model | not built |
+
+Drift of the wanted sideband over the window (R10) is -0.0045 to +0.0016 dB over every upconv run;
+the supply current is 44.0 to 52.2 mA over the corners. One whole-circuit
+upconv transient at tt takes 163 s of CPU on the schematic (`signoff sim`, tt, 150 GHz). The whole
+CI run (`.ci/run`, clean clone, 8 cores) took 35 min 21 s wall and 227 min of CPU. The
+block-bench rows and their figures are in `doc/design_review.rst`, and `signoff/pending` holds
+what is open.
 
 ## Tools
 

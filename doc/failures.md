@@ -9,14 +9,22 @@ schematic unless a line says otherwise; the bench that showed each is named.
   reference npn13G2 at 250 uA for stage instances at 2.5 mA with R_E and R_B ratioed 1:10. The
   two V_be differ by V_T ln 10 = 60 mV, which the 50 mV of stage degeneration cannot absorb: the
   copy came out at 0.85 mA, not 2.5 mA (replica run, tt). Cause: a resistor ratio copies a current
-  only between devices at the same current density. Fix: the reference runs at half an instance's
-  current (V_T ln 2 = 18 mV, PTAT error about +-3 mV), with R_Er and R_Br set to lift the line by
-  that and by the stage's extra self-heating; the copy holds -6 %/+8 % over the corners
-  (benches/bias.sp, rows bias_copy_lo, bias_copy_rf).
-- **Reference V_ce past the card (1.65 V).** The reference's collector sits at the helper's base,
+  only between devices at the same current density. Fix: vb_lo's reference is a 1:1 replica of
+  one LO-driver instance (1.25 mA, 160 ohm, 1 kohm): 1.23 to 1.30 mA over the corners (row
+  bias_copy_lo), the driver 9.7 to 10.3 mA (row lodrv_current). vb_rf's reference runs at half an
+  RF-buffer instance's current (V_T ln 2 = 18 mV, PTAT error about +-3 mV), with R_Er set on
+  rfbuf_bias: 11.1 to 12.6 mA (row rfbuf_current).
+- **Reference V_ce past the card (1.65 V).** A reference's collector sits at its helper's base,
   one V_be above the line: V_ce 1.65 V at tt, past the 1.6 V of the card (upconv's vce_max probe,
-  first whole-circuit run). Fix: a collector resistor (400 and 450 ohm) puts V_ce near 1.2 V,
-  where the stage instances sit, which also matches their self-heating.
+  first whole-circuit run). Fix: a collector resistor (520 ohm for vb_lo, 450 ohm for vb_rf) puts
+  V_ce near the stages' 1.0 to 1.2 V, which also matches their self-heating.
+- **Reference cascode forward-biased (0.35 V).** A cascode on vcas under vb_lo's reference matched
+  the driver's V_ce more exactly, but its collector sits one helper V_be above the line, under its
+  base: V_bc 0.35 V at fast_hot, past the locked 0.3 V (vbc_max, first full signoff run). Fix: the
+  collector resistor above; vbc_max is 0.13 V at fast_hot and 0.28 V worst (slow_cold, in the LO
+  driver).
+- **Helpers' V_ce 1.52 to 1.62 V.** The helpers, collectors on vcc, emitters on the lines near
+  1 V, reached 1.62 V at fast_cold (upconv's probe). Fix: 5 kohm in each helper's collector.
 - **V_bc 0.25 V in the V_be/R generator.** An npn follower with its base on a two-diode stack and
   its collector on an hv-PMOS diode (1.1 V under vcc) sat at V_bc 0.25 V at tt, more at
   slow_cold (upconv's vbc_max probe). Fix: an hv-NMOS follower on a V_be + V_gs stack.
