@@ -63,7 +63,10 @@ Findings of the first review
        ``lower_pair_vbc``, ``bbbuf_tail_vds``, ``lower_pair_tail_vds`` and ``quad_vbc`` at
        every corner. A make target sweeping IREF +-20 % at slow_cold and fast_cold.
      - **covered**. ``vbc_max`` 0.28 V worst (slow_cold), ``vce_max`` 1.51 V (fast_cold); the
-       block rows hold at five corners. The IREF sweep target is **later**.
+       block rows hold at five corners. Two departures from the plan, both held by these rows:
+       bbbuf's level shift is 0.25 V, not 0.3 V, and its EFs are biased by an rppd divider, not
+       hv-NMOS sinks (the sinks' mismatch added 2.7 mV of offset). The IREF sweep target is
+       **later**.
    * - R4
      - The LO cannot reach 250 mV pk diff at the quads.
      - serious
