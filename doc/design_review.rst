@@ -116,8 +116,9 @@ Findings of the first review
        0.2 ps. Only the RF port, the supply and the HBT terminals are saved.
      - The time of one tt upconv run, and of each CI run.
      - One tt upconv run on the schematic takes 163 s of CPU (``signoff sim``, tt, 150 GHz). The
-       whole CI run took 35 min 21 s on 8 cores (227 CPU minutes): over the 30 minutes aimed at,
-       and about 2 hours on 2 cores. **open**: 50 upconv, 15 flatness and 20 trim transients.
+       whole CI run took 28 min 19 s on 8 cores (207 CPU minutes), inside the 30 minutes aimed
+       at; on 2 cores it would take about 1 h 45 min (50 upconv, 15 flatness and 20 trim
+       transients). **covered** on 8 cores.
    * - R10
      - The window sits on thermal and bias transients.
      - serious

@@ -65,7 +65,8 @@ figure's row is the locked row of the specification or the project's own row of 
 Drift of the wanted sideband over the window (R10) is -0.0045 to +0.0016 dB over every upconv run;
 the supply current is 44.0 to 52.2 mA over the corners. One whole-circuit
 upconv transient at tt takes 163 s of CPU on the schematic (`signoff sim`, tt, 150 GHz). The whole
-CI run (`.ci/run`, clean clone, 8 cores) took 35 min 21 s wall and 227 min of CPU. The
+CI run (`.ci/run`, clean clone, 8 cores) took 28 min 19 s wall and 207 min of CPU (35 min when
+another job shared the cores). The
 block-bench rows and their figures are in `doc/design_review.rst`, and `signoff/pending` holds
 what is open.
 
