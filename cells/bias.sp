@@ -8,7 +8,8 @@
 *   vbn_lv  gate line of the lv-NMOS tails: 100 uA = V_be/R in w=20u l=2u, so a tail's current
 *           follows V_be/R_rppd and the bbbuf load drop R_L*I tracks V_be and the rppd corner (R3)
 *   vlocm   vcc - 0.10 V: a rppd drop from vcc carrying a mirrored sink current (quad bases)
-*   vcas    vcc/2 + V_be: equal rppd halves around two diodes (R7); the cascode node sits at vcc/2
+*   vcas    vcc/2 + V_be: equal rppd halves around two diodes (R7); the cascode node sits near
+*           vcc/2 (about 0.1 V under it: the cascodes run at a higher current density than the diodes)
 *   vb_lo   beta-helper line of the LO driver: replica of one lower instance at 1.25 mA (R5)
 *   vb_rf   beta-helper line of the RF buffer: reference npn13G2 at 1.0 mA, half an instance (R5)
 *

@@ -226,7 +226,8 @@ Findings from building the first cut
      - The plan's vcas buffer is impossible: an emitter follower giving vcc/2 + V_be needs its
        base at vcc/2 + 2 V_be, about 3.1 V, above vcc.
      - vcas comes straight from the divider (600 ohm Thevenin), decoupled at each cascode. At
-       slow_hot the 75 uA of base current pulls it about 45 mV low.
+       slow_hot about 75 uA of base current would pull it about 45 mV low (600 ohm x 75 uA, an
+       estimate; not run on its own).
      - bias bench ``vcas_half_v``; rows ``lodrv_cascode_vce`` and ``rfbuf_vce`` (covered).
    * - B3
      - The bias cell's internal devices broke the card. A reference's V_ce was 1.65 V, and the
