@@ -19,9 +19,11 @@ lo_swing: LO chain from the lo pin to the quad bases of both mixers, transient a
 + v(vb_lo)=1.17
 .csparam c_flo={flo}
 
-.include ../cells/passive/balun.sp
+.include ../cells/passive/match_lo.sp
+.include ../cells/passive/balun_lo.sp
+.include ../cells/passive/balun_rf.sp
 .include ../cells/passive/hybrid.sp
-.include ../cells/passive/lines.sp
+.include ../cells/passive/inter.sp
 .include ../cells/mixer.sp
 .include ../cells/lostage.sp
 

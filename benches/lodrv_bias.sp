@@ -23,9 +23,11 @@ lodrv_bias: the LO driver's DC current with and without the LO, and its cascode 
 + v(vb_lo)=1.17
 .csparam c_flo={flo}
 
-.include ../cells/passive/balun.sp
+.include ../cells/passive/match_lo.sp
+.include ../cells/passive/balun_lo.sp
+.include ../cells/passive/balun_rf.sp
 .include ../cells/passive/hybrid.sp
-.include ../cells/passive/lines.sp
+.include ../cells/passive/inter.sp
 .include ../cells/mixer.sp
 .include ../cells/lostage.sp
 

@@ -56,8 +56,8 @@ xdut bp bn op on vcc 0 vb_rf vcas rfbuf
 xbal op on rf 0 balun_rf
 rl rf 0 50
 
-.include ../cells/passive/lines.sp
-.include ../cells/passive/balun.sp
+.include ../cells/passive/inter.sp
+.include ../cells/passive/balun_rf.sp
 
 .control
 set noaskquit

@@ -8,9 +8,11 @@
 
 .param ph_i={90*(1-swap)} ph_q={90*swap}
 
-.include ../cells/passive/balun.sp
+.include ../cells/passive/match_lo.sp
+.include ../cells/passive/balun_lo.sp
+.include ../cells/passive/balun_rf.sp
 .include ../cells/passive/hybrid.sp
-.include ../cells/passive/lines.sp
+.include ../cells/passive/inter.sp
 .include ../cells/mixer.sp
 .include ../cells/lostage.sp
 .include ../cells/thrquad.sp

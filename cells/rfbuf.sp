@@ -2,12 +2,12 @@
 *
 * Differential cascode, 12 mA: three Nx=1 strings a side at 2.0 mA each. AC-coupled input: the
 * bases are biased from vb_rf through R_B and a choke, so the input carries no DC and the
-* interstage (cells/passive/lines.sp, inter) needs none. Current-defined bias (R5): each lower
+* interstage (cells/passive/inter.sp, inter) needs none. Current-defined bias (R5): each lower
 * instance has R_E = 25 ohm to its ground return and sees R_B = 250 ohm from vb_rf, the ratios of
 * the reference in cells/bias.sp (one npn13G2 at 1.0 mA, half an instance), so the collector
 * current follows the reference over corners and drive.
 * The collectors are fed from vcc by the output shunt inductors (balun_rf has no vcc pin);
-* balun_rf (cells/passive/balun.sp) carries the differential collector current to the 50 ohm
+* balun_rf (cells/passive/balun_rf.sp) carries the differential collector current to the 50 ohm
 * rf port.
 *
 * Estimated inductance (R6): every decoupling branch carries ldec, every ground return lgnd,
