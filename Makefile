@@ -2,6 +2,8 @@
 #   make demo    the whole circuit at the typical corner and 150 GHz: gain, image rejection, LO leakage
 #   make check   the tests, then `signoff run` on each configuration in signoff/ (what CI runs)
 #   make tables  remake tables/ (gm, f_T, C_be, C_bc, V_be of one npn13G2 at each corner)
+#   make gains   each block's share of the conversion gain, five corners, 140 to 160 GHz
+#   make iref    headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
 #   make probes  rewrite the generated HBT probe blocks of the whole-circuit decks
 # Both demo and check first install the Python packages that the project imports (make deps).
 
@@ -9,7 +11,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 
-.PHONY: deps demo check test probes probes-check tables signoff clean
+.PHONY: deps demo check test probes probes-check tables gains iref signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +31,12 @@ probes-check:
 
 tables:
 	$(PYTHON) -m thrquad.tables
+
+gains: deps
+	$(PYTHON) -m thrquad.gains
+
+iref: deps
+	$(PYTHON) -m thrquad.irefsweep
 
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

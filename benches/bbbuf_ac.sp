@@ -20,8 +20,8 @@ vsn sn cm dc 0 ac -0.5
 rsp sp in_p 50
 rsn sn in_n 50
 
-xdut in_p in_n bb_p bb_n vcc 0 vbn_lv vbn_hv bbbuf
-xmix bb_p bb_n lo_p lo_n mix_p mix_n 0 vbn_lv vlocm mixer
+xdut in_p in_n bb_p bb_n vcc 0 vbn_lv bbbuf
+xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm mixer
 * LO ports: 100 ohm per side to gnd (AC; the DC blocks are inside the mixer)
 rlop lo_p 0 100
 rlon lo_n 0 100

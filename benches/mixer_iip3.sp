@@ -27,8 +27,8 @@ vs1n s1n cm sin(0 {-apk} 1.0g)
 vs2n sn s1n sin(0 {-apk} 1.25g)
 rsp sp in_p 50
 rsn sn in_n 50
-xbb in_p in_n bb_p bb_n vcc 0 vbn_lv vbn_hv bbbuf
-xmix bb_p bb_n lo_p lo_n mix_p mix_n 0 vbn_lv vlocm mixer
+xbb in_p in_n bb_p bb_n vcc 0 vbn_lv bbbuf
+xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm mixer
 rlop lo_p 0 100
 rlon lo_n 0 100
 * STAND-IN interstage load (benches/mixer.sp)
@@ -44,16 +44,18 @@ set num_threads=1
 save v(in_p) v(in_n) v(bb_p) v(bb_n)
 + @q.xmix.xlow.xqlp1.qnpn13g2[ic] @q.xmix.xlow.xqlp2.qnpn13g2[ic]
 + @q.xmix.xlow.xqlp3.qnpn13g2[ic] @q.xmix.xlow.xqlp4.qnpn13g2[ic]
++ @q.xmix.xlow.xqlp5.qnpn13g2[ic] @q.xmix.xlow.xqlp6.qnpn13g2[ic]
 + @q.xmix.xlow.xqln1.qnpn13g2[ic] @q.xmix.xlow.xqln2.qnpn13g2[ic]
 + @q.xmix.xlow.xqln3.qnpn13g2[ic] @q.xmix.xlow.xqln4.qnpn13g2[ic]
++ @q.xmix.xlow.xqln5.qnpn13g2[ic] @q.xmix.xlow.xqln6.qnpn13g2[ic]
 let ts = 10e-9
 let tstop = ts + 4e-9
 tran 2p $&tstop $&ts 2p
 linearize
 let np = length(time) - 1
 let t = time[0,np-1] - ts
-let ilp = @q.xmix.xlow.xqlp1.qnpn13g2[ic] + @q.xmix.xlow.xqlp2.qnpn13g2[ic] + @q.xmix.xlow.xqlp3.qnpn13g2[ic] + @q.xmix.xlow.xqlp4.qnpn13g2[ic]
-let iln = @q.xmix.xlow.xqln1.qnpn13g2[ic] + @q.xmix.xlow.xqln2.qnpn13g2[ic] + @q.xmix.xlow.xqln3.qnpn13g2[ic] + @q.xmix.xlow.xqln4.qnpn13g2[ic]
+let ilp = @q.xmix.xlow.xqlp1.qnpn13g2[ic] + @q.xmix.xlow.xqlp2.qnpn13g2[ic] + @q.xmix.xlow.xqlp3.qnpn13g2[ic] + @q.xmix.xlow.xqlp4.qnpn13g2[ic] + @q.xmix.xlow.xqlp5.qnpn13g2[ic] + @q.xmix.xlow.xqlp6.qnpn13g2[ic]
+let iln = @q.xmix.xlow.xqln1.qnpn13g2[ic] + @q.xmix.xlow.xqln2.qnpn13g2[ic] + @q.xmix.xlow.xqln3.qnpn13g2[ic] + @q.xmix.xlow.xqln4.qnpn13g2[ic] + @q.xmix.xlow.xqln5.qnpn13g2[ic] + @q.xmix.xlow.xqln6.qnpn13g2[ic]
 let y = ((ilp - iln) / 2)[0,np-1]
 let vp = (v(in_p) - v(in_n))[0,np-1]
 let w = 2*pi*1.25e9

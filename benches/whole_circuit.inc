@@ -6,8 +6,6 @@
 *   dio, dqo (differential, open circuit); IREF iref_ua; supply vdd; RF port into 50 ohm.
 *   The only ideal sources are these, at the IP's edge.
 
-.param ph_i={90*(1-swap)} ph_q={90*swap}
-
 .include ../cells/passive/match_lo.sp
 .include ../cells/passive/balun_lo.sp
 .include ../cells/passive/balun_rf.sp
@@ -17,18 +15,25 @@
 .include ../cells/lostage.sp
 .include ../cells/thrquad.sp
 
+* alo: LO open-circuit peak; a_i, a_q: tone amplitudes relative to the specification's
+.param alo=0.6325 a_i=1 a_q=1
+
 vcc vcc 0 {vdd}
 iref vcc iref {iref_ua*1u}
 
-* LO: 0 dBm available from 50 ohm is 0.632 V peak open-circuit
-vlo los 0 dc 0 sin(0 0.6325 {flo} 0 0 0)
+* LO: 0 dBm available from 50 ohm is 0.6325 V peak open-circuit
+vlo los 0 dc 0 sin(0 {alo} {flo} 0 0 0)
 rlo los lo 50
 
-* baseband: 70.71 mV pk a side (141.4 mV pk = 100 mVrms differential, open circuit), 50 ohm a side
-vip sip 0 dc {2.4+dio/2} sin({2.4+dio/2} 70.71m {fbb} 0 0 {ph_i})
-vin sin 0 dc {2.4-dio/2} sin({2.4-dio/2} 70.71m {fbb} 0 0 {ph_i+180})
-vqp sqp 0 dc {2.4+dqo/2} sin({2.4+dqo/2} 70.71m {fbb} 0 0 {ph_q})
-vqn sqn 0 dc {2.4-dqo/2} sin({2.4-dqo/2} 70.71m {fbb} 0 0 {ph_q+180})
+* baseband: 70.71 mV pk a side (141.4 mV pk = 100 mVrms differential, open circuit), 50 ohm a side.
+* The tones rise on a 0.3 ns raised-cosine envelope: a tone that starts at its peak is a step into
+* the buffers, whose slow tail would still move the LO leakage inside the window.
+.param ph_i_deg={90*(1-swap)} ph_q_deg={90*swap} t_rise=0.3n
+benv env 0 v = time < {t_rise} ? 0.5*(1 - cos(pi*time/{t_rise})) : 1
+bip sip 0 v = {2.4+dio/2} + {70.71m*a_i}*v(env)*sin(2*pi*{fbb}*time + ({ph_i_deg})*pi/180)
+bin sin 0 v = {2.4-dio/2} - {70.71m*a_i}*v(env)*sin(2*pi*{fbb}*time + ({ph_i_deg})*pi/180)
+bqp sqp 0 v = {2.4+dqo/2} + {70.71m*a_q}*v(env)*sin(2*pi*{fbb}*time + ({ph_q_deg})*pi/180)
+bqn sqn 0 v = {2.4-dqo/2} - {70.71m*a_q}*v(env)*sin(2*pi*{fbb}*time + ({ph_q_deg})*pi/180)
 rip sip bbi_p 50
 rin sin bbi_n 50
 rqp sqp bbq_p 50

@@ -16,35 +16,47 @@
 * Stack at tt: vlocm 2.40, quad emitters 2.40 - 0.92 = 1.48, lower-pair bases = bbbuf CM 1.45
 *   (V_bc -0.03), emitters 1.45 - 0.87 = 0.58 = tail V_ds.
 
-* ---- lower pair with its tails (also used alone by the IIP3 bench) -----------------------------
-.subckt mixlow bb_p bb_n tail_p tail_n gnd vbn_lv
-* 0.875 mA each: tables tt vce 1.2 rows 0.7-1.0 mA: gm 14.6 mS, fT 293 GHz, V_be 0.867 V.
-* V_ce ~0.9 V, 0.8 mW, 9 K: selft kept on.
+* lower pair with its tails and bleeds
+.subckt mixlow bb_p bb_n tail_p tail_n vcc gnd vbn_lv
+* six a side at 0.58 mA: at 0.9 mA each the emitter resistance (28 ohm a device) doubled the
+* V_be mismatch of the area draw, 3.6 mV sigma across the pair
 xqlp1 tail_p bb_p lep gnd npn13G2 Nx=1
 xqlp2 tail_p bb_p lep gnd npn13G2 Nx=1
 xqlp3 tail_p bb_p lep gnd npn13G2 Nx=1
 xqlp4 tail_p bb_p lep gnd npn13G2 Nx=1
+xqlp5 tail_p bb_p lep gnd npn13G2 Nx=1
+xqlp6 tail_p bb_p lep gnd npn13G2 Nx=1
 xqln1 tail_n bb_n len gnd npn13G2 Nx=1
 xqln2 tail_n bb_n len gnd npn13G2 Nx=1
 xqln3 tail_n bb_n len gnd npn13G2 Nx=1
 xqln4 tail_n bb_n len gnd npn13G2 Nx=1
-* R_E = 200 ohm between the emitters: rppd w=4u l=2.8u, 65*2.8 + 17.5 = 200 ohm
+xqln5 tail_n bb_n len gnd npn13G2 Nx=1
+xqln6 tail_n bb_n len gnd npn13G2 Nx=1
+
+* R_E 200 ohm between the emitters: 3.5 mA tails hold IIP3, I R_E = 0.7 V
 xre lep len gnd rppd w=4u l=2.8u b=0
-* split tails: 3.5 mA = 35 x the vbn_lv reference: w=700u l=2u, 70 fingers of 10u, W*L 1400 um^2
+
+* tails 3.5 mA each, 35 x the vbn_lv reference
 xmtp lep vbn_lv gndi gnd sg13_lv_nmos w=700u l=2u ng=70 ad=210p as=210p pd=1442u ps=1442u
 xmtn len vbn_lv gndi gnd sg13_lv_nmos w=700u l=2u ng=70 ad=210p as=210p pd=1442u ps=1442u
-* ground return of the tails: one via stack and 20 um of rail, 20 pH, R = 1.26 ohm (Q = 15)
 lgnd gndi gndr 20p
 rgnd gndr gnd 1.26
-cw_bb_p bb_p gnd 4f       ; wire load estimate, 40 um (bases of 4 devices)
-cw_bb_n bb_n gnd 4f       ; wire load estimate, 40 um
-cw_lep lep gnd 4f         ; wire load estimate, 40 um (emitters, R_E, tail)
-cw_len len gnd 4f         ; wire load estimate, 40 um
-cw_gndi gndi gnd 2f       ; wire load estimate, 20 um
+
+* bleeds: 1.5 mA of each tail comes from vcc, so the quads carry 2.0 mA. The quads' LO
+* feed-through with mismatch scales with their DC current and its density (0.074 to 0.025 rms
+* at 130 mV of LO, quad_leak). The drop 0.1 V + V_be tracks the tails' V_be/R.
+xrblp vcc tail_p gnd rppd w=6u l=14.8u b=0
+xrbln vcc tail_n gnd rppd w=6u l=14.8u b=0
+
+cw_bb_p bb_p gnd 6f
+cw_bb_n bb_n gnd 6f
+cw_lep lep gnd 6f
+cw_len len gnd 6f
+cw_gndi gndi gnd 2f
 .ends mixlow
 
-.subckt mixer bb_p bb_n lo_p lo_n out_p out_n gnd vbn_lv vlocm
-xlow bb_p bb_n ct_p ct_n gnd vbn_lv mixlow
+.subckt mixer bb_p bb_n lo_p lo_n out_p out_n vcc gnd vbn_lv vlocm
+xlow bb_p bb_n ct_p ct_n vcc gnd vbn_lv mixlow
 xquad qb_p qb_n ct_p ct_n out_p out_n gnd mixquad
 * LO DC blocks: the hybrid carries no DC
 xcbp lo_p qb_p cap_cmim w=13u l=13u

@@ -95,6 +95,19 @@ def test_drift_reads_a_ramp():
     assert d_down < -0.3
 
 
+def test_lo_drift_reads_a_decaying_leak():
+    # a leak that halves every nanosecond, beside a steady wanted sideband
+    t = grid()
+    decay = np.exp(-np.log(2) * (t - TW) / 1e-9)
+    v = 0.04 * np.cos(2 * np.pi * (FLO + FBB) * t) + 0.004 * decay * np.cos(2 * np.pi * FLO * t)
+    out = sideband.split(t, v, FLO, FBB, 0, TW)
+    first = np.mean(np.exp(-np.log(2) * np.linspace(0, 0.8, 2001)))
+    last = np.mean(np.exp(-np.log(2) * np.linspace(3.2, 4.0, 2001)))
+    assert out["lo_drift_db"] == pytest.approx(20 * np.log10(last / first), abs=0.05)
+    rising = 0.04 * np.cos(2 * np.pi * (FLO + FBB) * t) + 0.004 * (2 - decay) * np.cos(2 * np.pi * FLO * t)
+    assert sideband.split(t, rising, FLO, FBB, 0, TW)["lo_drift_db"] > 3
+
+
 def test_incoherent_frequency_and_bad_window_are_refused():
     t = grid()
     v = np.cos(2 * np.pi * FLO * t)
@@ -163,7 +176,7 @@ def test_post_upconv_prints_figures_and_fails_without_its_files(tmp_path):
     r = run_post(tmp_path, "upconv")
     assert r.returncode == 0, r.stderr
     figures = dict(line.split(" = ") for line in r.stdout.splitlines())
-    assert set(figures) == {"gain_db", "ir_db", "lo_dbc", "drift_db"}
+    assert set(figures) == {"gain_db", "ir_db", "lo_dbc", "drift_db", "lo_drift_db"}
     assert float(figures["ir_db"]) > 40
     os.remove(tmp_path / "rf.raw")
     r = run_post(tmp_path, "upconv")

@@ -1,8 +1,9 @@
 """Post scripts of the whole-circuit benches: read what the deck wrote in $SIGNOFF_DIR, print
 figures as `name = number`.
 
-    python3 -m thrquad.post upconv     upconv.par + rf.raw          -> gain_db ir_db lo_dbc drift_db
+    python3 -m thrquad.post upconv     upconv.par + rf.raw          -> gain_db ir_db lo_dbc drift_db lo_drift_db
     python3 -m thrquad.post flatness   flatness.par + rf_<k>.raw    -> gain_<k>_db ... flat_db
+    python3 -m thrquad.post lodrive    lodrive.par + rf_<level>.raw -> gain_<level>_db, low_db, high_db
 
 The .par files are written by the decks' .control blocks, one `key value` pair a line: the window
 start tw (s), flo, swap and, for upconv, fbb; for flatness the tone list fbb_<k>. Any missing file,
@@ -13,6 +14,9 @@ import os
 import sys
 
 from thrquad import raw, sideband
+
+FBB_LODRIVE = 1.25e9
+LODRIVE_WINDOW_S = 0.8e-9
 
 
 def read_par(path):
@@ -56,7 +60,7 @@ def upconv(d):
     swap = int(round(need(par, "swap", ppath)))
     out = sideband.split(t, v, need(par, "flo", ppath), need(par, "fbb", ppath), swap,
                          need(par, "tw", ppath))
-    for k in ("gain_db", "ir_db", "lo_dbc", "drift_db"):
+    for k in ("gain_db", "ir_db", "lo_dbc", "drift_db", "lo_drift_db"):
         print(f"{k} = {out[k]:.4f}")
 
 
@@ -76,6 +80,20 @@ def flatness(d):
     print(f"flat_db = {spread(gains):.4f}")
 
 
+def lodrive(d):
+    ppath = os.path.join(d, "lodrive.par")
+    par = read_par(ppath)
+    flo, tw = need(par, "flo", ppath), need(par, "tw", ppath)
+    gains = {}
+    for level in ("m6", "0", "p3"):
+        t, v = rf_wave(os.path.join(d, f"rf_{level}.raw"))
+        out = sideband.split(t, v, flo, FBB_LODRIVE, 0, tw, length=LODRIVE_WINDOW_S, drift=False)
+        gains[level] = out["gain_db"]
+        print(f"gain_{level}_db = {out['gain_db']:.4f}")
+    print(f"low_db = {gains['m6'] - gains['0']:.4f}")
+    print(f"high_db = {gains['p3'] - gains['0']:.4f}")
+
+
 def spread(values):
     """Largest less smallest."""
     if not values:
@@ -86,9 +104,10 @@ def spread(values):
 def main(argv):
     d = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if len(argv) != 2 or argv[1] not in ("upconv", "flatness"):
-            raise sideband.SplitError("usage: python3 -m thrquad.post upconv|flatness")
-        {"upconv": upconv, "flatness": flatness}[argv[1]](d)
+        benches = {"upconv": upconv, "flatness": flatness, "lodrive": lodrive}
+        if len(argv) != 2 or argv[1] not in benches:
+            raise sideband.SplitError("usage: python3 -m thrquad.post upconv|flatness|lodrive")
+        benches[argv[1]](d)
     except (raw.RawError, sideband.SplitError) as e:
         print(f"thrquad.post: {e}", file=sys.stderr)
         return 1

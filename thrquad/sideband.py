@@ -19,7 +19,8 @@ Figures (the specification's conventions, see signoff/thrquad.limits.toml):
              V^2 / (4 R) = 25 uW (-16 dBm), 50 uW (-13 dBm) for both
     ir_db    wanted over image, dB
     lo_dbc   LO over wanted, dBc
-    drift_db wanted over the window's last 0.8 ns against its first 0.8 ns, dB (R10)
+    drift_db     wanted over the window's last 0.8 ns against its first 0.8 ns, dB
+    lo_drift_db  the same for the LO
 """
 
 import numpy as np
@@ -102,4 +103,7 @@ def split(t, v, flo, fbb, swap, t0, length=WINDOW_S, drift=True):
         first = phasor(t, v, fw, t0, DRIFT_S)
         last = phasor(t, v, fw, t0 + length - DRIFT_S, DRIFT_S)
         out["drift_db"] = 20 * np.log10(abs(last) / abs(first))
+        lo_first = phasor(t, v, flo, t0, DRIFT_S)
+        lo_last = phasor(t, v, flo, t0 + length - DRIFT_S, DRIFT_S)
+        out["lo_drift_db"] = 20 * np.log10(max(abs(lo_last), 1e-30) / max(abs(lo_first), 1e-30))
     return out
