@@ -3,13 +3,14 @@
 #   make check   the tests, then `signoff run` on each configuration in signoff/ (what CI runs)
 #   make tables  remake tables/ (gm, f_T, C_be, C_bc, V_be of one npn13G2 at each corner)
 #   make probes  rewrite the generated HBT probe blocks of the whole-circuit decks
+#   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
 # Both demo and check first install the Python packages that the project imports (make deps).
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 
-.PHONY: deps demo check test probes probes-check tables signoff clean
+.PHONY: deps demo check test probes probes-check tables layout layout-png signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,10 +31,16 @@ probes-check:
 tables:
 	$(PYTHON) -m thrquad.tables
 
+layout:
+	$(PYTHON) layout/core.py build/gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py mixquad
+
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-check: deps probes-check test signoff
+check: deps probes-check test layout signoff
 
 clean:
 	rm -rf build

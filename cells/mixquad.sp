@@ -1,4 +1,4 @@
-* mixquad: the Gilbert switching quad of one mixer (the drawn core; layout/core.py draws it later).
+* mixquad: the Gilbert switching quad of one mixer (the drawn core, layout/core.py).
 *
 *   qa: lo_p -> out_p from tail_p     qb: lo_n -> out_n from tail_p
 *   qc: lo_p -> out_n from tail_n     qd: lo_n -> out_p from tail_n
@@ -25,11 +25,4 @@ xqc1 out_n lo_p tail_n gnd npn13G2 Nx=1
 xqc2 out_n lo_p tail_n gnd npn13G2 Nx=1
 xqd1 out_p lo_n tail_n gnd npn13G2 Nx=1
 xqd2 out_p lo_n tail_n gnd npn13G2 Nx=1
-* wire loads inside the quad (the drawn cell replaces them with its extraction)
-cw_lo_p lo_p gnd 3f       ; wire load estimate, 25 um (base straps of four devices)
-cw_lo_n lo_n gnd 3f       ; wire load estimate, 25 um
-cw_tail_p tail_p gnd 3f   ; wire load estimate, 25 um
-cw_tail_n tail_n gnd 3f   ; wire load estimate, 25 um
-cw_out_p out_p gnd 3f     ; wire load estimate, 25 um
-cw_out_n out_n gnd 3f     ; wire load estimate, 25 um
 .ends mixquad
