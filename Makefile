@@ -35,7 +35,7 @@ layout:
 	$(PYTHON) layout/core.py build/gds
 
 layout-png: layout
-	$(PYTHON) layout/plot.py mixquad
+	$(PYTHON) layout/plot.py mixquad lodrv
 
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -77,22 +77,4 @@ xqb2n out_n cb ca_n gnd npn13G2 Nx=1
 * mode through the estimated inductance of the vcas decoupling (R6).
 xrcb vcas cb gnd rppd w=8u l=0.65u b=0
 
-* ---- wire loads (estimate, 1 fF per 10 um, 2 fF least; two mirrored halves about 40 um wide) ----
-cw_in_p in_p gnd 3f          ; wire load estimate, 25 um (four bases and four R_B)
-cw_in_n in_n gnd 3f          ; wire load estimate, 25 um
-cw_ea1p ea1p gnd 2f          ; wire load estimate, 5 um
-cw_ea2p ea2p gnd 2f          ; wire load estimate, 5 um
-cw_ea3p ea3p gnd 2f          ; wire load estimate, 5 um
-cw_ea4p ea4p gnd 2f          ; wire load estimate, 5 um
-cw_ea1n ea1n gnd 2f          ; wire load estimate, 5 um
-cw_ea2n ea2n gnd 2f          ; wire load estimate, 5 um
-cw_ea3n ea3n gnd 2f          ; wire load estimate, 5 um
-cw_ea4n ea4n gnd 2f          ; wire load estimate, 5 um
-cw_ca_p ca_p gnd 3f          ; wire load estimate, 25 um
-cw_ca_n ca_n gnd 3f          ; wire load estimate, 25 um
-cw_cb cb gnd 3f              ; wire load estimate, 30 um (both sides' cascode bases)
-cw_out_p out_p gnd 2f        ; wire load estimate, 15 um
-cw_out_n out_n gnd 2f        ; wire load estimate, 15 um
-cw_vb_lo vb_lo gnd 4f        ; wire load estimate, 40 um
-cw_vcas vcas gnd 3f          ; wire load estimate, 30 um
 .ends lodrv
