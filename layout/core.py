@@ -9,7 +9,7 @@ import gdstk
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
 
-ACTIV, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = 1, 6, 8, 19, 10, 29, 30, 49, 50
+CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = 6, 8, 19, 10, 29, 30, 49, 50
 PIN, TEXT = 2, 25
 CUT, CUT_SPACE, CUT_MARGIN = 0.19, 0.22, 0.05
 GRID = 0.005
@@ -216,9 +216,10 @@ def lodrv():
                 cuts(cell, VIA1, x0, BASE_Y - 0.095, x1, BASE_Y + 0.095, margin=0.05)
                 cuts(cell, VIA2, x0, in_band[0], x1, in_band[1])
 
-            # emitter straight down to its R_E
+            # emitter straight down to its R_E, labelled so that benches can probe it
             top = emitter_r_y + 2.19 + 0.43
             rect(cell, METAL2, x - emitter_half, -0.7, x + emitter_half, top - 0.3)
+            cell.add(gdstk.Label(f"ea{k + 1}{net}", (x, -3.3), layer=METAL2, texttype=TEXT))
             cuts(cell, VIA1, x - emitter_half, top - 0.3, x + emitter_half, top, margin=0.05)
             cell.add(gdstk.Reference(emitter_r, (x - 2, emitter_r_y)))
             rect(cell, METAL1, x - 1.98, gnd_bus[0], x + 1.98, emitter_r_y - 0.13)
