@@ -5,13 +5,14 @@
 #   make gains   each block's share of the conversion gain, five corners, 140 to 160 GHz
 #   make iref    headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
 #   make probes  rewrite the generated HBT probe blocks of the whole-circuit decks
+#   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
 # Both demo and check first install the Python packages that the project imports (make deps).
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 
-.PHONY: deps demo check test probes probes-check tables gains iref signoff clean
+.PHONY: deps demo check test probes probes-check tables gains iref layout layout-png signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -32,16 +33,22 @@ probes-check:
 tables:
 	$(PYTHON) -m thrquad.tables
 
-gains: deps
+gains: deps layout
 	$(PYTHON) -m thrquad.gains
 
-iref: deps
+iref: deps layout
 	$(PYTHON) -m thrquad.irefsweep
+
+layout: deps
+	$(PYTHON) layout/core.py build/gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py mixquad lodrv
 
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-check: deps probes-check test signoff
+check: deps probes-check test layout signoff
 
 clean:
 	rm -rf build
