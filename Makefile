@@ -4,7 +4,7 @@
 #   make tables  remake tables/ (gm, f_T, C_be, C_bc, V_be of one npn13G2 at each corner)
 #   make gains   each block's share of the conversion gain, five corners, 140 to 160 GHz
 #   make iref    headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
-#   make probes  rewrite the generated HBT probe blocks of the whole-circuit decks
+#   make probes  rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 #   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
 # Both demo and check first install the Python packages that the project imports (make deps).
 
@@ -25,10 +25,10 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 probes:
-	$(PYTHON) -m thrquad.probes benches/upconv.sp thrquad xdut $(TOP_PORTS)
+	$(PYTHON) -m thrquad.probes benches/upconv_probes.inc thrquad xdut $(TOP_PORTS)
 
 probes-check:
-	$(PYTHON) -m thrquad.probes --check benches/upconv.sp thrquad xdut $(TOP_PORTS)
+	$(PYTHON) -m thrquad.probes --check benches/upconv_probes.inc thrquad xdut $(TOP_PORTS)
 
 tables:
 	$(PYTHON) -m thrquad.tables

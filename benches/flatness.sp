@@ -8,7 +8,7 @@ flatness: thrquad, whole circuit, gain at three tone frequencies with the LO at 
 * (1, 2 and 5 whole cycles; 600 of the LO). Figures (thrquad/post.py flatness): gain_<k>_db and
 * flat_db, the largest less the smallest gain.
 
-.param fbb=0.25e9 swap=0 iref_ua=100 tw=2n flo=150e9 dio=0 dqo=0
+.param fbb=0.25e9 swap=0 iref_ua=100 tw=1n flo=150e9 dio=0 dqo=0
 .csparam c_flo={flo}
 .csparam c_tw={tw}
 * data are kept from 10 ps before the window, so that its first point is inside them

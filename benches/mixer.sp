@@ -1,7 +1,9 @@
 mixer: the I mixer in the whole circuit, driven by the LO chain's own level, Q tone off
 * The whole circuit with its specification sources at {flo}, the I tone on and the Q tone off, so
 * that the I mixer sees the LO level, baseband drive and load that the IP gives it at this corner.
-* A 0.8 ns window (one tone cycle) after 1 ns of settling; every figure is from the schematic.
+* A 0.8 ns window (one tone cycle) after 1 ns of settling. The quad's instances carry the names
+* of its extraction (x0, x1: qa; x2, x3: qc; x4, x5: qb; x6, x7: qd), so this deck runs on the
+* drawn quad only, not with --schematic.
 *   vlo_pk_mv      LO at the I quad bases, pk differential
 *   vbb_pk_mv      tone at the lower-pair bases, pk differential
 *   id_bb_ma       lower pair's differential signal current (i_p - i_n), pk
@@ -22,14 +24,15 @@ mixer: the I mixer in the whole circuit, driven by the LO chain's own level, Q t
 
 .control
 set num_threads=1
-save v(xdut.xmixi.qb_p) v(xdut.xmixi.qb_n) v(xdut.bbi_op) v(xdut.bbi_on) v(xdut.mix_p) v(xdut.mix_n)
-+ v(xdut.xmixi.ct_p) v(xdut.xmixi.ct_n) v(xdut.xmixi.xlow.lep) v(xdut.xmixi.xlow.len)
+save v(xdut.xmixi.qq_p) v(xdut.xmixi.qq_n) v(xdut.bbi_op) v(xdut.bbi_on) v(xdut.mix_p) v(xdut.mix_n)
++ v(xdut.xmixi.cq_p) v(xdut.xmixi.cq_n) v(xdut.xmixi.ct_p) v(xdut.xmixi.ct_n)
++ v(xdut.xmixi.oq_p) v(xdut.xmixi.oq_n) v(xdut.xmixi.xlow.lep) v(xdut.xmixi.xlow.len)
 + v(xdut.xmixi.xlow.gndi) v(xdut.xbbi.ep) v(xdut.xbbi.en) v(xdut.xbbi.gndi) v(xdut.xbbi.pbp)
 + v(xdut.xbbi.pbn)
-+ @q.xdut.xmixi.xquad.xqa1.qnpn13g2[ic] @q.xdut.xmixi.xquad.xqa2.qnpn13g2[ic]
-+ @q.xdut.xmixi.xquad.xqb1.qnpn13g2[ic] @q.xdut.xmixi.xquad.xqb2.qnpn13g2[ic]
-+ @q.xdut.xmixi.xquad.xqc1.qnpn13g2[ic] @q.xdut.xmixi.xquad.xqc2.qnpn13g2[ic]
-+ @q.xdut.xmixi.xquad.xqd1.qnpn13g2[ic] @q.xdut.xmixi.xquad.xqd2.qnpn13g2[ic]
++ @q.xdut.xmixi.xquad.x0.qnpn13g2[ic] @q.xdut.xmixi.xquad.x1.qnpn13g2[ic]
++ @q.xdut.xmixi.xquad.x4.qnpn13g2[ic] @q.xdut.xmixi.xquad.x5.qnpn13g2[ic]
++ @q.xdut.xmixi.xquad.x2.qnpn13g2[ic] @q.xdut.xmixi.xquad.x3.qnpn13g2[ic]
++ @q.xdut.xmixi.xquad.x6.qnpn13g2[ic] @q.xdut.xmixi.xquad.x7.qnpn13g2[ic]
 + @q.xdut.xmixi.xlow.xqlp1.qnpn13g2[ic] @q.xdut.xmixi.xlow.xqlp2.qnpn13g2[ic]
 + @q.xdut.xmixi.xlow.xqlp3.qnpn13g2[ic] @q.xdut.xmixi.xlow.xqlp4.qnpn13g2[ic]
 + @q.xdut.xmixi.xlow.xqlp5.qnpn13g2[ic] @q.xdut.xmixi.xlow.xqlp6.qnpn13g2[ic]
@@ -43,20 +46,20 @@ let n = length(t) - 1
 let t = t[0,n-1]
 
 * quad output and lower-pair currents
-let ia1 = @q.xdut.xmixi.xquad.xqa1.qnpn13g2[ic]
-let ia2 = @q.xdut.xmixi.xquad.xqa2.qnpn13g2[ic]
-let ib1 = @q.xdut.xmixi.xquad.xqb1.qnpn13g2[ic]
-let ib2 = @q.xdut.xmixi.xquad.xqb2.qnpn13g2[ic]
-let ic1 = @q.xdut.xmixi.xquad.xqc1.qnpn13g2[ic]
-let ic2 = @q.xdut.xmixi.xquad.xqc2.qnpn13g2[ic]
-let id1 = @q.xdut.xmixi.xquad.xqd1.qnpn13g2[ic]
-let id2 = @q.xdut.xmixi.xquad.xqd2.qnpn13g2[ic]
+let ia1 = @q.xdut.xmixi.xquad.x0.qnpn13g2[ic]
+let ia2 = @q.xdut.xmixi.xquad.x1.qnpn13g2[ic]
+let ib1 = @q.xdut.xmixi.xquad.x4.qnpn13g2[ic]
+let ib2 = @q.xdut.xmixi.xquad.x5.qnpn13g2[ic]
+let ic1 = @q.xdut.xmixi.xquad.x2.qnpn13g2[ic]
+let ic2 = @q.xdut.xmixi.xquad.x3.qnpn13g2[ic]
+let id1 = @q.xdut.xmixi.xquad.x6.qnpn13g2[ic]
+let id2 = @q.xdut.xmixi.xquad.x7.qnpn13g2[ic]
 let iod = (ia1 + ia2 + id1 + id2 - ib1 - ib2 - ic1 - ic2)[0,n-1]
 let ilp = @q.xdut.xmixi.xlow.xqlp1.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp2.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp3.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp4.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp5.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp6.qnpn13g2[ic]
 let iln = @q.xdut.xmixi.xlow.xqln1.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln2.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln3.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln4.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln5.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln6.qnpn13g2[ic]
 let idl = (ilp - iln)[0,n-1]
 let vbb = (v(xdut.bbi_op) - v(xdut.bbi_on))[0,n-1]
-let vlo = (v(xdut.xmixi.qb_p) - v(xdut.xmixi.qb_n))[0,n-1]
+let vlo = (v(xdut.xmixi.qq_p) - v(xdut.xmixi.qq_n))[0,n-1]
 
 * amplitudes at exact bins: 2 |mean(x exp(-j w t))|
 let w = 2*pi*($&c_flo + 1.25e9)
@@ -84,19 +87,19 @@ end
 let iqpkma = iqpk*1000
 
 * quad V_ce and V_bc over the window
-let qvce = vecmax((v(xdut.mix_p) - v(xdut.xmixi.ct_p))[0,n-1])
-let x = vecmax((v(xdut.mix_n) - v(xdut.xmixi.ct_p))[0,n-1])
+let qvce = vecmax((v(xdut.xmixi.oq_p) - v(xdut.xmixi.cq_p))[0,n-1])
+let x = vecmax((v(xdut.xmixi.oq_n) - v(xdut.xmixi.cq_p))[0,n-1])
 let qvce = x > qvce ? x : qvce
-let x = vecmax((v(xdut.mix_p) - v(xdut.xmixi.ct_n))[0,n-1])
+let x = vecmax((v(xdut.xmixi.oq_p) - v(xdut.xmixi.cq_n))[0,n-1])
 let qvce = x > qvce ? x : qvce
-let x = vecmax((v(xdut.mix_n) - v(xdut.xmixi.ct_n))[0,n-1])
+let x = vecmax((v(xdut.xmixi.oq_n) - v(xdut.xmixi.cq_n))[0,n-1])
 let qvce = x > qvce ? x : qvce
-let qvbc = vecmax((v(xdut.xmixi.qb_p) - v(xdut.mix_p))[0,n-1])
-let x = vecmax((v(xdut.xmixi.qb_n) - v(xdut.mix_n))[0,n-1])
+let qvbc = vecmax((v(xdut.xmixi.qq_p) - v(xdut.xmixi.oq_p))[0,n-1])
+let x = vecmax((v(xdut.xmixi.qq_n) - v(xdut.xmixi.oq_n))[0,n-1])
 let qvbc = x > qvbc ? x : qvbc
-let x = vecmax((v(xdut.xmixi.qb_p) - v(xdut.mix_n))[0,n-1])
+let x = vecmax((v(xdut.xmixi.qq_p) - v(xdut.xmixi.oq_n))[0,n-1])
 let qvbc = x > qvbc ? x : qvbc
-let x = vecmax((v(xdut.xmixi.qb_n) - v(xdut.mix_p))[0,n-1])
+let x = vecmax((v(xdut.xmixi.qq_n) - v(xdut.xmixi.oq_p))[0,n-1])
 let qvbc = x > qvbc ? x : qvbc
 
 * lower pair and buffer pair: V_bc and tail V_ds over the tone cycle

@@ -1,12 +1,12 @@
 mixquad_commute: quad commutation at 150 GHz with ideal tails and the mixer's LO network
-* Bench edge: the tails are ideal current sources (3.5 mA a side with a 1 mA pk differential tone
+* Bench edge: the tails are ideal current sources (2.0 mA a side with a 1 mA pk differential tone
 * at 1.25 GHz), the collectors sit on vdd through 0 V sense sources, and the LO comes from 100 ohm
 * a side through the mixer's DC blocks and 33 pH shunt inductors to vlocm = vdd - 0.1 V. The
 * open-circuit LO is set for about 160 mV pk differential at the bases at tt.
 * eta is the wanted sideband of the differential collector current over (4/pi) times the tail
 * tone, lo_ua the LO feed-through current with balanced tails, vlo_pk_mv the LO at the bases.
 .param vlo_oc = 0.195
-.param itail = 3.5m
+.param itail = 2.0m
 
 vcc vcc 0 {vdd}
 vlocm vlocm 0 {vdd - 0.1}

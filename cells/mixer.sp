@@ -57,7 +57,20 @@ cw_gndi gndi gnd 2f
 
 .subckt mixer bb_p bb_n lo_p lo_n out_p out_n vcc gnd vbn_lv vlocm
 xlow bb_p bb_n ct_p ct_n vcc gnd vbn_lv mixlow
-xquad qb_p qb_n ct_p ct_n out_p out_n gnd mixquad
+xquad qq_p qq_n cq_p cq_n oq_p oq_n gnd mixquad
+* routes to the drawn quad's ports (10 pH a via stack, 0.5 pH/um, Q = 15)
+lqp qb_p qq1p 17.5p
+rqp qq1p qq_p 1.1
+lqn qb_n qq1n 17.5p
+rqn qq1n qq_n 1.1
+ltp ct_p cq1p 17.5p
+rtp cq1p cq_p 1.1
+ltn ct_n cq1n 17.5p
+rtn cq1n cq_n 1.1
+lop oq_p oq1p 25p
+rop oq1p out_p 1.57
+lon oq_n oq1n 25p
+ron oq1n out_n 1.57
 * LO DC blocks: the hybrid carries no DC
 xcbp lo_p qb_p cap_cmim w=13u l=13u
 xcbn lo_n qb_n cap_cmim w=13u l=13u

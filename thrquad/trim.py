@@ -127,7 +127,7 @@ def window(path, tw):
 
 
 def run(d, header, netlist):
-    tw = 2e-9
+    tw = 1e-9
     deck = os.path.join(d, "trim.sp")
     with open(deck, "w") as f:
         f.write(deck_text(header, netlist))
