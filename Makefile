@@ -4,6 +4,7 @@
 #   make tables  remake tables/ (gm, f_T, C_be, C_bc, V_be of one npn13G2 at each corner)
 #   make gains   each block's share of the conversion gain, five corners, 140 to 160 GHz
 #   make iref    headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
+#   make leakterms  each mismatch term of the LO leakage alone, tt, 10 samples
 #   make probes  rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 #   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
 # Both demo and check first install the Python packages that the project imports (make deps).
@@ -12,7 +13,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 
-.PHONY: deps demo check test probes probes-check tables gains iref layout layout-png signoff clean
+.PHONY: deps demo check test probes probes-check tables gains iref leakterms layout layout-png signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,6 +39,9 @@ gains: deps layout
 
 iref: deps layout
 	$(PYTHON) -m thrquad.irefsweep
+
+leakterms: deps layout
+	$(PYTHON) -m thrquad.leakterms
 
 layout: deps
 	$(PYTHON) layout/core.py build/gds
