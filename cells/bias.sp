@@ -10,7 +10,7 @@
 *   vlocm   vcc - 0.10 V: a rppd drop from vcc carrying a mirrored sink current (quad bases)
 *   vcas    vcc/2 + V_be: equal rppd halves around two diodes (R7); the cascode node sits near
 *           vcc/2 (about 0.1 V under it: the cascodes run at a higher current density than the diodes)
-*   vb_lo   beta-helper line of the LO driver: replica of one lower instance at 1.25 mA (R5)
+*   vb_lo   beta-helper line of the LO driver: replica of one lower instance at 1.25 mA
 *   vb_rf   beta-helper line of the RF buffer: reference npn13G2 at 1.0 mA, half an instance (R5)
 *
 * MOS: hv devices wherever a branch may see more than 1.2 V; lv NMOS only for the tail reference.
@@ -86,9 +86,9 @@ rd3 d3r gnd 0.63
 
 * ---- vb_lo: beta-helper reference of the LO driver ----------------------------------------
 * The reference is a replica of ONE lower instance of lodrv: the same npn13G2 at the same
-* 1.25 mA, the same R_E = 160 ohm (rppd w=4u l=2.19u) and R_B = 1 kohm (w=1u l=3.58u). Equal
-* current density: each of the 8 instances copies it 1:1 at every corner. (A 1:10 copy at Nx=1
-* misses by the V_T*ln(10) between the two densities, doc/failures.md.) A 520 ohm collector
+* 1.25 mA, the same R_E = 100 ohm (rppd w=8u l=2.81u) and R_B = 1 kohm (w=1u l=3.58u). Equal
+* current density: each of the 6 driver instances copies it 1:1 at every corner. (A 1:10 copy at
+* Nx=1 misses by the V_T*ln(10) between the two densities, doc/failures.md.) A 520 ohm collector
 * resistor (w=2u l=3.73u) puts its V_ce near the stage's 1.0 V; a cascode on vcas did that more
 * exactly, but its V_bc reached 0.35 V at fast_hot (upconv's vbc_max probe).
 * (tables tt vce 1.2 row 1.25 mA: V_be 0.887 V, fT 321 GHz)
@@ -96,9 +96,9 @@ rd3 d3r gnd 0.63
 xmp2 xl pg vcc vcc sg13_hv_pmos w=500u l=1u ng=50 ad=150p as=150p pd=1030u ps=1030u
 xrcl xl cl gnd rppd w=2u l=3.73u b=0
 xqrl cl bl el gnd npn13G2 Nx=1
-xrerl el gnd gnd rppd w=4u l=2.19u b=0
+xrerl el gnd gnd rppd w=8u l=2.81u b=0
 xrbrl vb_lo bl gnd rppd w=1u l=3.58u b=0
-* helper: carries the stage's base currents (8 x 1.25 mA / beta) and its 50 uA sink, 60 to 90 uA;
+* helper: carries the stage's base currents (6 x 1.25 mA / beta) and its 50 uA sink, 55 to 80 uA;
 * 5 kohm in its collector (w=1u l=19u) keeps its V_ce near 1.4 V at fast_cold (1.6 V without) and
 * its V_bc negative at slow_hot
 xrhl vcc hl gnd rppd w=1u l=19u b=0

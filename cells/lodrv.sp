@@ -1,98 +1,91 @@
-* lodrv: quasi-differential cascode LO driver of thrquad, the core drawn by layout/core.py.
-* (architecture.md "Blocks": LO driver; design-review R5, R7, R12.)
-*
-* Per side: four common-emitter npn13G2 (Nx=1, one mismatch draw each) at 1.25 mA DC, each
-* with its own emitter resistor R_E and base resistor R_B from the beta-helper line vb_lo,
-* under two common-base npn13G2 at 2.5 mA whose bases sit on vcas (cascode node at about
-* vcc/2, R7). No tail: the two sides share only bias lines (quasi-differential), 10 mA in all.
-*
-* Bias (R5): the line vb_lo is held by a replica of ONE lower instance (same npn13G2 at the
-* same 1.25 mA, same R_E and R_B, its own cascode on vcas so that its V_ce and self-heating
-* match) fed 1.25 mA from IREF. Equal current density makes V_be, beta and the ohmic drops
-* cancel at every corner: each instance copies the reference current 1:1 (8 instances).
-* A 250 uA reference (ratio 10 at Nx=1) does not: V_be(2.5 mA) - V_be(0.25 mA) moves from
-* 0.089 to 0.148 V over corners (tables vce 1.2) and the current spread -15 %/+18 % even with
-* R_E = 100 ohm (doc/failures.md).
-*
-* R_E = 160 ohm per instance: 0.2 V at 1.25 mA, about 3 x the device's terminal 1/g_m. At
-* 150 GHz (about fT/2) a device's own transadmittance follows fT (266 to 490 GHz over corners);
-* the resistor holds the stage's to -1.9/+1.4 dB (17.3 mS a side at tt; it was -2.2/+1.7 dB with
-* 40 ohm). It keeps the junction swing small (no rectification, R12), and costs only gain, which
-* the LO has to spare (the LO stage's input is terminated in 9.6 ohm a side to set the level).
-* Lower device V_bc stays <= 0.15 V at slow_cold (base 1.17 V, collector 1.03 V).
+* lodrv: LO driver core of thrquad, drawn as two mirrored halves by layout/core.py.
+* A quasi-differential cascode (no tail, the two sides share only their bias lines) drives a
+* current-steering output pair. The pair's tail is a fixed copy of IREF and the pair is switched
+* from cutoff, so that its output follows the tail current more than the drive. Chokes, DC blocks,
+* terminations and large decoupling are in lostage.sp.
 
-* The collectors (out_p, out_n) get their chokes to vcc and their DC blocks one level up
-* (lostage.sp), as do the input DC blocks and the decoupling of vb_lo and vcas.
-* vcc is not used inside the core (kept for the common port list of the LO stage).
-*
-* rppd: R = 260 ohm/sq * l/w + about 70 ohm*um / w for its two contacts (kit card).
+.subckt lodrv in_p in_n dr_p dr_n pb_p pb_n out_p out_n vcc gnd vb_lo vcas vbn_hv
 
-.subckt lodrv in_p in_n out_p out_n vcc gnd vb_lo vcas
-
-* ---- lower devices, + side ---------------------------------------------------------------
-* 1.25 mA each: tables tt vce 1.2 row 1.25 mA, fT 321 GHz, gm 17.3 mS (terminal), C_be 6.7 fF;
-* V_ce 0.8 to 1.1 V: up to 1.4 mW, 16 K: self-heating kept on (the replica heats alike).
+* driver, + side
+* 1.25 mA each with the vb_lo replica's own R_E and R_B, so each copies it 1:1
 xqa1p ca_p in_p ea1p gnd npn13G2 Nx=1
 xqa2p ca_p in_p ea2p gnd npn13G2 Nx=1
 xqa3p ca_p in_p ea3p gnd npn13G2 Nx=1
-xqa4p ca_p in_p ea4p gnd npn13G2 Nx=1
-* R_E = 160 ohm (w=4u l=2.19u: 142.4 + 17.5 ohm), the replica's own value
-xrea1p ea1p gnd gnd rppd w=4u l=2.19u b=0
-xrea2p ea2p gnd gnd rppd w=4u l=2.19u b=0
-xrea3p ea3p gnd gnd rppd w=4u l=2.19u b=0
-xrea4p ea4p gnd gnd rppd w=4u l=2.19u b=0
-* R_B = 1 kohm (w=1u l=3.58u), the replica's own value: I_B*R_B <= 8 mV at beta 160 (slow_hot),
-* matched by the replica; four in parallel shunt the input by 250 ohm a side
+xrea1p ea1p gnd gnd rppd w=8u l=2.81u b=0
+xrea2p ea2p gnd gnd rppd w=8u l=2.81u b=0
+xrea3p ea3p gnd gnd rppd w=8u l=2.81u b=0
 xrba1p vb_lo in_p gnd rppd w=1u l=3.58u b=0
 xrba2p vb_lo in_p gnd rppd w=1u l=3.58u b=0
 xrba3p vb_lo in_p gnd rppd w=1u l=3.58u b=0
-xrba4p vb_lo in_p gnd rppd w=1u l=3.58u b=0
+xqb1p dr_p cb ca_p gnd npn13G2 Nx=1
+xqb2p dr_p cb ca_p gnd npn13G2 Nx=1
 
-* ---- lower devices, - side (mirror of the + side) ------------------------------------------
+* driver, - side
 xqa1n ca_n in_n ea1n gnd npn13G2 Nx=1
 xqa2n ca_n in_n ea2n gnd npn13G2 Nx=1
 xqa3n ca_n in_n ea3n gnd npn13G2 Nx=1
-xqa4n ca_n in_n ea4n gnd npn13G2 Nx=1
-xrea1n ea1n gnd gnd rppd w=4u l=2.19u b=0
-xrea2n ea2n gnd gnd rppd w=4u l=2.19u b=0
-xrea3n ea3n gnd gnd rppd w=4u l=2.19u b=0
-xrea4n ea4n gnd gnd rppd w=4u l=2.19u b=0
+xrea1n ea1n gnd gnd rppd w=8u l=2.81u b=0
+xrea2n ea2n gnd gnd rppd w=8u l=2.81u b=0
+xrea3n ea3n gnd gnd rppd w=8u l=2.81u b=0
 xrba1n vb_lo in_n gnd rppd w=1u l=3.58u b=0
 xrba2n vb_lo in_n gnd rppd w=1u l=3.58u b=0
 xrba3n vb_lo in_n gnd rppd w=1u l=3.58u b=0
-xrba4n vb_lo in_n gnd rppd w=1u l=3.58u b=0
+xqb1n dr_n cb ca_n gnd npn13G2 Nx=1
+xqb2n dr_n cb ca_n gnd npn13G2 Nx=1
 
-* ---- cascode devices ---------------------------------------------------------------------
-* 2.5 mA each, two a side (<= 3 mA, the card's range; fewer than the lower ones to keep the
-* output capacitance low): tables tt vce 1.2 row 2.5 mA, fT 351 GHz, C_bc 1.85 fF;
-* V_ce = vcc/2 + swing <= 1.45 V at fast_hot (R7); 3 mW: self-heating on.
-xqb1p out_p cb ca_p gnd npn13G2 Nx=1
-xqb2p out_p cb ca_p gnd npn13G2 Nx=1
-xqb1n out_n cb ca_n gnd npn13G2 Nx=1
-xqb2n out_n cb ca_n gnd npn13G2 Nx=1
-* one base node for both sides: the differential mode finds a virtual ground there, with no
-* resistance or inductance in its path (a base resistance per side raised the cascode's emitter
-* impedance into resonance with the ~35 fF of node ca and made the gain swing with fT, see
-* doc/failures.md). A 30 ohm stopper (w=8u l=0.65u: 21.1 + 8.8 ohm) to vcas damps the common
-* mode through the estimated inductance of the vcas decoupling (R6).
+* cascode base
+* one node for both sides, so the differential mode sees a virtual ground with no R or L in it;
+* the 30 ohm stopper to vcas damps the common mode against the vcas decoupling
 xrcb vcas cb gnd rppd w=8u l=0.65u b=0
 
-* ---- wire loads (estimate, 1 fF per 10 um, 2 fF least; two mirrored halves about 40 um wide) ----
-cw_in_p in_p gnd 3f          ; wire load estimate, 25 um (four bases and four R_B)
-cw_in_n in_n gnd 3f          ; wire load estimate, 25 um
-cw_ea1p ea1p gnd 2f          ; wire load estimate, 5 um
-cw_ea2p ea2p gnd 2f          ; wire load estimate, 5 um
-cw_ea3p ea3p gnd 2f          ; wire load estimate, 5 um
-cw_ea4p ea4p gnd 2f          ; wire load estimate, 5 um
-cw_ea1n ea1n gnd 2f          ; wire load estimate, 5 um
-cw_ea2n ea2n gnd 2f          ; wire load estimate, 5 um
-cw_ea3n ea3n gnd 2f          ; wire load estimate, 5 um
-cw_ea4n ea4n gnd 2f          ; wire load estimate, 5 um
-cw_ca_p ca_p gnd 3f          ; wire load estimate, 25 um
-cw_ca_n ca_n gnd 3f          ; wire load estimate, 25 um
-cw_cb cb gnd 3f              ; wire load estimate, 30 um (both sides' cascode bases)
-cw_out_p out_p gnd 2f        ; wire load estimate, 15 um
-cw_out_n out_n gnd 2f        ; wire load estimate, 15 um
-cw_vb_lo vb_lo gnd 4f        ; wire load estimate, 40 um
-cw_vcas vcas gnd 3f          ; wire load estimate, 30 um
+* output pair
+* ac-coupled from the driver (blocks in lostage) with its bases on pbias = vcc - 0.45 V, low
+* enough for V_bc with a 0.4 V base swing and high enough for V_ce at fast_cold
+xqop out_p pb_p ce gnd npn13G2 Nx=1
+xqon out_n pb_n ce gnd npn13G2 Nx=1
+xrbp pbias pb_p gnd rppd w=1u l=3.58u b=0
+xrbn pbias pb_n gnd rppd w=1u l=3.58u b=0
+xrpb vcc pbias gnd rppd w=1u l=17.04u b=0
+xmpb pbias vbn_hv gnd gnd sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+
+* base clamp
+* anti-parallel junctions hold the pair's base drive near one V_be differential at the fast
+* corners, where the driver has the most gain
+xqdp pb_p pb_p pb_n gnd npn13G2 Nx=1
+xqdn pb_n pb_n pb_p gnd npn13G2 Nx=1
+
+* tail, 2 mA in two halves
+* on vbn_hv, a fixed IREF copy: vbn_lv (V_be/R) would fall about 12 % from cold to hot, on top
+* of the pair's own loss at slow_hot. 200 ohm keeps the drain capacitance off the common node,
+* which swings at twice the LO.
+xrtp ce tp gnd rppd w=2u l=1.27u b=0
+xrtn ce tn gnd rppd w=2u l=1.27u b=0
+xmtp tp vbn_hv gnd gnd sg13_hv_nmos w=100u l=1u ng=10 ad=30p as=30p pd=206u ps=206u
+xmtn tn vbn_hv gnd gnd sg13_hv_nmos w=100u l=1u ng=10 ad=30p as=30p pd=206u ps=206u
+
+* wire loads
+cw_in_p in_p gnd 3f
+cw_in_n in_n gnd 3f
+cw_ea1p ea1p gnd 2f
+cw_ea2p ea2p gnd 2f
+cw_ea3p ea3p gnd 2f
+cw_ea1n ea1n gnd 2f
+cw_ea2n ea2n gnd 2f
+cw_ea3n ea3n gnd 2f
+cw_ca_p ca_p gnd 2f
+cw_ca_n ca_n gnd 2f
+cw_cb cb gnd 3f
+cw_dr_p dr_p gnd 2f
+cw_dr_n dr_n gnd 2f
+cw_pb_p pb_p gnd 2f
+cw_pb_n pb_n gnd 2f
+cw_pbias pbias gnd 2f
+cw_out_p out_p gnd 2f
+cw_out_n out_n gnd 2f
+cw_ce ce gnd 2f
+cw_tp tp gnd 2f
+cw_tn tn gnd 2f
+cw_vb_lo vb_lo gnd 3f
+cw_vcas vcas gnd 3f
+cw_vbn_hv vbn_hv gnd 3f
 .ends lodrv
