@@ -6,7 +6,9 @@ lo_swing: LO chain from the lo pin to the quad bases of both mixers, transient a
 * Ideal sources only at the IP's edge: supply, LO from 50 ohm, baseband DC from 50 ohm, IREF.
 *
 * Figures (schematic): vlo_i_mv, vlo_q_mv: fundamental at the quad bases, pk differential;
-* phase_err_deg: phase(I) - phase(Q) - 90 (Q lags I by 90 when 0); amp_err_db: 20 log(I/Q).
+* phase_err_deg: phase(I) - phase(Q) - 90 (Q lags I by 90 when 0); amp_err_db: 20 log(I/Q);
+* level_db: 20 log of vlo_i_mv over its value with 0 dBm of LO, from a second run when alo is not
+* 0.632 V (alo = 0.3170 and 0.8929 V are -6 and +3 dBm available).
 * Window: settle 0.4 ns, then 0.2 ns (28, 30, 32 whole cycles at 140, 150, 160 GHz); the
 * fundamental by projection on cos and sin over the window (linearized at 0.1 ps).
 
@@ -18,6 +20,7 @@ lo_swing: LO chain from the lo pin to the quad bases of both mixers, transient a
 .nodeset v(iref)=1.1 v(vbn_hv)=1.1 v(vbn_lv)=0.48 v(vcas)=2.05 v(vlocm)=2.26 v(vb_rf)=1.04
 + v(vb_lo)=1.17
 .csparam c_flo={flo}
+.csparam c_alo={alo}
 
 .include ../cells/passive/match_lo.sp
 .include ../cells/passive/balun_lo.sp
@@ -36,7 +39,7 @@ vlo los 0 dc 0 sin(0 {alo} {flo})
 rlo los lo 50
 xmatch lo lom 0 match_lo
 xbal lom lb_p lb_n 0 balun_lo
-xlo lb_p lb_n ld_p ld_n vcc 0 vb_lo vcas lostage
+xlo lb_p lb_n ld_p ld_n vcc 0 vb_lo vcas vbn_hv lostage
 xhyb ld_p ld_n li_p li_n lq_p lq_n 0 hybrid
 
 * ---- baseband pins at 2.4 V from 50 ohm a side, no tones -------------------------------
@@ -83,5 +86,21 @@ echo "vlo_i_mv = $&vlo_i_mv"
 echo "vlo_q_mv = $&vlo_q_mv"
 echo "phase_err_deg = $&phase_err_deg"
 echo "amp_err_db = $&amp_err_db"
+
+* level against 0 dBm
+set vlo_s = "$&vlo_i_mv"
+let level_db = 0
+if abs($&c_alo - 0.632) > 0.001
+  alterparam alo=0.632
+  reset
+  tran 0.1p 0.6n 0.4n 0.1p
+  linearize v(xmi.qb_p) v(xmi.qb_n)
+  let w = 2*pi*$&c_flo
+  let vr = v(xmi.qb_p) - v(xmi.qb_n)
+  let cr = 2*mean(vr*cos(w*time))
+  let sr = 2*mean(vr*sin(w*time))
+  let level_db = 20*log10($vlo_s/(1000*sqrt(cr*cr + sr*sr)))
+end
+echo "level_db = $&level_db"
 .endc
 .end

@@ -1,4 +1,4 @@
-lodrv_bias: the LO driver's DC current with and without the LO, and its cascode V_ce (R5, R7, R12)
+lodrv_bias: the LO driver's DC current with and without the LO, and its devices' V_ce and V_bc
 * lo pin (0 dBm available from 50 ohm) -> match_lo -> balun_lo -> lostage -> hybrid -> the LO
 * ports of the I and Q mixers (mixer.sp with its leaf mixquad), loaded as in thrquad: the
 * mixers' baseband inputs from bbbuf (pins at the 2.4 V common mode from 50 ohm a side, no
@@ -9,10 +9,9 @@ lodrv_bias: the LO driver's DC current with and without the LO, and its cascode 
 * stage's supply pin is fed through a 0 V probe (vpr), which carries both sides' collector current
 * (the chokes are all that lostage feeds from vcc).
 * Figures (schematic): idrv_lo_ma, idrv_nolo_ma: mean over 0.2 ns (linearized at 0.1 ps) after
-* a 0.4 ns settle, with
-* the LO at 0 dBm and with it off; idrv_ratio = idrv_lo / idrv_nolo; vce_top_max_v and
-* vce_bot_max_v: the highest V_ce of the cascode's upper and lower devices over that window with
-* the LO applied (terminals of the devices at the core's nets, both sides).
+* a 0.4 ns settle, with the LO at 0 dBm and with it off; idrv_ratio = idrv_lo / idrv_nolo;
+* vce_max_v and vbc_max_v: the highest V_ce and terminal V_bc of any HBT of the core over that
+* window with the LO applied (driver, cascode, output pair; the clamp junctions have V_bc = 0).
 
 .param flo=150e9 alo=0.632
 * Convergence aids: the operating point failed at fast_cold and slow_cold (NaN in the
@@ -41,7 +40,7 @@ rlo los lo 50
 xmatch lo lom 0 match_lo
 xbal lom lb_p lb_n 0 balun_lo
 vpr vcc vccl 0
-xlo lb_p lb_n ld_p ld_n vccl 0 vb_lo vcas lostage
+xlo lb_p lb_n ld_p ld_n vccl 0 vb_lo vcas vbn_hv lostage
 xhyb ld_p ld_n li_p li_n lq_p lq_n 0 hybrid
 
 * ---- baseband pins at 2.4 V from 50 ohm a side, no tones -------------------------------
@@ -63,15 +62,33 @@ rrf rf 0 50
 
 .control
 set noaskquit
-save i(vpr) v(xlo.cp) v(xlo.cn) v(xlo.xcore.ca_p) v(xlo.xcore.ca_n) v(xlo.xcore.ea1p) v(xlo.xcore.ea1n)
+save i(vpr) v(xlo.bp) v(xlo.bn) v(xlo.dp) v(xlo.dn) v(xlo.pp) v(xlo.pn) v(xlo.op) v(xlo.on)
++ v(xlo.xcore.ca_p) v(xlo.xcore.ca_n) v(xlo.xcore.cb) v(xlo.xcore.ce)
++ v(xlo.xcore.ea1p) v(xlo.xcore.ea2p) v(xlo.xcore.ea3p) v(xlo.xcore.ea1n) v(xlo.xcore.ea2n) v(xlo.xcore.ea3n)
 tran 0.1p 0.6n 0.4n 0.1p
-linearize i(vpr) v(xlo.cp) v(xlo.cn) v(xlo.xcore.ca_p) v(xlo.xcore.ca_n) v(xlo.xcore.ea1p) v(xlo.xcore.ea1n)
+linearize i(vpr) v(xlo.bp) v(xlo.bn) v(xlo.dp) v(xlo.dn) v(xlo.pp) v(xlo.pn) v(xlo.op) v(xlo.on)
++ v(xlo.xcore.ca_p) v(xlo.xcore.ca_n) v(xlo.xcore.cb) v(xlo.xcore.ce)
++ v(xlo.xcore.ea1p) v(xlo.xcore.ea2p) v(xlo.xcore.ea3p) v(xlo.xcore.ea1n) v(xlo.xcore.ea2n) v(xlo.xcore.ea3n)
 let ilo = mean(i(vpr))
-let vtop = max(vecmax(v(xlo.cp) - v(xlo.xcore.ca_p)), vecmax(v(xlo.cn) - v(xlo.xcore.ca_n)))
-let vbot = max(vecmax(v(xlo.xcore.ca_p) - v(xlo.xcore.ea1p)), vecmax(v(xlo.xcore.ca_n) - v(xlo.xcore.ea1n)))
+
+* driver, cascode, output pair
+let vce_bot = vecmax(v(xlo.xcore.ca_p) - v(xlo.xcore.ea1p))
+let vce_bot = max(vce_bot, vecmax(v(xlo.xcore.ca_p) - v(xlo.xcore.ea2p)))
+let vce_bot = max(vce_bot, vecmax(v(xlo.xcore.ca_p) - v(xlo.xcore.ea3p)))
+let vce_bot = max(vce_bot, vecmax(v(xlo.xcore.ca_n) - v(xlo.xcore.ea1n)))
+let vce_bot = max(vce_bot, vecmax(v(xlo.xcore.ca_n) - v(xlo.xcore.ea2n)))
+let vce_bot = max(vce_bot, vecmax(v(xlo.xcore.ca_n) - v(xlo.xcore.ea3n)))
+let vce_top = max(vecmax(v(xlo.dp) - v(xlo.xcore.ca_p)), vecmax(v(xlo.dn) - v(xlo.xcore.ca_n)))
+let vce_out = max(vecmax(v(xlo.op) - v(xlo.xcore.ce)), vecmax(v(xlo.on) - v(xlo.xcore.ce)))
+let vce_clamp = vecmax(abs(v(xlo.pp) - v(xlo.pn)))
+let vce_max_v = max(max(vce_bot, vce_top), max(vce_out, vce_clamp))
+let vbc_bot = max(vecmax(v(xlo.bp) - v(xlo.xcore.ca_p)), vecmax(v(xlo.bn) - v(xlo.xcore.ca_n)))
+let vbc_top = max(vecmax(v(xlo.xcore.cb) - v(xlo.dp)), vecmax(v(xlo.xcore.cb) - v(xlo.dn)))
+let vbc_out = max(vecmax(v(xlo.pp) - v(xlo.op)), vecmax(v(xlo.pn) - v(xlo.on)))
+let vbc_max_v = max(max(vbc_bot, vbc_top), vbc_out)
 let idrv_lo_ma = ilo*1000
-echo "vce_top_max_v = $&vtop"
-echo "vce_bot_max_v = $&vbot"
+echo "vce_max_v = $&vce_max_v"
+echo "vbc_max_v = $&vbc_max_v"
 echo "idrv_lo_ma = $&idrv_lo_ma"
 * values survive the next run as variables, not vectors
 set ilo_s = "$&idrv_lo_ma"

@@ -1,19 +1,16 @@
-* lostage: the LO driver core (lodrv) with its chokes, DC blocks, input terminations and decoupling.
+* lostage: the LO driver core (lodrv) with its chokes, DC blocks and decoupling.
 * The inputs come AC-coupled from balun_lo, the outputs go AC-coupled to the hybrid (about 115 ohm a
 * side). Inductors are ideal with a series R for Q = 15 at 150 GHz (the kit has none). Every
 * decoupling branch carries the estimated series inductance ldec, and the core's ground return
 * carries lgnd, each with its R for Q = 15 (0.0628 ohm per pH).
 
-.subckt lostage in_p in_n out_p out_n vcc gnd vb_lo vcas vbn_hv ldec=15p lgnd=15p lchd=30p lcho=80p rterm=1e6
+.subckt lostage in_p in_n out_p out_n vcc gnd vb_lo vcas vbn_hv ldec=15p lgnd=15p
 
 xcore bp bn dp dn pp pn op on vrr gc vbl vcs vbh lodrv
 
 * core ground return
 lgc gc gcr {max(lgnd,1f)}
 rgc gcr gnd {max(6.283e10*lgnd,1m)}
-
-rtp in_p 0 {rterm}
-rtn in_n 0 {rterm}
 
 * input dc blocks
 xcip in_p bp cap_cmim w=11.5u l=11.5u
@@ -24,12 +21,14 @@ lvr vcc vr 20p
 rvr vr vrr 1.26
 
 * driver chokes
-* fed from vdl, 0.25 V under vcc, which sets the output pair's base level
-lchdp vdl chdp {lchd}
-rchdp chdp dp {6.283e10*lchd}
-lchdn vdl chdn {lchd}
-rchdn chdn dn {6.283e10*lchd}
-xrdd vrr vdl gnd rppd w=20u l=0.2u b=0
+* 30 pH tunes the pair's base and clamp capacitance above the band at the slow corners, so the
+* driver's gain falls at the fast corners where the devices have more; 13 ohm in the feed drops
+* 0.1 V to keep the cascode's V_ce under 1.5 V at fast_cold
+lchdp vdl chdp 30p
+rchdp chdp dp 1.88
+lchdn vdl chdn 30p
+rchdn chdn dn 1.88
+xrdd vrr vdl gnd rppd w=20u l=0.73u b=0
 xcdd vdl ddc cap_cmim w=20u l=20u
 xrddc ddc ddl gnd rppd w=60u l=0.2u b=0
 ldd ddl ddr {max(ldec,1f)}
@@ -40,10 +39,10 @@ xcpp dp pp cap_cmim w=8u l=8u
 xcpn dn pn cap_cmim w=8u l=8u
 
 * output chokes
-lchop vcl chop {lcho}
-rchop chop op {6.283e10*lcho}
-lchon vcl chon {lcho}
-rchon chon on {6.283e10*lcho}
+lchop vcl chop 65p
+rchop chop op 4.08
+lchon vcl chon 65p
+rchon chon on 4.08
 xrdo vrr vcl gnd rppd w=20u l=0.2u b=0
 xcdo vcl doc cap_cmim w=20u l=20u
 xrdoc doc dol gnd rppd w=60u l=0.2u b=0

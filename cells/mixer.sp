@@ -49,6 +49,9 @@ xquad qb_p qb_n ct_p ct_n out_p out_n gnd mixquad
 * LO DC blocks: the hybrid carries no DC
 xcbp lo_p qb_p cap_cmim w=13u l=13u
 xcbn lo_n qb_n cap_cmim w=13u l=13u
+* 400 ohm across the quad bases (rppd w=2u l=2.81u) holds the port's real part while the quads'
+* own input moves with f_T and with the LO level; the driver's fixed tail current then sets the level
+xrlo qb_p qb_n gnd rppd w=2u l=2.81u b=0
 * shunt inductors to vlocm: 33 pH, R = 2.07 ohm for Q = 15 at 150 GHz (ideal L, kit has none)
 lshp qb_p lsp 33p
 rshp lsp vlm 2.07
