@@ -21,11 +21,11 @@ xdut iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias
 
 * the cascode node of the stages: vcc/2 (a bench source standing for the cascode device)
 vcn vcn 0 {vdd/2}
-* LO-driver replica: rppd 160 ohm (w=4u l=2.19u) and 1 kohm (w=1u l=3.58u) as in lodrv
+* LO-driver instance: rppd 100 ohm (w=8u l=2.81u) and 1 kohm (w=1u l=3.58u) as in lodrv
 vmlo vcn clo 0
 xqlo clo blo elo 0 npn13G2 Nx=1
 xrblo vb_lo blo 0 rppd w=1u l=3.58u b=0
-xrelo elo 0 0 rppd w=4u l=2.19u b=0
+xrelo elo 0 0 rppd w=8u l=2.81u b=0
 * RF-buffer replica: rppd 25 ohm (w=10u l=0.69u) and 250 ohm (w=2u l=1.65u)
 vmrf vcn crf 0
 xqrf crf brf erf 0 npn13G2 Nx=1

@@ -48,12 +48,12 @@ rbip bbs bip 50
 rbin bbs bin 50
 rbqp bbs bqp 50
 rbqn bbs bqn 50
-xbbi bip bin mi_p mi_n vcc 0 vbn_lv vbn_hv bbbuf
-xbbq bqp bqn mq_p mq_n vcc 0 vbn_lv vbn_hv bbbuf
+xbbi bip bin mi_p mi_n vcc 0 vbn_lv bbbuf
+xbbq bqp bqn mq_p mq_n vcc 0 vbn_lv bbbuf
 
 * ---- the two mixers, their shared collectors, inter, RF buffer and 50 ohm ------------------
-xmi mi_p mi_n li_p li_n mx_p mx_n 0 vbn_lv vlocm mixer
-xmq mq_p mq_n lq_p lq_n mx_p mx_n 0 vbn_lv vlocm mixer
+xmi mi_p mi_n li_p li_n mx_p mx_n vcc 0 vbn_lv vlocm mixer
+xmq mq_p mq_n lq_p lq_n mx_p mx_n vcc 0 vbn_lv vlocm mixer
 xint mx_p mx_n rb_p rb_n vcc 0 inter
 xrfb rb_p rb_n ro_p ro_n vcc 0 vb_rf vcas rfbuf
 xbrf ro_p ro_n rf 0 balun_rf
@@ -61,12 +61,12 @@ rrf rf 0 50
 
 .control
 set noaskquit
-save v(xmi.qb_p) v(xmi.qb_n) v(xmq.qb_p) v(xmq.qb_n)
+save v(xmi.qq_p) v(xmi.qq_n) v(xmq.qq_p) v(xmq.qq_n)
 tran 0.1p 0.6n 0.4n 0.1p
-linearize v(xmi.qb_p) v(xmi.qb_n) v(xmq.qb_p) v(xmq.qb_n)
+linearize v(xmi.qq_p) v(xmi.qq_n) v(xmq.qq_p) v(xmq.qq_n)
 let w = 2*pi*$&c_flo
-let vi = v(xmi.qb_p) - v(xmi.qb_n)
-let vq = v(xmq.qb_p) - v(xmq.qb_n)
+let vi = v(xmi.qq_p) - v(xmi.qq_n)
+let vq = v(xmq.qq_p) - v(xmq.qq_n)
 let ci = 2*mean(vi*cos(w*time))
 let si = 2*mean(vi*sin(w*time))
 let cq = 2*mean(vq*cos(w*time))
@@ -94,9 +94,9 @@ if abs($&c_alo - 0.632) > 0.001
   alterparam alo=0.632
   reset
   tran 0.1p 0.6n 0.4n 0.1p
-  linearize v(xmi.qb_p) v(xmi.qb_n)
+  linearize v(xmi.qq_p) v(xmi.qq_n)
   let w = 2*pi*$&c_flo
-  let vr = v(xmi.qb_p) - v(xmi.qb_n)
+  let vr = v(xmi.qq_p) - v(xmi.qq_n)
   let cr = 2*mean(vr*cos(w*time))
   let sr = 2*mean(vr*sin(w*time))
   let level_db = 20*log10($vlo_s/(1000*sqrt(cr*cr + sr*sr)))

@@ -49,12 +49,12 @@ rbip bbs bip 50
 rbin bbs bin 50
 rbqp bbs bqp 50
 rbqn bbs bqn 50
-xbbi bip bin mi_p mi_n vcc 0 vbn_lv vbn_hv bbbuf
-xbbq bqp bqn mq_p mq_n vcc 0 vbn_lv vbn_hv bbbuf
+xbbi bip bin mi_p mi_n vcc 0 vbn_lv bbbuf
+xbbq bqp bqn mq_p mq_n vcc 0 vbn_lv bbbuf
 
 * ---- the two mixers, their shared collectors, inter, RF buffer and 50 ohm ------------------
-xmi mi_p mi_n li_p li_n mx_p mx_n 0 vbn_lv vlocm mixer
-xmq mq_p mq_n lq_p lq_n mx_p mx_n 0 vbn_lv vlocm mixer
+xmi mi_p mi_n li_p li_n mx_p mx_n vcc 0 vbn_lv vlocm mixer
+xmq mq_p mq_n lq_p lq_n mx_p mx_n vcc 0 vbn_lv vlocm mixer
 xint mx_p mx_n rb_p rb_n vcc 0 inter
 xrfb rb_p rb_n ro_p ro_n vcc 0 vb_rf vcas rfbuf
 xbrf ro_p ro_n rf 0 balun_rf

@@ -20,7 +20,7 @@ vlo los 0 dc 0 sin(0 {alo} {flo})
 rlo los lo 50
 xmatch lo lom 0 match_lo
 xbal lom lb_p lb_n 0 balun_lo
-xlo lb_p lb_n ld_p ld_n vcc 0 vb_lo vcas lostage
+xlo lb_p lb_n ld_p ld_n vcc 0 vb_lo vcas vbn_hv lostage
 
 * hybrid port impedance
 rhp ld_p 0 115

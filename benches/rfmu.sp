@@ -6,7 +6,7 @@ rfmu: stability of the RF buffer, mixed-mode mu from its 4-port S-parameters, 1 
 * R6: the estimated inductance of every decoupling branch (ldec) and of every ground return
 * (lgnd) of the buffer is swept over 0, 20, 40 and 60 pH each, 16 runs of .sp in one session.
 * Each run writes rfmu.<ldec_pH>.<lgnd_pH>.dat (wrdata of S_1_1 ... S_4_4);
-* benches/rfmu_post.py converts each to the differential and common-mode two-ports with
+* thrquad/mupost.py converts each to the differential and common-mode two-ports with
 * thrquad/mu.py and prints mu_min, mu_dm_min, mu_cm_min (schematic). It fails on a missing or
 * garbled file.
 

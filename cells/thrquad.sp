@@ -16,7 +16,7 @@ xbbq bbq_p bbq_n bbq_op bbq_on vcc gnd vbn_lv bbbuf
 * LO chain
 xmlo lo lo_m gnd match_lo
 xblo lo_m lod_p lod_n gnd balun_lo
-xlos lod_p lod_n loh_p loh_n vcc gnd vb_lo vcas lostage
+xlos lod_p lod_n loh_p loh_n vcc gnd vb_lo vcas vbn_hv lostage
 xhyb loh_p loh_n lo0_p lo0_n lo90_p lo90_n gnd hybrid
 
 * mixers

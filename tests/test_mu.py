@@ -1,4 +1,4 @@
-"""Tests of thrquad/mu.py and benches/rfmu_post.py on S-parameters of known answer."""
+"""Tests of thrquad/mu.py and thrquad/mupost.py on S-parameters of known answer."""
 
 import os
 import subprocess
@@ -149,7 +149,7 @@ SWEEP = [0, 20, 40, 60]
 
 def run_post(d):
     env = dict(os.environ, SIGNOFF_DIR=str(d))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "rfmu_post.py")],
+    return subprocess.run([sys.executable, "-m", "thrquad.mupost", "rfmu"],
                           capture_output=True, text=True, env=env, cwd=ROOT)
 
 
