@@ -3,7 +3,7 @@
 One ngspice session a sample (signoff command bench, cell = every leaf cell): the whole circuit of
 benches/whole_circuit.inc (as upconv runs it) at 150 GHz, in ngspice's pipe mode, so that the sample's mismatch is drawn once.
 
-  1. zero run: offsets 0. From the RF window: the LO phasor L0, and the two sidebands, which give
+  1. zero run: offsets 0, one 0.8 ns window (one tone cycle). From it: the LO phasor L0, and the two sidebands, which give
      the chain's complex gain of each channel (below).
   2. solve: the real offsets d_I, d_Q (differential, open-circuit, volts) that cancel L0.
   3. verify run: the same session with the offsets applied (alterparam, reset); prints lo_dbc.
@@ -34,6 +34,7 @@ FBB = 1.25e9
 A_DIFF = 2 * 70.71e-3          # open-circuit differential tone amplitude of the bench (peak)
 PH_I, PH_Q = 90.0, 0.0         # the sources' SIN phases at swap = 0 (degrees)
 D_MAX = 50e-3                  # the port's trim range, differential
+ZERO_WINDOW_S = 0.8e-9         # one tone cycle, 120 LO cycles
 
 
 class TrimError(Exception):
@@ -115,14 +116,14 @@ class Session:
         self.p.wait(timeout=60)
 
 
-def window(path, tw):
+def window(path, tw, length):
     names, data = raw.read(path)
     if "time" not in data or "v(rf)" not in data:
         raise raw.RawError(f"{path}: needs time and v(rf), has {names}")
     t, v = data["time"], data["v(rf)"]
-    usb = sideband.phasor(t, v, FLO + FBB, tw, sideband.WINDOW_S)
-    lsb = sideband.phasor(t, v, FLO - FBB, tw, sideband.WINDOW_S)
-    lo = sideband.phasor(t, v, FLO, tw, sideband.WINDOW_S)
+    usb = sideband.phasor(t, v, FLO + FBB, tw, length)
+    lsb = sideband.phasor(t, v, FLO - FBB, tw, length)
+    lo = sideband.phasor(t, v, FLO, tw, length)
     return usb, lsb, lo
 
 
@@ -131,17 +132,20 @@ def run(d, header, netlist):
     deck = os.path.join(d, "trim.sp")
     with open(deck, "w") as f:
         f.write(deck_text(header, netlist))
-    tran = f"tran 0.2p {tw + 4e-9:.4g} {tw - 10e-12:.4g} 0.2p"
+    # the zero run needs only the phasors, so one tone cycle will do; the verify run gives the
+    # figure and reads the specification's 4 ns window
+    tran_zero = f"tran 0.2p {tw + ZERO_WINDOW_S:.4g} {tw - 10e-12:.4g} 0.2p"
+    tran = f"tran 0.2p {tw + sideband.WINDOW_S:.4g} {tw - 10e-12:.4g} 0.2p"
     with open(os.path.join(d, "trim.log"), "w") as log:
         s = Session(deck, log)
         try:
-            s.do("set filetype=binary", "save v(rf)", tran, "write rf_zero.raw v(rf)")
-            usb, lsb, l0 = window(os.path.join(d, "rf_zero.raw"), tw)
+            s.do("set filetype=binary", "save v(rf)", tran_zero, "write rf_zero.raw v(rf)")
+            usb, lsb, l0 = window(os.path.join(d, "rf_zero.raw"), tw, ZERO_WINDOW_S)
             g_i, g_q = channel_gains(usb, lsb, A_DIFF, theta(PH_I), theta(PH_Q))
             d_i, d_q = offsets(l0, g_i, g_q)
             s.do(f"alterparam dio={d_i:.6e}", f"alterparam dqo={d_q:.6e}", "reset", tran,
                  "write rf_trim.raw v(rf)")
-            usb1, _, l1 = window(os.path.join(d, "rf_trim.raw"), tw)
+            usb1, _, l1 = window(os.path.join(d, "rf_trim.raw"), tw, sideband.WINDOW_S)
         finally:
             s.close()
     print(f"lo0_dbc = {20 * np.log10(abs(l0) / abs(usb)):.3f}")
