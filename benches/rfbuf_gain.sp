@@ -1,45 +1,56 @@
 rfbuf_gain: inter + rfbuf + balun_rf, driven by a current source standing for the mixers
-* The mixers' output is an ideal differential current source between mix_p and mix_n (standing for
-* the two mixers' wanted current: 0.9 mA pk nominal, architecture.md "Level and gain budget").
-* Their collector capacitance and DC current are four npn13G2 a side with the bases on vlocm and
-* the emitters fed by ideal 1.25 mA sinks (standing for the mixers' lower pairs).
-* Bias from cells/bias.sp with the bench's ideal 100 uA IREF. Load: 50 ohm at rf.
-* Prints (schematic):
-*   zt_rf_ohm     |V(rf) / i_mix| at 150 GHz, transimpedance to the 50 ohm port (.ac)
-*   zt_flat_db    max - min of |zt| over 140 to 160 GHz (.ac)
-*   gi_in_db      current into the buffer over the mixers' current at 150 GHz (inter's gain)
-*   gp_rf_db      power gain of rfbuf + balun_rf at 150 GHz: P(rf) over the power into the buffer
-*   pout_dbm      P(rf) for 0.9 mA pk of mixer current at 150 GHz (.ac)
-*   oip3_rf_dbm   two tones 149.75 / 150.25 GHz, 0.25 mA pk each: fundamental + (fund - IM3)/2,
-*                 the lower of both IM3 products, from one 4 ns coherent window (transient)
-*   p1db_dbm      output power where the 150 GHz gain has fallen 1 dB (staircase of drive, transient)
-*   vce_max_v     highest V_ce of the buffer's upper devices during the two-tone window
+* The mixers' wanted current is an ideal differential source between mix_p and mix_n (0.9 mA pk
+* nominal). Their collectors are eight npn13G2 a side with the bases on vlocm and ideal 0.875 mA
+* emitter sinks (the lower pairs' 3.5 mA tails), plus the mixers' own 3 fF of wire each. Bias from
+* cells/bias.sp with an ideal 100 uA IREF. Load: 50 ohm at rf.
+* zt is |V(rf)| over the mixers' differential current; oip3_rf_dbm comes from two 0.25 mA pk tones
+* at 149.75 and 150.25 GHz in one coherent 4 ns window, p1db_dbm from a staircase of drive, and
+* vce_max_v is the upper devices' highest V_ce in the two-tone window. vmix_pk_v is the highest
+* swing at mix_p over 140 to 160 GHz for 0.9 mA pk.
 
 vcc vcc 0 {vdd}
 iref vcc iref dc 100u
 xb iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias
 
-* quads stand-in, 4 a side (two mixers, two devices of each quad a side)
+* quad collectors, eight a side
 xqa1 mix_p vlocm ea1 0 npn13G2 Nx=1
 xqa2 mix_p vlocm ea2 0 npn13G2 Nx=1
 xqa3 mix_p vlocm ea3 0 npn13G2 Nx=1
 xqa4 mix_p vlocm ea4 0 npn13G2 Nx=1
+xqa5 mix_p vlocm ea5 0 npn13G2 Nx=1
+xqa6 mix_p vlocm ea6 0 npn13G2 Nx=1
+xqa7 mix_p vlocm ea7 0 npn13G2 Nx=1
+xqa8 mix_p vlocm ea8 0 npn13G2 Nx=1
 xqb1 mix_n vlocm eb1 0 npn13G2 Nx=1
 xqb2 mix_n vlocm eb2 0 npn13G2 Nx=1
 xqb3 mix_n vlocm eb3 0 npn13G2 Nx=1
 xqb4 mix_n vlocm eb4 0 npn13G2 Nx=1
-ia1 ea1 0 1.25m
-ia2 ea2 0 1.25m
-ia3 ea3 0 1.25m
-ia4 ea4 0 1.25m
-ib1 eb1 0 1.25m
-ib2 eb2 0 1.25m
-ib3 eb3 0 1.25m
-ib4 eb4 0 1.25m
+xqb5 mix_n vlocm eb5 0 npn13G2 Nx=1
+xqb6 mix_n vlocm eb6 0 npn13G2 Nx=1
+xqb7 mix_n vlocm eb7 0 npn13G2 Nx=1
+xqb8 mix_n vlocm eb8 0 npn13G2 Nx=1
+ia1 ea1 0 0.875m
+ia2 ea2 0 0.875m
+ia3 ea3 0 0.875m
+ia4 ea4 0 0.875m
+ia5 ea5 0 0.875m
+ia6 ea6 0 0.875m
+ia7 ea7 0 0.875m
+ia8 ea8 0 0.875m
+ib1 eb1 0 0.875m
+ib2 eb2 0 0.875m
+ib3 eb3 0 0.875m
+ib4 eb4 0 0.875m
+ib5 eb5 0 0.875m
+ib6 eb6 0 0.875m
+ib7 eb7 0 0.875m
+ib8 eb8 0 0.875m
+cw_mix_p mix_p 0 6f
+cw_mix_n mix_n 0 6f
 
 * the mixers' wanted current: AC 1 A for .ac; two tones or a staircase for the transients
 .param a2t=0.25m
-isig mix_n mix_p dc 0 ac 1 sin(0 {a2t} 149.75e9) 
+isig mix_n mix_p dc 0 ac 1 sin(0 {a2t} 149.75e9)
 isig2 mix_n mix_p dc 0 sin(0 {a2t} 150.25e9)
 
 * staircase of drive for p1db: 22 steps of 1.5 dB from 0.3 mA pk, 0.25 ns each (off: ast = 0)
@@ -77,17 +88,26 @@ let gi = mag(iin)
 meas ac gp150 find gp at=150e9
 meas ac gi150 find gi at=150e9
 let zt_rf_ohm = zt150
+let zt140_ohm = zt140
+let zt150_ohm = zt150
+let zt160_ohm = zt160
 let zmx = vecmax(zt[8,32])
 let zmn = vecmin(zt[8,32])
 let zt_flat_db = 20*log10(zmx/zmn)
 let gi_in_db = 20*log10(gi150)
 let gp_rf_db = 10*log10(gp150)
 let pout_dbm = 10*log10(0.5*(0.9e-3*zt150)^2/50/1e-3)
+let vmx = mag(v(mix_p))*0.9e-3
+let vmix_pk_v = vecmax(vmx[8,32])
 echo "zt_rf_ohm = $&zt_rf_ohm"
+echo "zt140_ohm = $&zt140_ohm"
+echo "zt150_ohm = $&zt150_ohm"
+echo "zt160_ohm = $&zt160_ohm"
 echo "zt_flat_db = $&zt_flat_db"
 echo "gi_in_db = $&gi_in_db"
 echo "gp_rf_db = $&gp_rf_db"
 echo "pout_dbm = $&pout_dbm"
+echo "vmix_pk_v = $&vmix_pk_v"
 
 * two tones, one coherent 4 ns window after 0.6 ns
 tran 0.05p 4.6n 0.6n 0.1p

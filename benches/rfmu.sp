@@ -1,14 +1,11 @@
 rfmu: stability of the RF buffer, mixed-mode mu from its 4-port S-parameters, 1 to 400 GHz
-* The RF buffer alone between four 50 ohm ports (in_p, in_n, out_p, out_n: ports 1 to 4), biased
-* from cells/bias.sp with the bench's ideal 100 uA IREF. The output ports reach the collectors
-* through ideal 1 nF DC blocks (a fixture: 0.16 ohm at 1 GHz; the collectors keep their own
-* feed from vcc inside the buffer). The inputs need none (the buffer's input is AC-coupled).
-* R6: the estimated inductance of every decoupling branch (ldec) and of every ground return
-* (lgnd) of the buffer is swept over 0, 20, 40 and 60 pH each, 16 runs of .sp in one session.
-* Each run writes rfmu.<ldec_pH>.<lgnd_pH>.dat (wrdata of S_1_1 ... S_4_4);
-* benches/rfmu_post.py converts each to the differential and common-mode two-ports with
-* thrquad/mu.py and prints mu_min, mu_dm_min, mu_cm_min (schematic). It fails on a missing or
-* garbled file.
+* The buffer alone between four 50 ohm ports (in_p, in_n, out_p, out_n as ports 1 to 4), biased
+* from cells/bias.sp with an ideal 100 uA IREF. The output ports reach the collectors through
+* ideal 1 nF DC blocks, a fixture (the collectors keep their own feed); the inputs need none.
+* The estimated inductance of every decoupling branch (ldec) and ground return (lgnd) is swept
+* over 0, 20, 40 and 60 pH each, 16 runs of .sp in one session. Each run writes
+* rfmu.<ldec_pH>.<lgnd_pH>.dat, which benches/rfmu_post.py reduces to the differential and
+* common-mode two-ports and prints mu_min, mu_dm_min and mu_cm_min.
 
 vcc vcc 0 {vdd}
 iref vcc iref dc 100u

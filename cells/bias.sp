@@ -11,7 +11,7 @@
 *   vcas    vcc/2 + V_be: equal rppd halves around two diodes (R7); the cascode node sits near
 *           vcc/2 (about 0.1 V under it: the cascodes run at a higher current density than the diodes)
 *   vb_lo   beta-helper line of the LO driver: replica of one lower instance at 1.25 mA (R5)
-*   vb_rf   beta-helper line of the RF buffer: reference npn13G2 at 1.0 mA, half an instance (R5)
+*   vb_rf   beta-helper line of the RF buffer: reference npn13G2 at 1.0 mA, half an instance
 *
 * MOS: hv devices wherever a branch may see more than 1.2 V; lv NMOS only for the tail reference.
 * Junction areas of a device of total width W in ng fingers: ad = as = 0.3u*W (0.3 um of
@@ -108,14 +108,19 @@ xmnhl vb_lo vbn_hv gnd gnd sg13_hv_nmos w=5u l=1u ng=1 ad=1.5p as=1.5p pd=10.6u 
 xccl xl gnd cap_cmim w=12u l=12u
 
 * ---- vb_rf: beta-helper reference of the RF buffer ----------------------------------------
-* The same at half of one RF-buffer instance: 1.0 mA against 2.0 mA (R_E = 25 ohm, R_B = 250 ohm):
-* R_Er = 102 ohm (w=8u l=2.87u), R_Br = 500 ohm (w=2u l=3.6u), set on rfbuf_bias (12 mA at tt)
+* One npn13G2 at 1.0 mA stands for one lower instance of rfbuf at 2.0 mA (an Nx=1 device at
+* equal density would cost 2 mA of bias). The instance sees its 25 ohm ballast and a third of its
+* side's return (10 ohm and the choke's 18.8 ohm, for three instances): 111 ohm of emitter
+* resistance, 0.22 V. R_Er = 2 x 111 ohm plus 44 mV / 1 mA for V_be(2 mA) - V_be(1 mA) at tt, set
+* on rfbuf_bias to 280 ohm (w=8u l=8.35u); the V_be step moves 33 to 55 mV over the corners,
+* which costs +-4 % of current. R_Br = 12 x R_B = 1.2 kohm (w=2u l=8.96u) drops the same
+* base-current voltage as six instances through R_B.
 xmp3 xr pg vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=120p as=120p pd=824u ps=824u
-* R_cr 450 ohm (w=2u l=3.2u) in the collector for the same reason
+* R_cr 450 ohm (w=2u l=3.2u) in the collector for the same reason as in vb_lo
 xrcr xr cr gnd rppd w=2u l=3.2u b=0
 xqrr cr br er gnd npn13G2 Nx=1
-xrerr er gnd gnd rppd w=8u l=2.87u b=0
-xrbrr vb_rf br gnd rppd w=2u l=3.6u b=0
+xrerr er gnd gnd rppd w=8u l=8.35u b=0
+xrbrr vb_rf br gnd rppd w=2u l=8.96u b=0
 * helper collector resistor 5 kohm (w=1u l=19u), as for vb_lo: V_ce 1.52 V at tt and 1.62 V at
 * fast_cold without it (upconv)
 xrhr vcc hr gnd rppd w=1u l=19u b=0
