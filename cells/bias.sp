@@ -109,17 +109,17 @@ xccl xl gnd cap_cmim w=12u l=12u
 
 * ---- vb_rf: beta-helper reference of the RF buffer ----------------------------------------
 * One npn13G2 at 1.0 mA stands for one lower instance of rfbuf at 2.0 mA (an Nx=1 device at
-* equal density would cost 2 mA of bias). The instance sees its 25 ohm ballast and a third of its
-* side's return (10 ohm and the choke's 18.8 ohm, for three instances): 111 ohm of emitter
-* resistance, 0.22 V. R_Er = 2 x 111 ohm plus 44 mV / 1 mA for V_be(2 mA) - V_be(1 mA) at tt, set
-* on rfbuf_bias to 280 ohm (w=8u l=8.35u); the V_be step moves 33 to 55 mV over the corners,
-* which costs +-4 % of current. R_Br = 12 x R_B = 1.2 kohm (w=2u l=8.96u) drops the same
+* equal density would cost 2 mA of bias). The instance sees its 15 ohm ballast and a third of its
+* side's return (5 ohm and the choke's 18.8 ohm, for three instances): 86 ohm of emitter
+* resistance, 0.17 V. R_Er = 2 x 86 ohm plus 44 mV / 1 mA for V_be(2 mA) - V_be(1 mA) at tt, set
+* on rfbuf_bias to 233 ohm (w=8u l=6.9u). The V_be step moves from 33 to 55 mV over the corners,
+* which costs about 4 % of current. R_Br = 12 x R_B = 1.2 kohm (w=2u l=8.96u) drops the same
 * base-current voltage as six instances through R_B.
 xmp3 xr pg vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=120p as=120p pd=824u ps=824u
 * R_cr 450 ohm (w=2u l=3.2u) in the collector for the same reason as in vb_lo
 xrcr xr cr gnd rppd w=2u l=3.2u b=0
 xqrr cr br er gnd npn13G2 Nx=1
-xrerr er gnd gnd rppd w=8u l=8.35u b=0
+xrerr er gnd gnd rppd w=8u l=6.9u b=0
 xrbrr vb_rf br gnd rppd w=2u l=8.96u b=0
 * helper collector resistor 5 kohm (w=1u l=19u), as for vb_lo: V_ce 1.52 V at tt and 1.62 V at
 * fast_cold without it (upconv)

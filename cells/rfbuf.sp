@@ -26,25 +26,26 @@ xq1p3 m_p bl e1p3 gnd npn13G2 Nx=1
 xq1n1 m_n bl e1n1 gnd npn13G2 Nx=1
 xq1n2 m_n bl e1n2 gnd npn13G2 Nx=1
 xq1n3 m_n bl e1n3 gnd npn13G2 Nx=1
-* 25 ohm ballast each (w=8u l=0.5u): the three instances share an emitter node and a base node,
-* and 50 mV of ballast keeps the electrothermal loop gain near 0.3
-xrbp1 e1p1 e_p gnd rppd w=8u l=0.5u b=0
-xrbp2 e1p2 e_p gnd rppd w=8u l=0.5u b=0
-xrbp3 e1p3 e_p gnd rppd w=8u l=0.5u b=0
-xrbn1 e1n1 e_n gnd rppd w=8u l=0.5u b=0
-xrbn2 e1n2 e_n gnd rppd w=8u l=0.5u b=0
-xrbn3 e1n3 e_n gnd rppd w=8u l=0.5u b=0
+* 15 ohm ballast each (w=8u l=0.2u) against current hogging, as the three instances share an
+* emitter node and a base node
+xrbp1 e1p1 e_p gnd rppd w=8u l=0.2u b=0
+xrbp2 e1p2 e_p gnd rppd w=8u l=0.2u b=0
+xrbp3 e1p3 e_p gnd rppd w=8u l=0.2u b=0
+xrbn1 e1n1 e_n gnd rppd w=8u l=0.2u b=0
+xrbn2 e1n2 e_n gnd rppd w=8u l=0.2u b=0
+xrbn3 e1n3 e_n gnd rppd w=8u l=0.2u b=0
 
 * emitter returns
-* 300 pH chokes (283 ohm at 150 GHz against an emitter input near 15 ohm) and 10 ohm of rppd
-* (w=20u l=0.5u). The emitters sit at 0.18 V, low enough that vb_rf plus the helper's V_be
-* leaves the bias cell's PMOS source 0.3 V at slow_cold.
+* 300 pH chokes (283 ohm at 150 GHz against an emitter input near 15 ohm) and 5 ohm of rppd
+* (w=40u l=0.5u). The emitters sit near 0.14 V. Any more drop raises vb_rf, which forward-biases
+* the lower base-collector junctions (0.21 V at slow_cold with 0.22 V of drop) and starves the
+* bias cell's PMOS source.
 lep e_p lep1 300p
 rlep lep1 lep2 18.8
-xrep lep2 ge gnd rppd w=20u l=0.5u b=0
+xrep lep2 ge gnd rppd w=40u l=0.5u b=0
 len e_n len1 300p
 rlen len1 len2 18.8
-xren len2 ge gnd rppd w=20u l=0.5u b=0
+xren len2 ge gnd rppd w=40u l=0.5u b=0
 * one return for both sides, so differential current does not cross it
 lg ge ger {max(lgnd,1f)}
 rg ger gnd {max(6.283e10*lgnd,1m)}
