@@ -91,14 +91,14 @@ let zt_rf_ohm = zt150
 let zt140_ohm = zt140
 let zt150_ohm = zt150
 let zt160_ohm = zt160
-let zmx = vecmax(zt[8,32])
-let zmn = vecmin(zt[8,32])
+let zmx = vecmax(zt[10,30])
+let zmn = vecmin(zt[10,30])
 let zt_flat_db = 20*log10(zmx/zmn)
 let gi_in_db = 20*log10(gi150)
 let gp_rf_db = 10*log10(gp150)
 let pout_dbm = 10*log10(0.5*(0.9e-3*zt150)^2/50/1e-3)
 let vmx = mag(v(mix_p))*0.9e-3
-let vmix_pk_v = vecmax(vmx[8,32])
+let vmix_pk_v = vecmax(vmx[10,30])
 echo "zt_rf_ohm = $&zt_rf_ohm"
 echo "zt140_ohm = $&zt140_ohm"
 echo "zt150_ohm = $&zt150_ohm"

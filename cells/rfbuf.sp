@@ -39,7 +39,9 @@ xrbn3 e1n3 e_n gnd rppd w=8u l=0.2u b=0
 * 300 pH chokes (283 ohm at 150 GHz against an emitter input near 15 ohm) and 5 ohm of rppd
 * (w=40u l=0.5u). The emitters sit near 0.14 V. Any more drop raises vb_rf, which forward-biases
 * the lower base-collector junctions (0.21 V at slow_cold with 0.22 V of drop) and starves the
-* bias cell's PMOS source.
+* bias cell's PMOS source. The bias reference counts the chokes' 18.8 ohm, which is the Q = 15
+* model's R. A drawn spiral has less DC resistance, so the current must be checked again on the
+* extracted chokes.
 lep e_p lep1 300p
 rlep lep1 lep2 18.8
 xrep lep2 ge gnd rppd w=40u l=0.5u b=0
