@@ -5,6 +5,7 @@
 #   make gains   each block's share of the conversion gain, five corners, 140 to 160 GHz
 #   make iref    headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
 #   make leakterms  each mismatch term of the LO leakage alone, tt, 10 samples
+#   make crossings  each block's shortest bench at the crossed corners (signoff/crossings)
 #   make probes  rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 #   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
 # Both demo and check first install the Python packages that the project imports (make deps).
@@ -13,7 +14,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 
-.PHONY: deps demo check test probes probes-check tables gains iref leakterms layout layout-png signoff clean
+.PHONY: deps demo check test probes probes-check tables gains iref leakterms crossings layout layout-png signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -42,6 +43,9 @@ iref: deps layout
 
 leakterms: deps layout
 	$(PYTHON) -m thrquad.leakterms
+
+crossings: deps layout
+	$(PYTHON) -m thrquad.crossings
 
 layout: deps
 	$(PYTHON) layout/core.py build/gds
