@@ -1,12 +1,8 @@
 bbbuf_ac: small-signal gain and bandwidth of bbbuf loaded by the mixer's lower pair
-* Bench edge (ideal sources allowed there): supply {vdd}, IREF 100 uA into the bias cell, and the
-* baseband source: 50 ohm per side from a 2.4 V common mode, AC 1 V differential open-circuit.
-* DUT: bbbuf -> mixer (lower pair, quad, shunt Ls, DC blocks); bias lines from cells/bias.sp.
-* The mixer's LO ports see 100 ohm per side to gnd (the hybrid's impedance, AC only), and its
-* collectors a stand-in of the interstage: per side an ideal L to vcc with 100 ohm across it.
-* Figures: gain_db (pins in_p-in_n to out_p-out_n, 1.25 GHz), f3db_ghz (-3 dB from 100 MHz),
-* droop_db (250 MHz over 1.25 GHz), peaking_db (highest gain over the 100 MHz gain), out_cm_v, the bbbuf pair's worst terminal V_bc and its tails'
-* least V_ds, and the lower pair's V_bc and tail V_ds (all from .op, schematic).
+* bbbuf into the mixer's lower pair, from 50 ohm a side on 2.4 V, AC 1 V differential open
+* circuit. The mixer's LO ports see 100 ohm a side and its collectors an L to vcc with 100 ohm
+* across. Figures: gain_db at 1.25 GHz, f3db_ghz (from the 100 MHz gain), droop_db (250 MHz over
+* 1.25 GHz), peaking_db, and the operating point's out_cm_v and V_bc and V_ds.
 .include ../cells/mixer.sp
 
 vcc vcc 0 {vdd}

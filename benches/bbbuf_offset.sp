@@ -1,12 +1,8 @@
 bbbuf_offset: DC output offset of bbbuf with mismatch, referred to its input (R1)
-* Bench edge: supply {vdd}, IREF 100 uA into the bias cell, both pins at 2.4 V through 50 ohm each
-* (no differential input). bbbuf is loaded by the mixer's lower pair as in the IP; the mixer's LO
-* ports see 100 ohm to gnd and its collectors the stand-in load of benches/bbbuf_ac.sp.
-* vos_out_mv: v(out_p) - v(out_n) from .op; a_dc: the DC differential gain from an .ac run at 1 MHz
-* (below the speed-up doublet at 80 MHz, so equal to the DC gain); vos_in_mv = vos_out / a_dc,
-* signed, and vos_in_abs_mv its magnitude; lo_frac: |vos_in| over the 70.7 mV pk tone at the pins,
-* the LO leakage this offset alone makes relative to the wanted sideband (architecture.md, R1).
-* The mismatch draw is the kit's, one per run (samples set by the row).
+* bbbuf with mismatch, both pins on 2.4 V through 50 ohm, loaded by the mixer. vos_out_mv from
+* the operating point, a_dc from an .ac run at 1 MHz, vos_in_mv = vos_out / a_dc, and lo_frac,
+* the LO leakage this offset alone makes against the wanted sideband (|vos_in| over 70.7 mV).
+* A sample whose bias lines are not sane prints nothing.
 .include ../cells/mixer.sp
 
 vcc vcc 0 {vdd}

@@ -1,16 +1,8 @@
 bias: the bias cell's lines, its copies into the tail-less stages, and IREF +-20 %
-* The bias cell alone, fed from {vdd} and an ideal IREF of {iref_ua} uA (the bench's reference).
-* Each line is loaded by a replica of what it feeds (rppd: 260 ohm/sq + 70 ohm*um / w of contacts):
-*   vb_lo  one lower LO-driver instance as in lodrv (npn13G2, R_E 160 ohm, R_B 1 kohm), V_ce 1.2 V
-*   vb_rf  one RF-buffer instance (npn13G2, R_E 25 ohm, R_B 250 ohm), V_ce 1.2 V
-*   vbn_lv one bbbuf pair tail (sg13_lv_nmos w=140u l=2u), V_ds 0.5 V
-*   vbn_hv one bbbuf EF sink (sg13_hv_nmos w=50u l=1u), V_ds 0.8 V
-*   vlocm, vcas  the base currents of the quads (50 uA) and of the cascodes (75 uA), worst beta
-* The replicas' collectors and drains sit on bench sources (the cascode node, a tail's drain),
-* which is what the next stage holds them at. Currents come from a transient (0.5 ns after a
-* 2 ns settle), not from the operating point.
-* Figures: ilo_inst_ma, irf_inst_ma (R5: the copies), itail_ma, isink_ma, vlocm_drop_v,
-* vcas_half_v (vcas - vcc/2: the V_be that lifts the cascode bases), icc_bias_ma (with IREF).
+* The bias cell alone from an ideal IREF of {iref_ua} uA, each line loaded by a replica of what it
+* feeds: one LO-driver instance on vb_lo (rfbuf_bias holds the RF buffer's), a buffer tail on
+* vbn_lv, a sink on vbn_hv, and the quads' and cascodes' base currents on vlocm and vcas (50 and
+* 75 uA). Currents are read from a transient after 2 ns, not from the operating point.
 
 .param iref_ua=100
 .csparam c_iref={iref_ua}
@@ -27,10 +19,6 @@ xqlo clo blo elo 0 npn13G2 Nx=1
 xrblo vb_lo blo 0 rppd w=1u l=3.58u b=0
 xrelo elo 0 0 rppd w=8u l=2.81u b=0
 * RF-buffer replica: rppd 25 ohm (w=10u l=0.69u) and 250 ohm (w=2u l=1.65u)
-vmrf vcn crf 0
-xqrf crf brf erf 0 npn13G2 Nx=1
-xrbrf vb_rf brf 0 rppd w=2u l=1.65u b=0
-xrerf erf 0 0 rppd w=10u l=0.69u b=0
 * tail and sink replicas
 vtl tl 0 0.5
 xmtl tl vbn_lv 0 0 sg13_lv_nmos w=140u l=2u ng=14 ad=42p as=42p pd=283u ps=283u
@@ -43,7 +31,6 @@ icb vcas 0 75u
 .control
 tran 10p 2.5n 2n
 meas tran ilo avg i(vmlo) from=2n to=2.5n
-meas tran irf avg i(vmrf) from=2n to=2.5n
 meas tran itl avg i(vtl) from=2n to=2.5n
 meas tran isk avg i(vsk) from=2n to=2.5n
 meas tran vlocm_a avg v(vlocm) from=2n to=2.5n
@@ -51,7 +38,6 @@ meas tran vcas_a avg v(vcas) from=2n to=2.5n
 meas tran vcc_a avg v(vcc) from=2n to=2.5n
 meas tran icc avg i(vcc) from=2n to=2.5n
 let ilo_inst_ma = ilo*1000
-let irf_inst_ma = irf*1000
 let itail_ma = itl*1000
 let isink_ma = isk*1000
 let vlocm_drop_v = vcc_a - vlocm_a
@@ -60,7 +46,6 @@ let vcas_half_v = vcas_a - vcc_a/2
 * bench sources, so the supply carries the references, the helpers and the dividers)
 let icc_bias_ma = -icc*1000
 echo "ilo_inst_ma = $&ilo_inst_ma"
-echo "irf_inst_ma = $&irf_inst_ma"
 echo "itail_ma = $&itail_ma"
 echo "isink_ma = $&isink_ma"
 echo "vlocm_drop_v = $&vlocm_drop_v"

@@ -1,12 +1,7 @@
 flatness: thrquad, whole circuit, gain at three tone frequencies with the LO at 150 GHz
-* The specification's bench: LO 0 dBm available from 50 ohm at {flo}; I and Q tones of 100 mVrms
-* differential open-circuit from 50 ohm per side at {fbb} on a 2.4 V common mode, I leading Q by
-* 90 degrees when swap = 0 (upper sideband wanted), Q leading when swap = 1; supply {vdd}; IREF
-* 100 uA (the only ideal sources: supply, LO, baseband and reference, each at the IP's edge).
-* RF port into 50 ohm. The same circuit and sources as upconv, run three times in one session with
-* the tones at 250 MHz, 500 MHz and 1.25 GHz (alterparam), each with its settle and a 4 ns window
-* (1, 2 and 5 whole cycles; 600 of the LO). Figures (thrquad/post.py flatness): gain_<k>_db and
-* flat_db, the largest less the smallest gain.
+* The upconv circuit and sources with the tones at 250 MHz, 500 MHz and 1.25 GHz in one session,
+* each with 1 ns of settling and a 4 ns window. thrquad/post.py flatness prints each gain and
+* flat_db, the largest less the smallest.
 
 .param fbb=0.25e9 swap=0 iref_ua=100 tw=1n flo=150e9 dio=0 dqo=0
 .csparam c_flo={flo}

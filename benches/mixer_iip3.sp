@@ -1,18 +1,11 @@
 mixer_iip3: third-order intercept of bbbuf + the mixer's lower pair, two tones at baseband
-* Bench edge: supply {vdd}; IREF 100 uA into cells/bias.sp; two baseband tones, 1.00 and 1.25 GHz,
-* each 10 dB under the specification's level (apk = 22.36 mV pk per side open-circuit, 23 mV pk
-* diff at the pins; the nominal 70.7 mV makes a two-tone peak that clips the lower pair's tails, so
-* IM3 there is not third-order: measured -36 dBc at slow_hot), 50 ohm per side, 2.4 V common mode.
-* At apk/2 the IM3 fell 12.5 dB (slope 2.1 in dBc; checked with 2.5 mA tails): the 3:1 region.
-* DUT: bbbuf -> mixer, LO ports on 100 ohm to gnd and no LO: the quad rests balanced and the lower
-* pair sees its real load (the quad emitters). The collector nodes see the stand-in load of
-* benches/mixer.sp (L to vcc with 100 ohm across).
-* Output: the lower pair's differential collector current (i_p - i_n)/2 from the devices' own
-* collector currents (@q...[ic], schematic names). Transient: 10 ns settle (the bbbuf speed-up
-* doublet near 110 MHz), then a coherent 4 ns window resampled at 2 ps; DFT at exact bins in .control.
-* Figures: im3_dbc (the larger IM3 product, 0.75 or 1.5 GHz, over the 1.25 GHz tone),
-* iip3_dbm = -13 dBm + 20 log10(vpin/70.7 mV) + (tone - IM3)/2, referred to the specification's
-* source convention (one tone of 70.7 mV pk diff at the pins reads -13 dBm), and id_tone_ma.
+* Two baseband tones at 1.00 and 1.25 GHz, each 10 dB under the specification's level (22.36 mV pk
+* a side open circuit, from 50 ohm on 2.4 V), through bbbuf into the mixer without LO, so that
+* the lower pair sees the quad emitters as its load. At the full level the two-tone peak clips
+* the lower pair's tails and IM3 is not third order; at half the level IM3 fell 12.5 dB.
+* From the lower pair's differential collector current over a coherent 4 ns window after 2 ns:
+* im3_dbc, and iip3_dbm referred to the specification's sources (one tone of 70.7 mV pk at the pins
+* reads -13 dBm); im3_bb_dbc and iip3_bb_dbm are bbbuf's own, from its output voltage.
 .include ../cells/mixer.sp
 .param apk = 22.36m
 
@@ -48,7 +41,7 @@ save v(in_p) v(in_n) v(bb_p) v(bb_n)
 + @q.xmix.xlow.xqln1.qnpn13g2[ic] @q.xmix.xlow.xqln2.qnpn13g2[ic]
 + @q.xmix.xlow.xqln3.qnpn13g2[ic] @q.xmix.xlow.xqln4.qnpn13g2[ic]
 + @q.xmix.xlow.xqln5.qnpn13g2[ic] @q.xmix.xlow.xqln6.qnpn13g2[ic]
-let ts = 10e-9
+let ts = 2e-9
 let tstop = ts + 4e-9
 tran 2p $&tstop $&ts 2p
 linearize

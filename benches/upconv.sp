@@ -1,13 +1,7 @@
 upconv: thrquad, whole circuit, one transient with a coherent 4 ns window
-* The specification's bench: LO 0 dBm available from 50 ohm at {flo}; I and Q tones of 100 mVrms
-* differential open-circuit from 50 ohm per side at {fbb} on a 2.4 V common mode, I leading Q by
-* 90 degrees when swap = 0 (upper sideband wanted), Q leading when swap = 1; supply {vdd}; IREF
-* 100 uA (the only ideal sources: supply, LO, baseband and reference, each at the IP's edge).
-* RF port into 50 ohm. Figures: gain_db, ir_db, lo_dbc, drift_db (thrquad/post.py from rf.raw),
-* icc_ma (time average over the window), vce_max_v and vbc_max_v (every HBT, over the window).
-*
-* Window: settle tw, then 4 ns; at 140, 150 and 160 GHz and 1.25 GHz every carrier, sideband and
-* tone completes whole cycles (560/600/640, 5). TMAX 0.2 ps: 31 points a cycle at 160 GHz.
+* The specification's sources and 50 ohm load (whole_circuit.inc), one transient: 1 ns of settling,
+* then a coherent 4 ns window (560, 600 or 640 LO cycles, 5 tone cycles). thrquad/post.py splits
+* the sidebands; every HBT's V_ce and V_bc come from the generated upconv_probes.inc.
 
 .param fbb=1.25e9 swap=0 iref_ua=100 tw=1n
 * dio, dqo: differential DC offsets (open circuit) of the I and Q sources, set by the trim bench

@@ -1,10 +1,6 @@
-* whole_circuit.inc: thrquad with the specification's sources and load, shared by the
-* whole-circuit decks (upconv, flatness) and the trim bench. The deck sets the parameters
-* flo, fbb, swap, dio, dqo and iref_ua before including this file.
-*   LO 0 dBm available from 50 ohm at flo; I and Q tones 100 mVrms differential open-circuit from
-*   50 ohm a side at fbb on a 2.4 V common mode, I leading Q by 90 degrees at swap = 0; DC offsets
-*   dio, dqo (differential, open circuit); IREF iref_ua; supply vdd; RF port into 50 ohm.
-*   The only ideal sources are these, at the IP's edge.
+* thrquad with the specification's sources and 50 ohm load, for the whole-circuit decks and the
+* trim bench. The deck sets flo, fbb, swap, dio, dqo, iref_ua and tw. These sources at the IP's
+* edge are the only ideal ones.
 
 .include ../cells/passive/match_lo.sp
 .include ../cells/passive/balun_lo.sp

@@ -86,3 +86,60 @@ schematic unless a line says otherwise; the bench that showed each is named.
   row rfbuf_oip3 open).
 - **Two-tone bench floor.** At TMAX 0.2 ps the IM3 floor sat at -62 dBm and read OIP3 0.6 dB high.
   Fix: TMAX 0.1 ps with linearization at 0.05 ps.
+
+## Settling
+
+- **LO leakage read from an unsettled window.** At tt, 150 GHz, the same upconv run read -33.6,
+  -38.3, -41.8 and -44.3 dBc after 1, 2, 3 and 4 ns of settling, while the wanted sideband held.
+  Cause: the I tone started at its peak, a step into bbbuf's level-shift divider, whose speed-up
+  capacitor (3 pF across 500 ohm) was four times what R_SH C_s = R_B C_in asks; the step response
+  sagged 12 % with a 1.3 ns time constant, and the same divider left a 1 dB shelf near 110 MHz.
+  Fix: the tones rise on a 0.3 ns raised-cosine envelope, C_s is 0.94 pF (bbbuf_ac flat within
+  0.15 dB from 10 MHz to 1.25 GHz), and upconv prints the LO's drift (lo_drift_db). With 1, 2 and
+  3 ns of settling lo_dbc then read -77.5, -77.0 and -77.3 dBc (schematic, tt, before the new LO
+  chain), so the settle is 1 ns. The compensation costs 1.2 dB of buffer gain at 1.25 GHz.
+
+## LO leakage with mismatch
+
+- **The quads' DC current, not their C_bc, led the leakage.** Each term measured alone at tt with
+  10 samples (make leakterms, schematic): the quad with ideal balanced 3.5 mA tails leaked 0.074
+  (130 mV of LO) and 0.039 (200 mV) rms of the wanted sideband, with the raw feed-through nearly
+  the same at both levels, where C_bc feed-through would grow with the LO. With the tails near
+  1 nA it fell to the capacitive part. Cause: at 0.9 to 2.9 mA a device works near the card's
+  high-injection knee, so its switching at 150 GHz depends on its area draw, and the pairs'
+  responses differ by a few per cent of their DC current. Fix: bleed resistors from vcc supply
+  1.5 mA of each 3.5 mA lower-pair tail, so the quads carry 2.0 mA: 0.025 and 0.017 rms (0.019
+  and 0.013 per axis). Four instances per quad transistor gave 0.018 and 0.013 but were not
+  used, because C_bc grows as the square root of the count and the base loading doubles.
+- **Lower-pair V_be mismatch doubled by its emitter resistance.** At 0.875 mA a device's 28 ohm
+  emitter resistance drops 25 mV, which scales with the area draw like V_T ln(area): the lower
+  pair's offset was 3.6 mV sigma, not 1.8 (leak_dc, 10 samples). Fix: six devices a side at
+  0.58 mA; the lower pair's term fell from 0.017 to 0.013 sigma.
+- **Buffer offset over its allocation (open).** bbbuf's offset, 0.028 to 0.032 of the wanted
+  sideband per axis, exceeds its 0.022 allocation: twelve instances a side in the followers and
+  the pair give 1.5 mV of the input offset, loads, tails and divider the rest. Larger loads
+  (220 um^2) were taken; more instances trade directly against the run time (48 HBTs are 17 % of
+  a whole-circuit run).
+
+## Bias loops
+
+- **LO line's phase margin 41 degrees at fast_hot.** The first loop-gain run (biasloop) gave 46
+  degrees at tt and 41 at fast_hot for vb_lo, with crossover near 0.9 GHz, where the helper's
+  emitter (80 uA, about 330 ohm) meets the line's decoupling. Fix: 1.2 pF of compensation (0.22
+  before) and a 200 uA helper sink: 64 to 73 degrees for vb_lo and 69 to 89 for vb_rf over the
+  five corners.
+- **Loop gain negative below 30 MHz.** Both ways of breaking the loop (Tian's two injections and an
+  L-C break) read a negative loop gain at DC (-146 at tt for vb_lo), +235 with the reference's
+  self-heating off. The reference's electrothermal response turns the sign below about 30 MHz;
+  the closed loops settle a 5 uA step at their break monotonically within 100 ns. The margin is
+  read at the crossover from the principal phase.
+- **KLU at fast_cold.** With the KLU solver the biasloop bench's operating point did not converge
+  at fast_cold (singular matrix at the broken line); the bench runs the default solver.
+
+## Mixer linearity
+
+- **Lower-pair IIP3 short of +12 dBm (open).** mixer_iip3 at slow_hot: +5.1 dBm at 2.5 mA a
+  side; +8.5 dBm at 3.5 mA with R_E 200 ohm; +8.7 dBm with six devices a side, bleeds and the
+  compensated divider (+10.1 at tt); +9.6 dBm with 4.5 mA tails and 2.5 mA bleeds, not taken for
+  4 mA more supply and more lower-pair offset. bbbuf alone is +12.3 dBm there, so the chain cannot
+  reach +12 without a more linear buffer.
