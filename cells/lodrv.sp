@@ -62,30 +62,4 @@ xrtp ce tp gnd rppd w=2u l=1.27u b=0
 xrtn ce tn gnd rppd w=2u l=1.27u b=0
 xmtp tp vbn_hv gnd gnd sg13_hv_nmos w=100u l=1u ng=10 ad=30p as=30p pd=206u ps=206u
 xmtn tn vbn_hv gnd gnd sg13_hv_nmos w=100u l=1u ng=10 ad=30p as=30p pd=206u ps=206u
-
-* wire loads
-cw_in_p in_p gnd 3f
-cw_in_n in_n gnd 3f
-cw_ea1p ea1p gnd 2f
-cw_ea2p ea2p gnd 2f
-cw_ea3p ea3p gnd 2f
-cw_ea1n ea1n gnd 2f
-cw_ea2n ea2n gnd 2f
-cw_ea3n ea3n gnd 2f
-cw_ca_p ca_p gnd 2f
-cw_ca_n ca_n gnd 2f
-cw_cb cb gnd 3f
-cw_dr_p dr_p gnd 2f
-cw_dr_n dr_n gnd 2f
-cw_pb_p pb_p gnd 2f
-cw_pb_n pb_n gnd 2f
-cw_pbias pbias gnd 2f
-cw_out_p out_p gnd 2f
-cw_out_n out_n gnd 2f
-cw_ce ce gnd 2f
-cw_tp tp gnd 2f
-cw_tn tn gnd 2f
-cw_vb_lo vb_lo gnd 3f
-cw_vcas vcas gnd 3f
-cw_vbn_hv vbn_hv gnd 3f
 .ends lodrv
