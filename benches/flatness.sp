@@ -1,9 +1,9 @@
 flatness: thrquad, whole circuit, gain at three tone frequencies with the LO at 150 GHz
 * The upconv circuit and sources with the tones at 250 MHz, 500 MHz and 1.25 GHz in one session,
-* each with 1 ns of settling and a 4 ns window. thrquad/post.py flatness prints each gain and
+* each with 0.5 ns of settling and a 4 ns window. thrquad/post.py flatness prints each gain and
 * flat_db, the largest less the smallest.
 
-.param fbb=0.25e9 swap=0 iref_ua=100 tw=1n flo=150e9 dio=0 dqo=0
+.param fbb=0.25e9 swap=0 iref_ua=100 tw=0.5n flo=150e9 dio=0 dqo=0
 .csparam c_flo={flo}
 .csparam c_tw={tw}
 * data are kept from 10 ps before the window, so that its first point is inside them

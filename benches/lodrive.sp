@@ -1,9 +1,9 @@
 lodrive: conversion gain of the whole circuit with the LO at -6, 0 and +3 dBm, 150 GHz
 * The upconv circuit and sources at the three LO levels in one session, each read over a 0.8 ns
-* window (one tone cycle) after 1 ns of settling. Figures from thrquad/post.py lodrive:
+* window (one tone cycle) after 0.5 ns of settling. Figures from thrquad/post.py lodrive:
 * gain_<level>_db, and the low and high levels' gain less the 0 dBm gain.
 
-.param flo=150e9 fbb=1.25e9 swap=0 iref_ua=100 dio=0 dqo=0 tw=1n
+.param flo=150e9 fbb=1.25e9 swap=0 iref_ua=100 dio=0 dqo=0 tw=0.5n
 .csparam c_flo={flo}
 .csparam c_tw={tw}
 .csparam c_tsave={tw-10p}

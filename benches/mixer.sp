@@ -1,7 +1,7 @@
 mixer: the I mixer in the whole circuit, driven by the LO chain's own level, Q tone off
 * The whole circuit with its specification sources at {flo}, the I tone on and the Q tone off, so
 * that the I mixer sees the LO level, baseband drive and load that the IP gives it at this corner.
-* A 0.8 ns window (one tone cycle) after 1 ns of settling. The quad's instances carry the names
+* A 0.8 ns window (one tone cycle) after 0.5 ns of settling. The quad's instances carry the names
 * of its extraction (x0, x1: qa; x2, x3: qc; x4, x5: qb; x6, x7: qd), so this deck runs on the
 * drawn quad only, not with --schematic.
 *   vlo_pk_mv      LO at the I quad bases, pk differential
@@ -14,7 +14,7 @@ mixer: the I mixer in the whole circuit, driven by the LO chain's own level, Q t
 *   quad_vce_max_v, quad_vbc_max_v, lp_vbc_max_v, bb_vbc_max_v   worst terminal values over the window
 *   lp_tail_vds_min_v, bb_tail_vds_min_v   least tail V_ds over the window
 
-.param flo=150e9 fbb=1.25e9 swap=0 iref_ua=100 dio=0 dqo=0 tw=1n
+.param flo=150e9 fbb=1.25e9 swap=0 iref_ua=100 dio=0 dqo=0 tw=0.5n
 .csparam c_flo={flo}
 .csparam c_tw={tw}
 .csparam c_tstop={tw+0.8n}

@@ -1,9 +1,9 @@
 upconv: thrquad, whole circuit, one transient with a coherent 4 ns window
-* The specification's sources and 50 ohm load (whole_circuit.inc), one transient: 1 ns of settling,
+* The specification's sources and 50 ohm load (whole_circuit.inc), one transient: 0.5 ns of settling,
 * then a coherent 4 ns window (560, 600 or 640 LO cycles, 5 tone cycles). thrquad/post.py splits
 * the sidebands; every HBT's V_ce and V_bc come from the generated upconv_probes.inc.
 
-.param fbb=1.25e9 swap=0 iref_ua=100 tw=1n
+.param fbb=1.25e9 swap=0 iref_ua=100 tw=0.5n
 * dio, dqo: differential DC offsets (open circuit) of the I and Q sources, set by the trim bench
 .param dio=0 dqo=0
 .csparam c_flo={flo}

@@ -128,7 +128,7 @@ def window(path, tw, length):
 
 
 def run(d, header, netlist):
-    tw = 1e-9
+    tw = 0.5e-9
     deck = os.path.join(d, "trim.sp")
     with open(deck, "w") as f:
         f.write(deck_text(header, netlist))
