@@ -22,13 +22,13 @@ rvr vr vrr 1.26
 
 * driver chokes
 * 30 pH tunes the pair's base and clamp capacitance above the band at the slow corners, so the
-* driver's gain falls at the fast corners where the devices have more; 13 ohm in the feed drops
-* 0.1 V to keep the cascode's V_ce under 1.5 V at fast_cold
+* driver's gain falls at the fast corners where the devices have more; 26 ohm in the feed drops
+* 0.2 V to keep the cascode's V_ce under 1.5 V at fast_cold
 lchdp vdl chdp 30p
 rchdp chdp dp 1.88
 lchdn vdl chdn 30p
 rchdn chdn dn 1.88
-xrdd vrr vdl gnd rppd w=20u l=0.73u b=0
+xrdd vrr vdl gnd rppd w=20u l=1.73u b=0
 xcdd vdl ddc cap_cmim w=20u l=20u
 xrddc ddc ddl gnd rppd w=60u l=0.2u b=0
 ldd ddl ddr {max(ldec,1f)}
@@ -39,10 +39,11 @@ xcpp dp pp cap_cmim w=8u l=8u
 xcpn dn pn cap_cmim w=8u l=8u
 
 * output chokes
-lchop vcl chop 65p
-rchop chop op 4.08
-lchon vcl chon 65p
-rchon chon on 4.08
+* 75 pH tunes the pair's output below the band centre, against the driver's rise toward 160 GHz
+lchop vcl chop 75p
+rchop chop op 4.71
+lchon vcl chon 75p
+rchon chon on 4.71
 xrdo vrr vcl gnd rppd w=20u l=0.2u b=0
 xcdo vcl doc cap_cmim w=20u l=20u
 xrdoc doc dol gnd rppd w=60u l=0.2u b=0

@@ -1,5 +1,5 @@
 * mixer: one double-balanced Gilbert mixer (I or Q): lower pair, split tails, R_E, the quad
-* (mixquad, the drawn leaf cell), quad-base shunt inductors to vlocm and series LO DC blocks.
+* (mixquad, the drawn leaf cell) and its LO-port match and base feed.
 * architecture.md "Blocks" and "Level and gain budget"; design review R1, R2, R3, R4.
 * A parent file: the deck includes it; the leaf cell mixquad comes from the configuration.
 *
@@ -9,10 +9,8 @@
 *   3.5 mA, not the plan's 2.5 mA (decided on benches/mixer_iip3.sp at slow_hot, schematic):
 *   bbbuf + lower pair IIP3 +7.5 dBm against +5.1 dBm at 2.5 mA (bbbuf alone +12.2 dBm), and
 *   0.7 dB more conversion gain; both short of the plan's +12 dBm (reported to the lead).
-* Quad bases: L_SH = 33 pH per side to vlocm resonates the ~40 fF base capacitance (four C_be at
-*   the mean 0.875 mA, four C_bc, wire) at 150 GHz and feeds DC; R = 2*pi*150G*33p/15 = 2.07 ohm
-*   (Q = 15).
-* LO DC blocks: cap_cmim 13 x 13 um, 250 fF: 4.2 ohm at 150 GHz against the ~100 ohm port.
+* LO port: series 37.7 fF and 43.2 pH across the port match the quads behind their route to the
+*   hybrid's 115 ohm a side; 200 ohm from each quad base to vlocm feeds the bases.
 * Stack at tt: vlocm 2.40, quad emitters 2.40 - 0.92 = 1.48, lower-pair bases = bbbuf CM 1.45
 *   (V_bc -0.03), emitters 1.45 - 0.87 = 0.58 = tail V_ds.
 
@@ -71,19 +69,28 @@ lop oq_p oq1p 25p
 rop oq1p out_p 1.57
 lon oq_n oq1n 25p
 ron oq1n out_n 1.57
-* LO DC blocks: the hybrid carries no DC
-xcbp lo_p qb_p cap_cmim w=13u l=13u
-xcbn lo_n qb_n cap_cmim w=13u l=13u
-* 400 ohm across the quad bases (rppd w=2u l=2.81u) holds the port's real part while the quads'
-* own input moves with f_T and with the LO level; the driver's fixed tail current then sets the level
-xrlo qb_p qb_n gnd rppd w=2u l=2.81u b=0
-* shunt inductors to vlocm: 33 pH, R = 2.07 ohm for Q = 15 at 150 GHz (ideal L, kit has none)
-lshp qb_p lsp 33p
-rshp lsp vlm 2.07
-lshn qb_n lsn 33p
-rshn lsn vlm 2.07
-* local vlocm decoupling (carries the common-mode LO current of the shunt Ls): 0.5 pF cap_cmim,
-* series L: one via stack + 10 um = 15 pH, R = 2*pi*150G*15p/15 = 0.94 ohm (Q = 15)
+* lo port match
+* the route and the quads' 17 fF step the port down to about 10 ohm a side at qb; 37.7 fF in
+* series and 43.2 pH across the port bring it back to the hybrid's 115 ohm a side. Centred at
+* 145 GHz, so that the port takes off some of the LO stage's rise toward 160 GHz.
+xcbp lo_p qb_p cap_cmim w=5.01u l=5.01u
+xcbn lo_n qb_n cap_cmim w=5.01u l=5.01u
+lshp lo_p lsp 43.2p
+rshp lsp lpc 2.71
+lshn lo_n lsn 43.2p
+rshn lsn lpc 2.71
+llpc lpc lpr 10p
+rlpc lpr gnd 0.63
+
+* quad base feed
+* 200 ohm from each quad base to vlocm, placed at the quad's port pins: the quads' own input
+* moves from 175 to 430 ohm differential over corners and LO level, and the 400 ohm in parallel
+* holds the port's real part; it also carries the base current, about 2 mV of drop
+xrfp qq_p vlm gnd rppd w=2u l=1.27u b=0
+xrfn qq_n vlm gnd rppd w=2u l=1.27u b=0
+
+* local vlocm decoupling
+* 0.5 pF, one via stack and 10 um (15 pH)
 xcdl vlm dlc cap_cmim w=18u l=18u
 ldl dlc dlr 15p
 rdl dlr gnd 0.94
@@ -92,7 +99,7 @@ lvl vlocm vlr 10p
 rvl vlr vlm 0.63
 cw_lo_p lo_p gnd 3f       ; wire load estimate, 30 um (port to the DC block)
 cw_lo_n lo_n gnd 3f       ; wire load estimate, 30 um
-cw_qb_p qb_p gnd 3f       ; wire load estimate, 30 um (DC block, shunt L, quad)
+cw_qb_p qb_p gnd 3f       ; wire load estimate, 30 um (DC block to the quad route)
 cw_qb_n qb_n gnd 3f       ; wire load estimate, 30 um
 cw_ct_p ct_p gnd 3f       ; wire load estimate, 30 um (lower-pair collectors to the quad)
 cw_ct_n ct_n gnd 3f       ; wire load estimate, 30 um

@@ -3,7 +3,7 @@
 * (31.75 pH); section 2: primary m -> e (33.0 pH) over secondary out_n -> gnd (31.75 pH); the
 * primary ends open in 65.2 fF (the open stub's end). k = 0.891 (broadside-coupled top metals).
 * The secondaries ground both outputs for DC and their inductance resonates the LO stage's
-* input capacitance (about 26 fF a side); the LO stage's 14 ohm terminations set the level.
+* input capacitance (about 26 fF a side).
 * Balance: amplitude < 0.1 dB and phase < 1 degree from 180 at 140 to 160 GHz (model).
 .subckt balun_lo in out_p out_n gnd
 lp1 in p1 33.0p
