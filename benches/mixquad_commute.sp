@@ -1,27 +1,36 @@
 mixquad_commute: quad commutation at 150 GHz with ideal tails and the mixer's LO network
 * Bench edge: the tails are ideal current sources (2.0 mA a side with a 1 mA pk differential tone
 * at 1.25 GHz), the collectors sit on vdd through 0 V sense sources, and the LO comes from 100 ohm
-* a side through the mixer's DC blocks and 33 pH shunt inductors to vlocm = vdd - 0.1 V. The
+* a side through the mixer's lo port network to the quad bases, biased from vlocm = vdd - 0.1 V. The
 * open-circuit LO is set for about 160 mV pk differential at the bases at tt.
 * eta is the wanted sideband of the differential collector current over (4/pi) times the tail
 * tone, lo_ua the LO feed-through current with balanced tails, vlo_pk_mv the LO at the bases.
-.param vlo_oc = 0.195
+.param vlo_oc = 0.215
 .param itail = 2.0m
 
 vcc vcc 0 {vdd}
 vlocm vlocm 0 {vdd - 0.1}
 
-* lo source and network (mixer.sp)
+* lo source and the mixer's lo port: series 37.7 fF, 43.2 pH across to a grounded tap, the
+* 17.5 pH route to the quad, 200 ohm from each quad base to vlocm
 vlp lsp 0 sin(0 {vlo_oc} 150g)
 vln lsn 0 sin(0 {-vlo_oc} 150g)
 rlp lsp lp 100
 rln lsn ln 100
-cbp lp lo_p 250f
-cbn ln lo_n 250f
-lshp lo_p shp 33p
-rshp shp vlocm 2.07
-lshn lo_n shn 33p
-rshn shn vlocm 2.07
+xcbp lp qb_p cap_cmim w=5.01u l=5.01u
+xcbn ln qb_n cap_cmim w=5.01u l=5.01u
+lshp lp lsp1 43.2p
+rshp lsp1 lpc 2.71
+lshn ln lsn1 43.2p
+rshn lsn1 lpc 2.71
+llpc lpc lpr 10p
+rlpc lpr 0 0.63
+lqp qb_p qq1p 17.5p
+rqp qq1p lo_p 1.1
+lqn qb_n qq1n 17.5p
+rqn qq1n lo_n 1.1
+xrfp lo_p vlocm 0 rppd w=2u l=1.27u b=0
+xrfn lo_n vlocm 0 rppd w=2u l=1.27u b=0
 
 * tails: DC plus a differential tone that starts at zero
 itp tail_p 0 dc {itail} sin({itail} 1m 1.25g)
