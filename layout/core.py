@@ -11,7 +11,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
 
 ACTIV, GATPOLY, CONT, PSD, THICK_OXIDE = 1, 5, 6, 14, 44
-METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = 8, 19, 10, 29, 30, 49, 50
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = 8, 19, 10, 29, 30, 49, 50, 66, 67
 PIN, TEXT = 2, 25
 CUT, CUT_SPACE, CUT_MARGIN = 0.19, 0.22, 0.05
 GRID = 0.005
@@ -108,25 +108,30 @@ def mixquad():
     cell = gdstk.Cell("mixquad")
 
     # cross-quad: a b c d over its point reflection d c b a, the lower row mirrored
-    row_offset = -RING_OUT[1]
-    columns = [(k - 1.5) * PITCH for k in range(4)]
-    rows = ((dict(zip("abcd", columns)), False), (dict(zip("dcba", columns)), True))
     lo = {"a": "p", "c": "p", "b": "n", "d": "n"}
     out = {"a": "p", "d": "p", "b": "n", "c": "n"}
     tail = {"a": "p", "b": "p", "c": "n", "d": "n"}
 
-    # lo channel between the rows: lo_p on track A, lo_n on track B
-    tracks = {"p": (0.3, 1.1), "n": (-1.1, -0.3)}
-    lo_end = -RING_OUT[0] + 1.5 * PITCH
+    # the inner columns stand 4 um apart for the tail crossing, the rows 2 um apart for the lo channel
+    gap = 4.0
+    inner = gap / 2 + PITCH / 2
+    columns = [-inner - PITCH, -inner, inner, inner + PITCH]
+    row_offset = -RING_OUT[1] + 1.0
+    rows = ((dict(zip("abcd", columns)), False), (dict(zip("dcba", columns)), True))
+    half = 0.35
 
-    # tail tracks over the emitters, tail_p above each row's centre and tail_n below it
-    tail_band = {"p": (0.13, 0.57), "n": (-0.57, -0.13)}
-    strap = {"p": (-13.8, -13.0), "n": (13.0, 13.8)}
+    # lo tracks, lo_p above the centre line and lo_n below
+    lo_y = {"p": 2.0, "n": -2.0}
+    lo_half = 0.15
+    jog, jog_out = 0.5, 1.0
+    lo_left, lo_right = columns[0] - 1.0, columns[-1] + 1.0 + jog_out
 
-    # output tracks beyond the collectors, out_n near and out_p far
-    near, far = (1.95, 2.75), (3.05, 3.85)
-    bands = {"n": near, "p": far}
-    out_end = columns[-1] + STRIP_HALF
+    # tail crossing: tail_p down the centre line, tail_n down either side of it and across on Metal4
+    tail_x = {"p": 0.0, "n": 2.0}
+
+    # output straps down each column to a Metal5 link beyond the collectors
+    strap_half = 0.3
+    out_y = row_offset + 2.8
 
     for row, flip in rows:
         sign = -1 if flip else 1
@@ -134,71 +139,84 @@ def mixquad():
         for device, x in row.items():
             npn(cell, x, centre, flip)
 
-            # base to its lo track; a drop that crosses the other track takes half the strip
-            track = tracks[lo[device]]
-            crosses = (track[0] > 0) == flip
-            if crosses:
-                side = -1 if (device in "bd") == (x < 0) else 1
-                x0, x1 = sorted((x + side * 0.2, x + side * 0.9))
-            else:
-                x0, x1 = x - STRIP_HALF, x + STRIP_HALF
-            edge = centre + sign * (BASE_Y + 0.1)
-            reach = track[0] if not flip else track[1]
-            rect(cell, METAL2, x0, edge, x1, reach)
+            # base leg to its lo track
+            track = lo_y[lo[device]]
+            crosses = (track > 0) == flip
+            side = sign if crosses else (-1 if x > 0 else 1)
+            x0, x1 = sorted((x - side * 0.925, x - side * 0.625))
             cuts(cell, VIA1, x0, centre + sign * (BASE_Y - 0.095), x1, centre + sign * (BASE_Y + 0.095), margin=0)
-            cuts(cell, VIA2, x0, track[0], x1, track[1])
+            if crosses:
+                # The two legs that cross the channel in one column start at opposite ends of their
+                # strips and step further apart in the channel. Each is the other turned by 180 degrees
+                # about the column centre, so the output strap above them sees lo_p and lo_n alike.
+                rect(cell, METAL2, x0, centre + sign * (BASE_Y + 0.1), x1, sign * (jog - 0.2))
+                rect(cell, METAL2, min(x0, x0 - side * jog_out), sign * (jog - 0.2), max(x1, x1 - side * jog_out), sign * (jog + 0.2))
+                x0, x1 = x0 - side * jog_out, x1 - side * jog_out
+                rect(cell, METAL2, x0, sign * (jog + 0.2), x1, track - sign * lo_half)
+            else:
+                rect(cell, METAL2, x0, centre + sign * (BASE_Y + 0.1), x1, track - sign * lo_half)
+            cuts(cell, VIA2, x0, track - lo_half, x1, track + lo_half)
 
-            # collector to its output track; every drop runs to the outer edge so both nets carry alike
-            band = bands[out[device]]
-            edge = centre + sign * (COLLECTOR_Y - 0.1)
-            rect(cell, METAL2, x - STRIP_HALF, edge, x + STRIP_HALF, centre + sign * far[1])
-            cuts(cell, VIA1, x - STRIP_HALF, centre + sign * (COLLECTOR_Y - 0.095), x + STRIP_HALF, centre + sign * (COLLECTOR_Y + 0.095), margin=0)
-            cuts(cell, VIA2, x - STRIP_HALF, centre + sign * band[0], x + STRIP_HALF, centre + sign * band[1])
+            # collector stack to Metal4
+            inside = centre + sign * (COLLECTOR_Y - 0.1)
+            outside = centre + sign * (COLLECTOR_Y + 0.6)
+            cuts(cell, VIA1, x - half, centre + sign * (COLLECTOR_Y - 0.095), x + half, centre + sign * (COLLECTOR_Y + 0.095), margin=0)
+            rect(cell, METAL2, x - half, inside, x + half, outside)
+            stack(cell, x - half, inside + sign * 0.25, x + half, outside, 2, 4)
 
-            # emitter up to its tail track
-            low, high = tail_band[tail[device]]
-            cuts(cell, VIA2, x - 0.7, centre + low, x + 0.7, centre + high)
+            # emitter to the tail bar
+            cuts(cell, VIA2, x - 0.7, centre - 0.25, x + 0.7, centre + 0.25)
 
-        # tail tracks of this row; both run the full width so that the rows mirror each other
-        for net, (low, high) in tail_band.items():
-            rect(cell, METAL3, strap["p"][0], centre + low, strap["n"][1], centre + high)
-            cuts(cell, VIA3, strap[net][0], centre + low, strap[net][1], centre + high)
+        # tail bars: the two emitters of a net in this row, out to the crossing
+        for net in "pn":
+            members = [x for device, x in row.items() if tail[device] == net]
+            end = sign * tail_x[net]
+            x0, x1 = min(min(members) - 0.7, end - half), max(max(members) + 0.7, end + half)
+            rect(cell, METAL3, x0, centre - 0.2, x1, centre + 0.2)
+            rect(cell, METAL3, end - half, centre - half, end + half, centre + half)
+            stack(cell, end - half, centre - half, end + half, centre + half, 3, 5)
 
-        # output tracks of this row
-        for band in (near, far):
-            rect(cell, METAL3, -out_end, centre + sign * band[0], out_end, centre + sign * band[1])
+    # tail crossing
+    y = row_offset + half
+    rect(cell, METAL5, -0.25, -y, 0.25, y)
+    for sign in (-1, 1):
+        x = sign * tail_x["n"]
+        rect(cell, METAL5, x - 0.25, 0, x + 0.25, sign * y)
+        rect(cell, METAL4, x - half, -half, x + half, half)
+        stack(cell, x - half, -half, x + half, half, 4, 5)
+    rect(cell, METAL4, -tail_x["n"], -0.25, tail_x["n"], 0.25)
 
     # lo tracks
-    for net, (low, high) in tracks.items():
-        rect(cell, METAL3, -lo_end, low, lo_end, high)
+    for y in lo_y.values():
+        rect(cell, METAL3, lo_left, y - lo_half, lo_right, y + lo_half)
 
-    # tail straps: tail_p on the left, tail_n on the right
-    for net, (x0, x1) in strap.items():
-        spans = [sign * row_offset + edge for sign in (-1, 1) for edge in tail_band[net]]
-        rect(cell, METAL4, x0, min(spans), x1, max(spans))
-
-    # output straps down each column; out_n's run as far as out_p's to load both nets alike
+    # Output links: out_p along the bottom edge, out_n along the top. out_n needs only the span of
+    # the inner columns but its link runs the full width, so both outputs carry the same capacitance.
+    top = row_offset + COLLECTOR_Y + 0.6
     for device, x in rows[0][0].items():
-        low, high = bands[out[device]]
-        rect(cell, METAL4, x - STRIP_HALF, -row_offset - far[1], x + STRIP_HALF, row_offset + far[1])
-        for sign in (-1, 1):
-            cuts(cell, VIA3, x - STRIP_HALF, sign * (row_offset + low), x + STRIP_HALF, sign * (row_offset + high))
+        sign = -1 if out[device] == "p" else 1
+        y = sign * out_y
+        rect(cell, METAL4, x - strap_half, -sign * top, x + strap_half, y + sign * half)
+        rect(cell, METAL4, x - half, y - half, x + half, y + half)
+        stack(cell, x - half, y - half, x + half, y + half, 4, 5)
+    for sign in (-1, 1):
+        rect(cell, METAL5, columns[0] - half, sign * out_y - 0.3, columns[3] + half, sign * out_y + 0.3)
 
-    port(cell, "lo_p", METAL3, -lo_end + 0.4, sum(tracks["p"]) / 2)
-    port(cell, "lo_n", METAL3, -lo_end + 0.4, sum(tracks["n"]) / 2)
-    port(cell, "tail_p", METAL4, sum(strap["p"]) / 2, -row_offset + sum(tail_band["p"]) / 2)
-    port(cell, "tail_n", METAL4, sum(strap["n"]) / 2, -row_offset + sum(tail_band["n"]) / 2)
-    port(cell, "out_p", METAL3, 0, row_offset + sum(far) / 2)
-    port(cell, "out_n", METAL3, 0, row_offset + sum(near) / 2)
+    port(cell, "lo_p", METAL3, lo_left + 0.4, lo_y["p"], half=lo_half)
+    port(cell, "lo_n", METAL3, lo_left + 0.4, lo_y["n"], half=lo_half)
+    port(cell, "tail_p", METAL5, 0, -row_offset)
+    port(cell, "tail_n", METAL5, -tail_x["n"], -row_offset)
+    port(cell, "out_p", METAL5, 0, -out_y)
+    port(cell, "out_n", METAL5, 0, out_y)
     port(cell, "gnd", METAL1, columns[0] + RING_OUT[0] + 0.25, row_offset)
     return cell
 
 
 def stack(cell, x0, y0, x1, y1, low, high):
     """Vias and pads from Metal(low) up to Metal(high) in one box."""
-    metals = (METAL1, METAL2, METAL3, METAL4)
+    metals = (METAL1, METAL2, METAL3, METAL4, METAL5)
     for level in range(low, high):
-        cuts(cell, (VIA1, VIA2, VIA3)[level - 1], x0, y0, x1, y1)
+        cuts(cell, (VIA1, VIA2, VIA3, VIA4)[level - 1], x0, y0, x1, y1)
         rect(cell, metals[level], x0, y0, x1, y1)
 
 
