@@ -1,13 +1,12 @@
 mixer: the I mixer in the whole circuit, driven by the LO chain's own level, Q tone off
 * The whole circuit with its specification sources at {flo}, the I tone on and the Q tone off, so
 * that the I mixer sees the LO level, baseband drive and load that the IP gives it at this corner.
-* A 0.8 ns window (one tone cycle) after 0.5 ns of settling. The quad's instances carry the names
-* of its extraction (x0, x1: qa; x2, x3: qc; x4, x5: qb; x6, x7: qd), so this deck runs on the
-* drawn quad only, not with --schematic.
+* A 0.8 ns window (one tone cycle) after 0.5 ns of settling. The quad's instances carry the
+* numbers of its extraction (x0 to x7), so this deck runs on the drawn quad only.
 *   vlo_pk_mv      LO at the I quad bases, pk differential
 *   vbb_pk_mv      tone at the lower-pair bases, pk differential
 *   id_bb_ma       lower pair's differential signal current (i_p - i_n), pk
-*   ia_wanted_ma   the quad's wanted-sideband output current, pk
+*   ia_wanted_ma   the wanted-sideband current at the quad's output port, pk
 *   eta            ia_wanted over (2/pi) id_bb, the commutation efficiency
 *   gm_mix_ms      ia_wanted over vbb, the mixer's conversion transconductance
 *   iq_peak_ma     largest collector current of one quad instance
@@ -29,9 +28,10 @@ save v(xdut.xmixi.qq_p) v(xdut.xmixi.qq_n) v(xdut.bbi_op) v(xdut.bbi_on) v(xdut.
 + v(xdut.xmixi.oq_p) v(xdut.xmixi.oq_n) v(xdut.xmixi.xlow.lep) v(xdut.xmixi.xlow.len)
 + v(xdut.xmixi.xlow.gndi) v(xdut.xbbi.ep) v(xdut.xbbi.en) v(xdut.xbbi.gndi) v(xdut.xbbi.pbp)
 + v(xdut.xbbi.pbn)
++ i(l.xdut.xmixi.lop) i(l.xdut.xmixi.lon)
 + @q.xdut.xmixi.xquad.x0.qnpn13g2[ic] @q.xdut.xmixi.xquad.x1.qnpn13g2[ic]
-+ @q.xdut.xmixi.xquad.x4.qnpn13g2[ic] @q.xdut.xmixi.xquad.x5.qnpn13g2[ic]
 + @q.xdut.xmixi.xquad.x2.qnpn13g2[ic] @q.xdut.xmixi.xquad.x3.qnpn13g2[ic]
++ @q.xdut.xmixi.xquad.x4.qnpn13g2[ic] @q.xdut.xmixi.xquad.x5.qnpn13g2[ic]
 + @q.xdut.xmixi.xquad.x6.qnpn13g2[ic] @q.xdut.xmixi.xquad.x7.qnpn13g2[ic]
 + @q.xdut.xmixi.xlow.xqlp1.qnpn13g2[ic] @q.xdut.xmixi.xlow.xqlp2.qnpn13g2[ic]
 + @q.xdut.xmixi.xlow.xqlp3.qnpn13g2[ic] @q.xdut.xmixi.xlow.xqlp4.qnpn13g2[ic]
@@ -45,16 +45,9 @@ let t = time - $&c_tw
 let n = length(t) - 1
 let t = t[0,n-1]
 
-* quad output and lower-pair currents
-let ia1 = @q.xdut.xmixi.xquad.x0.qnpn13g2[ic]
-let ia2 = @q.xdut.xmixi.xquad.x1.qnpn13g2[ic]
-let ib1 = @q.xdut.xmixi.xquad.x4.qnpn13g2[ic]
-let ib2 = @q.xdut.xmixi.xquad.x5.qnpn13g2[ic]
-let ic1 = @q.xdut.xmixi.xquad.x2.qnpn13g2[ic]
-let ic2 = @q.xdut.xmixi.xquad.x3.qnpn13g2[ic]
-let id1 = @q.xdut.xmixi.xquad.x6.qnpn13g2[ic]
-let id2 = @q.xdut.xmixi.xquad.x7.qnpn13g2[ic]
-let iod = (ia1 + ia2 + id1 + id2 - ib1 - ib2 - ic1 - ic2)[0,n-1]
+* the quad's output current at its port, through the routes to the shared nodes, and its
+* instances' currents, which need no names: only their largest is read
+let iod = (i(l.xdut.xmixi.lon) - i(l.xdut.xmixi.lop))[0,n-1]
 let ilp = @q.xdut.xmixi.xlow.xqlp1.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp2.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp3.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp4.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp5.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqlp6.qnpn13g2[ic]
 let iln = @q.xdut.xmixi.xlow.xqln1.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln2.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln3.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln4.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln5.qnpn13g2[ic] + @q.xdut.xmixi.xlow.xqln6.qnpn13g2[ic]
 let idl = (ilp - iln)[0,n-1]
@@ -77,9 +70,9 @@ let vlopkmv = vlopk*1000
 let vbbpkmv = vbbpk*1000
 
 * largest single quad instance current
-let iqpk = vecmax(ia1[0,n-1])
-foreach dev ia2 ib1 ib2 ic1 ic2 id1 id2
-  let pk = vecmax({$dev}[0,n-1])
+let iqpk = 0
+foreach k 0 1 2 3 4 5 6 7
+  let pk = vecmax(@q.xdut.xmixi.xquad.x{$k}.qnpn13g2[ic][0,n-1])
   if pk > iqpk
     let iqpk = pk
   end

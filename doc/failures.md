@@ -143,3 +143,50 @@ schematic unless a line says otherwise; the bench that showed each is named.
   compensated divider (+10.1 at tt); +9.6 dBm with 4.5 mA tails and 2.5 mA bleeds, not taken for
   4 mA more supply and more lower-pair offset. bbbuf alone is +12.3 dBm there, so the chain cannot
   reach +12 without a more linear buffer.
+
+## RF output over corners
+
+- **The interstage bench modelled half the mixers.** rfbuf_gain's stand-in had four collectors a
+  side at 1.25 mA where the mix nodes carry eight at 0.875 mA plus the mixers' wire: 28 to 34 fF
+  and 2.6 to 6.7 mS a side, about twice the capacitance. With the right stand-in the first cut's
+  transimpedance fell 7.5 dB from 140 to 160 GHz at tt, as the whole circuit did, and spread
+  19.6 dB over corners and band (73.7 ohm at tt, 150 GHz, not the 243 ohm the old bench read).
+  Fix: the stand-in matches the mixers.
+- **A common-emitter input follows f_T.** Re-centred networks, a resistive input node and 50 to
+  100 ohm of emitter degeneration left 9.7 to 11 dB of spread, because the stage's
+  transconductance at 150 GHz (f_T/f) and the node impedance both fall at slow_hot. Fix: a
+  common-base cascode, whose current gain is alpha (0.77 at slow_hot, 0.94 at fast_cold), with
+  the interstage, coupling capacitor and balun fitted over the 15 points: 3.9 dB of spread, tt
+  within 1.3 dB over the band, OIP3 +18 dBm at slow_hot.
+
+## LO level over corners
+
+- **A switched output pair still follows f_T at 150 GHz.** The plan's output stage, a pair
+  steering a fixed tail from cutoff, held its level over LO drive at tt but spread 8 to 9 dB over
+  corners, because at 150 GHz its fundamental follows f_T as well (lo_swing, five attempts in
+  the first round). The corners are held instead by leaving the pair's C_bc un-neutralized (its
+  feed-through falls where switching gains), by driver chokes tuned above the band at the slow
+  corners, and by 400 ohm across the quad port, which fixes the port's real part while the
+  quads' own input moves 175 to 430 ohm with corner and LO level: 1.5 dB of spread.
+- **Most of the LO power heated the hybrid's terminations.** The mixer's LO port was 33 - j27 ohm
+  differential against the hybrid's 230, so 41 of 244 uW reached each mixer. Fix: 37.7 fF in
+  series and 43.2 pH across the port, the hybrid refitted for it: 105 uW a mixer, 116 to 201 mV
+  over corners and band (schematic driver).
+- **Driver input V_bc against low drive (open).** The driver's bases swing about 450 mV pk
+  differential, which puts its V_bc at 0.39 V at slow_cold; less drive drops slow_hot under
+  120 mV, and the pair's fundamental keeps rising with drive, so -6 dBm gives -1.9 dB.
+
+## Drawn core
+
+- **Estimated routes to the drawn quad cost 6 dB.** With the quad drawn, mixer.sp carries 17.5 pH
+  on its LO and tail nets and 25 pH on its outputs. The LO and interstage networks, fitted
+  without them, lost 6 dB of conversion gain at tt (upconv, -2.2 to -8.0 dB). The LO port and
+  the interstage were refitted with the routes in place.
+- **The drawn quad's wiring cost 12 dB.** The first drawing ran both tail tracks and both output
+  tracks the full width of the cell, 0.26 and 0.3 um apart: 10.7 fF between the tails, which
+  swing at twice the LO, and 9.0 fF across the outputs (extracted). Against the bare devices the
+  whole circuit lost 12 dB at tt (upconv -8.0 against +4.1 dB).
+- **The drawn driver's extraction raised V_ce.** The extraction put about 9 fF a side on the
+  output pair's bases and more on the driver collectors than the estimates, which moved the
+  cascode's V_ce to 1.75 V at fast_cold and 1.64 V at tt (lodrv_bias, upconv) against the locked
+  1.6 V.
