@@ -1,63 +1,58 @@
 rfbuf_gain: inter + rfbuf + balun_rf, driven by a current source standing for the mixers
-* The mixers' wanted current is an ideal differential source between mix_p and mix_n (0.9 mA pk
-* nominal). Their collectors are eight npn13G2 a side with the bases on vlocm and ideal 0.875 mA
-* emitter sinks (the lower pairs' 3.5 mA tails), plus the mixers' own 3 fF of wire each. Bias from
-* cells/bias.sp with an ideal 100 uA IREF. Load: 50 ohm at rf.
+* Each mixer is its quad (mixquad, both LO inputs on vlocm, ideal 2.0 mA sinks at its tails, so
+* 0.5 mA a device) behind the 25 pH, 1.57 ohm output route of cells/mixer.sp, and the mixers' own
+* 3 fF of wire each on the shared mix node. The wanted current, 0.9 mA pk differential in all,
+* is injected as two equal halves at the quad side of the routes. Bias from cells/bias.sp with an
+* ideal 100 uA IREF. Load: 50 ohm at rf.
 * zt is |V(rf)| over the mixers' differential current; oip3_rf_dbm comes from two 0.25 mA pk tones
 * at 149.75 and 150.25 GHz in one coherent 4 ns window, p1db_dbm from a staircase of drive, and
 * vce_max_v is the upper devices' highest V_ce in the two-tone window. vmix_pk_v is the highest
-* swing at mix_p over 140 to 160 GHz for 0.9 mA pk.
+* swing at a quad's collectors over 140 to 160 GHz for 0.9 mA pk.
+
+* The bias and the quads' tails are preset because the operating point failed at fast_cold from
+* ngspice's own start (ideal sinks on floating tails).
+.nodeset v(iref)=1.06 v(vbn_hv)=1.06 v(vbn_lv)=0.44 v(vcas)=2.05 v(vlocm)=2.39 v(vb_rf)=1.11
++ v(vb_lo)=1.02 v(ti_p)=1.5 v(ti_n)=1.5 v(tq_p)=1.5 v(tq_n)=1.5
 
 vcc vcc 0 {vdd}
 iref vcc iref dc 100u
 xb iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias
 
-* quad collectors, eight a side
-xqa1 mix_p vlocm ea1 0 npn13G2 Nx=1
-xqa2 mix_p vlocm ea2 0 npn13G2 Nx=1
-xqa3 mix_p vlocm ea3 0 npn13G2 Nx=1
-xqa4 mix_p vlocm ea4 0 npn13G2 Nx=1
-xqa5 mix_p vlocm ea5 0 npn13G2 Nx=1
-xqa6 mix_p vlocm ea6 0 npn13G2 Nx=1
-xqa7 mix_p vlocm ea7 0 npn13G2 Nx=1
-xqa8 mix_p vlocm ea8 0 npn13G2 Nx=1
-xqb1 mix_n vlocm eb1 0 npn13G2 Nx=1
-xqb2 mix_n vlocm eb2 0 npn13G2 Nx=1
-xqb3 mix_n vlocm eb3 0 npn13G2 Nx=1
-xqb4 mix_n vlocm eb4 0 npn13G2 Nx=1
-xqb5 mix_n vlocm eb5 0 npn13G2 Nx=1
-xqb6 mix_n vlocm eb6 0 npn13G2 Nx=1
-xqb7 mix_n vlocm eb7 0 npn13G2 Nx=1
-xqb8 mix_n vlocm eb8 0 npn13G2 Nx=1
-ia1 ea1 0 0.875m
-ia2 ea2 0 0.875m
-ia3 ea3 0 0.875m
-ia4 ea4 0 0.875m
-ia5 ea5 0 0.875m
-ia6 ea6 0 0.875m
-ia7 ea7 0 0.875m
-ia8 ea8 0 0.875m
-ib1 eb1 0 0.875m
-ib2 eb2 0 0.875m
-ib3 eb3 0 0.875m
-ib4 eb4 0 0.875m
-ib5 eb5 0 0.875m
-ib6 eb6 0 0.875m
-ib7 eb7 0 0.875m
-ib8 eb8 0 0.875m
+* I and Q quads
+xqi vlocm vlocm ti_p ti_n qi_p qi_n 0 mixquad
+iti_p ti_p 0 2m
+iti_n ti_n 0 2m
+xqq vlocm vlocm tq_p tq_n qq_p qq_n 0 mixquad
+itq_p tq_p 0 2m
+itq_n tq_n 0 2m
+
+* output routes
+lip qi_p li1p 25p
+rip li1p mix_p 1.57
+lin qi_n li1n 25p
+rin li1n mix_n 1.57
+lqp qq_p lq1p 25p
+rqp lq1p mix_p 1.57
+lqn qq_n lq1n 25p
+rqn lq1n mix_n 1.57
+
+* both mixers' wire at the join
 cw_mix_p mix_p 0 6f
 cw_mix_n mix_n 0 6f
 
-* the mixers' wanted current: AC 1 A for .ac; two tones or a staircase for the transients
+* the mixers' wanted current: AC 1 A in all for .ac; two tones or a staircase for the transients
 .param a2t=0.25m
-isig mix_n mix_p dc 0 ac 1 sin(0 {a2t} 149.75e9)
-isig2 mix_n mix_p dc 0 sin(0 {a2t} 150.25e9)
+isigi qi_n qi_p dc 0 ac 0.5 sin(0 {a2t/2} 149.75e9)
+isigi2 qi_n qi_p dc 0 sin(0 {a2t/2} 150.25e9)
+isigq qq_n qq_p dc 0 ac 0.5 sin(0 {a2t/2} 149.75e9)
+isigq2 qq_n qq_p dc 0 sin(0 {a2t/2} 150.25e9)
 
 * staircase of drive for p1db: 22 steps of 1.5 dB from 0.3 mA pk, 0.25 ns each (off: ast = 0)
 .param ast=0
 vstair stair 0 pwl(0.0000e+00 3.0000e-04 2.5000e-10 3.0000e-04 2.5100e-10 3.5655e-04 5.0000e-10 3.5655e-04 5.0100e-10 4.2376e-04 7.5000e-10 4.2376e-04 7.5100e-10 5.0364e-04 1.0000e-09 5.0364e-04 1.0010e-09 5.9858e-04 1.2500e-09 5.9858e-04 1.2510e-09 7.1141e-04 1.5000e-09 7.1141e-04 1.5010e-09 8.4551e-04 1.7500e-09 8.4551e-04 1.7510e-09 1.0049e-03 2.0000e-09 1.0049e-03 2.0010e-09 1.1943e-03 2.2500e-09 1.1943e-03 2.2510e-09 1.4195e-03 2.5000e-09 1.4195e-03 2.5010e-09 1.6870e-03 2.7500e-09 1.6870e-03 2.7510e-09 2.0050e-03 3.0000e-09 2.0050e-03 3.0010e-09 2.3830e-03 3.2500e-09 2.3830e-03 3.2510e-09 2.8322e-03 3.5000e-09 2.8322e-03 3.5010e-09 3.3661e-03 3.7500e-09 3.3661e-03 3.7510e-09 4.0006e-03 4.0000e-09 4.0006e-03 4.0010e-09 4.7547e-03 4.2500e-09 4.7547e-03 4.2510e-09 5.6509e-03 4.5000e-09 5.6509e-03 4.5010e-09 6.7162e-03 4.7500e-09 6.7162e-03 4.7510e-09 7.9822e-03 5.0000e-09 7.9822e-03 5.0010e-09 9.4868e-03 5.2500e-09 9.4868e-03 5.2510e-09 1.1275e-02 5.5000e-09 1.1275e-02)
 rstair stair 0 1k
-bst mix_n mix_p i = {ast}*v(stair)*sin(2*pi*150e9*time)
+bsti qi_n qi_p i = {ast}*0.5*v(stair)*sin(2*pi*150e9*time)
+bstq qq_n qq_p i = {ast}*0.5*v(stair)*sin(2*pi*150e9*time)
 
 xint mix_p mix_n ip in vcc 0 inter
 * ammeters into the buffer (0 V)
@@ -97,7 +92,7 @@ let zt_flat_db = 20*log10(zmx/zmn)
 let gi_in_db = 20*log10(gi150)
 let gp_rf_db = 10*log10(gp150)
 let pout_dbm = 10*log10(0.5*(0.9e-3*zt150)^2/50/1e-3)
-let vmx = mag(v(mix_p))*0.9e-3
+let vmx = mag(v(qi_p))*0.9e-3
 let vmix_pk_v = vecmax(vmx[10,30])
 echo "zt_rf_ohm = $&zt_rf_ohm"
 echo "zt140_ohm = $&zt140_ohm"
