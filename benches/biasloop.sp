@@ -13,8 +13,6 @@ biasloop: loop gain and phase margin of the beta-helper lines vb_lo and vb_rf
 .include ../cells/passive/inter.sp
 .include ../cells/lostage.sp
 .param vlo=0 ilo=0 vrf=0 irf=0
-* the default solver: with KLU the operating point at fast_cold does not converge
-.options sparse
 
 vcc vcc 0 {vdd}
 iref vcc iref 100u
