@@ -14,9 +14,9 @@
 .subckt rfbuf in_p in_n out_p out_n vcc gnd vb_rf vcas ldec=15p lgnd=15p
 
 * input coupling
-* 111 fF series-tunes the emitters' inductive input (r_b/omega_T) with inter's series L
-xcinp in_p e_p cap_cmim w=8.6u l=8.6u
-xcinn in_n e_n cap_cmim w=8.6u l=8.6u
+* 150 fF series-tunes the emitters' inductive input (r_b/omega_T) with inter's series L
+xcinp in_p e_p cap_cmim w=10u l=10u
+xcinn in_n e_n cap_cmim w=10u l=10u
 
 * lower devices
 * 2 mA each: tables tt vce 1.2 row 2.0 mA, fT 346 GHz, within 2 % of its peak

@@ -7,10 +7,13 @@ The shares multiply to the whole circuit's conversion gain:
 
 with V_src the I source's open-circuit tone (141.4 mV pk differential), G_bb = v_bb / V_src
 (bbbuf, tone at the lower-pair bases, from the mixer bench), G_mix = i_w / v_bb (the I mixer's
-wanted-sideband output current over its drive, driven by the LO chain's own level in the mixer
-bench) and Z_t = v_rf / i_w (interstage, RF buffer and balun, rfbuf_gain). The Q mixer adds an
-equal current, and a differential current i_d between the shared collector nodes equals a
-floating source of i_d / 2, so the two mixers' i_w together drive Z_t with i_w. Then
+wanted-sideband current at its output port over its drive, driven by the LO chain's own level
+in the mixer bench) and Z_t = v_rf / i_w (interstage, RF buffer and balun, rfbuf_gain, whose
+current enters at the drawn quads' output ports). The Q mixer adds an equal current, and a
+differential current i_d between the shared nodes equals a floating source of i_d / 2, so the
+two mixers' i_w together drive Z_t with i_w. The product leaves out the quads' port wiring,
+which the mixer bench reads through and rfbuf_gain drives into, so it is a share table, not the
+whole circuit's figure (upconv). Then
 
     CG = v_rf^2 / (2 * 50 ohm) / P_avail,    P_avail = 50 uW (both sources).
 """

@@ -1,28 +1,25 @@
 * inter: the mixers' collectors (mix_p, mix_n) to the RF buffer's emitters (out_p, out_n).
 *
-* Each quad reaches mix_p/mix_n through 25 pH of route, so the quads' collectors (about 39 fF
-* differential for the two quads) and the routes form an L-section that resonates near 162 GHz.
-* Seen from the mix nodes the quads are a source of a few ohm, and the mix nodes must be a
-* low-impedance point. The 10 pH shunt feed holds them there, and the series arm with the
-* 49 fF across the buffer's inputs steps the buffer's 37 to 60 ohm differential input down to it.
+* The shunt feed carries the quads' DC from vcc and resonates the mix nodes' capacitance (the two
+* drawn quads behind their 25 pH routes, and wire). The series arm and the buffer's 150 fF
+* coupling capacitor tune out the emitters' inductive input. The buffer's low input impedance
+* loads the node to a Q near 1, so the response is broad over 140 to 160 GHz.
 * Ideal L with R for Q = 15 at 150 GHz (62.8 mohm per pH), as the kit has no inductor.
 
 .subckt inter mix_p mix_n out_p out_n vcc gnd
 
-* shunt feed, 10 pH a side (one via stack)
-lfp vccm f1p 10p
-rfp f1p mix_p 0.63
-lfn vccm f1n 10p
-rfn f1n mix_n 0.63
+* shunt feed, 30 pH a side
+* 40 pH, fitted to the mixers before they were drawn, left the response 2 dB lower at 160 GHz
+lfp vccm f1p 30p
+rfp f1p mix_p 1.88
+lfn vccm f1n 30p
+rfn f1n mix_n 1.88
 
-* series arm, 8 pH a side
-lsp mix_p s1p 8p
-rsp s1p out_p 0.50
-lsn mix_n s1n 8p
-rsn s1n out_n 0.50
-
-* 49 fF across the buffer's inputs (w = l = 5.7u)
-xcb out_p out_n cap_cmim w=5.7u l=5.7u
+* series arm, 30 pH a side
+lsp mix_p s1p 30p
+rsp s1p out_p 1.88
+lsn mix_n s1n 30p
+rsn s1n out_n 1.88
 
 * local supply node: 20 um of route from the rail and a damped decap (common mode only)
 lvm vcc vm1 10p
