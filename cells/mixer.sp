@@ -9,8 +9,8 @@
 *   3.5 mA, not the plan's 2.5 mA (decided on benches/mixer_iip3.sp at slow_hot, schematic):
 *   bbbuf + lower pair IIP3 +7.5 dBm against +5.1 dBm at 2.5 mA (bbbuf alone +12.2 dBm), and
 *   0.7 dB more conversion gain; both short of the plan's +12 dBm (reported to the lead).
-* LO port: series 37.7 fF and 43.2 pH across the port match the quads behind their route to the
-*   hybrid's 115 ohm a side; 200 ohm from each quad base to vlocm feeds the bases.
+* LO port: series 34 fF and 43.2 pH across the port match the quads behind their route to the
+*   hybrid's 115 ohm a side; 120 ohm from each quad base to vlocm feeds the bases.
 * Stack at tt: vlocm 2.40, quad emitters 2.40 - 0.92 = 1.48, lower-pair bases = bbbuf CM 1.45
 *   (V_bc -0.03), emitters 1.45 - 0.87 = 0.58 = tail V_ds.
 
@@ -70,11 +70,11 @@ rop oq1p out_p 1.57
 lon oq_n oq1n 25p
 ron oq1n out_n 1.57
 * lo port match
-* the route and the quads' 17 fF step the port down to about 10 ohm a side at qb; 37.7 fF in
+* the route and the quads' 17 fF step the port down to about 10 ohm a side at qb; 34 fF in
 * series and 43.2 pH across the port bring it back to the hybrid's 115 ohm a side. Centred at
 * 145 GHz, so that the port takes off some of the LO stage's rise toward 160 GHz.
-xcbp lo_p qb_p cap_cmim w=5.01u l=5.01u
-xcbn lo_n qb_n cap_cmim w=5.01u l=5.01u
+xcbp lo_p qb_p cap_cmim w=4.76u l=4.76u
+xcbn lo_n qb_n cap_cmim w=4.76u l=4.76u
 lshp lo_p lsp 43.2p
 rshp lsp lpc 2.71
 lshn lo_n lsn 43.2p
@@ -83,11 +83,12 @@ llpc lpc lpr 10p
 rlpc lpr gnd 0.63
 
 * quad base feed
-* 200 ohm from each quad base to vlocm, placed at the quad's port pins: the quads' own input
-* moves from 175 to 430 ohm differential over corners and LO level, and the 400 ohm in parallel
-* holds the port's real part; it also carries the base current, about 2 mV of drop
-xrfp qq_p vlm gnd rppd w=2u l=1.27u b=0
-xrfn qq_n vlm gnd rppd w=2u l=1.27u b=0
+* 120 ohm from each quad base to vlocm, placed at the quad's port pins. The quads' own input
+* moves from 175 to 430 ohm differential over corners and LO level, and the 240 ohm in parallel
+* holds the port's real part, which sets most of the LO level's spread over corners. It also
+* carries the base current, about 1 mV of drop.
+xrfp qq_p vlm gnd rppd w=2u l=0.654u b=0
+xrfn qq_n vlm gnd rppd w=2u l=0.654u b=0
 
 * local vlocm decoupling
 * 0.5 pF, one via stack and 10 um (15 pH)
