@@ -4,7 +4,7 @@
 *   vbn_hv  gate line of the hv-NMOS sinks and the LO output pair's tail (the IREF diode)
 *   vbn_lv  gate line of the lv-NMOS tails, V_be/R, so the buffer's load drop tracks V_be and rppd
 *   vlocm   vcc - 0.10 V for the quad bases
-*   vcas    0.7 vcc + 0.6 V_be, so the cascode nodes sit about 0.15 V above vcc/2
+*   vcas    vcc/2 + V_be, so the cascode nodes sit near vcc/2
 *   vb_lo   beta-helper line of the LO driver, a 1:1 replica of one driver instance
 *   vb_rf   beta-helper line of the RF buffer
 
@@ -77,15 +77,13 @@ xcd2 vlocm d2c cap_cmim w=36u l=36u
 ld2 d2c d2r 10p
 rd2 d2r vcc 0.63
 
-* vcas
-* 840 ohm over two diodes and 2 kohm puts the cascode nodes about 0.15 V above vcc/2, which takes
-* the LO driver's input V_bc down at slow_cold and its cascode's V_ce down at fast_cold.
-* Unbuffered, because a follower would need its base above vcc at 2.375 V. 600 ohm Thevenin
-* against about 75 uA of cascode base current at slow_hot.
-xrc1 vcc vcas gnd rppd w=2u l=6.32u b=0
+* vcas = vcc/2 + V_be
+* equal halves around two diodes; unbuffered, because a follower would need its base above vcc
+* at 2.375 V. 600 ohm Thevenin against about 75 uA of cascode base current at slow_hot.
+xrc1 vcc vcas gnd rppd w=2u l=9u b=0
 xqc1 vcas vcas c1 gnd npn13G2 Nx=1 selft=0
 xqc2 c1 c1 c2 gnd npn13G2 Nx=1 selft=0
-xrc2 c2 gnd gnd rppd w=2u l=15.12u b=0
+xrc2 c2 gnd gnd rppd w=2u l=9u b=0
 xcd3 vcas d3c cap_cmim w=36u l=36u
 ld3 d3c d3r 10p
 rd3 d3r gnd 0.63

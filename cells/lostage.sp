@@ -57,7 +57,7 @@ rvr vr vrr 1.26
 * 25 pH with the drawn core's pair-base and clamp wiring puts the tank near 160 GHz at the fast
 * corners, above the band at the slow ones. 300 ohm across the collectors holds the fast_cold
 * swing near 0.9 V pk differential, which sets both the cascode's V_ce and its V_bc. The 8 ohm
-* feed drops only 60 mV, because the raised vcas now keeps the cascode's V_ce down.
+* feed drops only 60 mV, because the lifted cascode bases now keep the cascode's V_ce down.
 lchdp vdl chdp 25p
 rchdp chdp dpx 1.57
 lchdn vdl chdn 25p
@@ -91,11 +91,17 @@ rdor dor gnd {max(6.283e10*ldec,1m)}
 xcop opx out_p cap_cmim w=10u l=10u
 xcon onx out_n cap_cmim w=10u l=10u
 
-* vcas decoupling
-* 5 ohm in series damps it against the core's 30 ohm base stopper up to 400 GHz
-xrcas vcas vcsx gnd rppd w=4u l=0.2u b=0
+* vcas decoupling and lift
+* 2 kohm from the shared vcas line and 3.4 kohm from vcc put the driver's cascode bases about
+* 0.15 V above vcas, which takes the input devices' V_bc down at slow_cold and the cascode's V_ce
+* down at fast_cold. The RF buffer keeps the shared line, where a higher vcas cost 5 dB of OIP3
+* at slow_hot. The 85 uA that the lift feeds into the line raises vcas by about 40 mV.
+xrcas vcas vcsx gnd rppd w=1u l=7.42u b=0
+xrcup vrr vcsx gnd rppd w=1u l=12.81u b=0
 xcdc vcsx dc cap_cmim w=20u l=20u
-xrdc dc dcl gnd rppd w=30u l=0.35u b=0
+* 40 ohm in the branch damps the cascode bases' common mode, now that 2 kohm separates them
+* from the bias cell's decoupling (mu -1.5 at 93 GHz, fast_cold, ldec 60 pH, with 5 ohm)
+xrdc dc dcl gnd rppd w=30u l=4.34u b=0
 ldc dcl dcr {max(ldec,1f)}
 rdcr dcr gnd {max(6.283e10*ldec,1m)}
 
