@@ -11,9 +11,10 @@ BENCHES = ["bias", "biasloop", "bbbuf_ac", "mixer", "lo_swing", "lodrv_bias", "r
            "rfbuf_gain", "rfmu", "lomu"]
 
 
-def main():
+def main(argv):
+    corners = argv[1:] or CORNERS
     failed = 0
-    for corner in CORNERS:
+    for corner in corners:
         for bench in BENCHES:
             cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
             out = subprocess.run(cmd, capture_output=True, text=True).stdout
@@ -28,4 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

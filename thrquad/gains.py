@@ -75,10 +75,14 @@ def shares(mix, rf, flo):
     return g_bb, g_mix, z_t, cg
 
 
-def main():
+def main(argv):
+    corners = argv[1:] or CORNERS
+    unknown = [c for c in corners if c not in CORNERS]
+    if unknown:
+        raise GainsError(f"no corner {unknown[0]}")
     print(f"{'corner':10} {'flo':>5} {'lo_mV':>6} {'G_bb':>6} {'G_mix':>7} {'Z_t':>6} {'CG':>6}")
     print(f"{'':10} {'GHz':>5} {'pk':>6} {'dB':>6} {'dB(S)':>7} {'dBohm':>6} {'dB':>6}")
-    for corner in CORNERS:
+    for corner in corners:
         rf = sim("rfbuf_gain", corner)
         for flo in FLOS:
             mix = sim("mixer", corner, f"flo={flo:g}")
@@ -90,7 +94,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except GainsError as e:
         print(f"thrquad.gains: {e}", file=sys.stderr)
         sys.exit(1)
