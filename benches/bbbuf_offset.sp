@@ -1,4 +1,4 @@
-bbbuf_offset: DC output offset of bbbuf with mismatch, referred to its input (R1)
+bbbuf_offset: DC output offset of bbbuf with mismatch, referred to its input
 * bbbuf with mismatch, both pins on 2.4 V through 50 ohm, loaded by the mixer. vos_out_mv from
 * the operating point, a_dc from an .ac run at 1 MHz, vos_in_mv = vos_out / a_dc, and lo_frac,
 * the LO leakage this offset alone makes against the wanted sideband (|vos_in| over 70.7 mV).

@@ -1,18 +1,10 @@
-* mixer: one double-balanced Gilbert mixer (I or Q): lower pair, split tails, R_E, the quad
-* (mixquad, the drawn leaf cell) and its LO-port match and base feed.
-* architecture.md "Blocks" and "Level and gain budget"; design review R1, R2, R3, R4.
-* A parent file: the deck includes it; the leaf cell mixquad comes from the configuration.
+* mixer: one double-balanced Gilbert mixer (I or Q). A degenerated lower pair with split tails
+* drives the drawn quad (mixquad) through estimated routes; the quad's LO port is matched to the
+* hybrid. The lower pair's signal current is v_bb / (R_E + 2/gm), about 2.6 mA pk differential
+* at the nominal tone.
 *
-* Lower pair (mixlow below): 4 x npn13G2 per side, 0.875 mA each (3.5 mA a side), R_E = 200 ohm
-*   between the emitters (I R_E = 0.7 V), split lv-NMOS tails on vbn_lv.
-*   i_d = v_bb / (R_E + 2/gm_side) = 300 mV / (200 + 30) = 1.3 mA pk at nominal drive.
-*   3.5 mA, not the plan's 2.5 mA (decided on benches/mixer_iip3.sp at slow_hot, schematic):
-*   bbbuf + lower pair IIP3 +7.5 dBm against +5.1 dBm at 2.5 mA (bbbuf alone +12.2 dBm), and
-*   0.7 dB more conversion gain; both short of the plan's +12 dBm (reported to the lead).
-* LO port: series 34 fF and 43.2 pH across the port match the quads behind their route to the
-*   hybrid's 115 ohm a side; 120 ohm from each quad base to vlocm feeds the bases.
-* Stack at tt: vlocm 2.40, quad emitters 2.40 - 0.92 = 1.48, lower-pair bases = bbbuf CM 1.45
-*   (V_bc -0.03), emitters 1.45 - 0.87 = 0.58 = tail V_ds.
+* Stack at tt: vlocm 2.40 V, quad emitters 1.50 V, lower-pair bases at the buffer's 1.48 V common
+* mode, their emitters and the tails' drains at 0.61 V.
 
 * lower pair with its tails and bleeds
 .subckt mixlow bb_p bb_n tail_p tail_n vcc gnd vbn_lv
