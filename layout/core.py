@@ -33,7 +33,12 @@ def pcell(device, **params):
     path = Path("build/pcells") / f"{name}.gds"
     if not path.exists():
         path.parent.mkdir(parents=True, exist_ok=True)
-        klayout = {**os.environ, "KLAYOUT_PATH": str(KIT / "libs.tech/klayout")}
+        # the kit's PCell library writes its preprocessed modules under TMPDIR by fixed names,
+        # so two builds at once need their own
+        scratch = path.parent / "tmp"
+        scratch.mkdir(exist_ok=True)
+        klayout = {**os.environ, "KLAYOUT_PATH": str(KIT / "libs.tech/klayout"),
+                   "TMPDIR": str(scratch.resolve())}
         python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
         pairs = [f"{key}={value}" for key, value in params.items()]
         subprocess.run([python, str(Path(__file__).with_name("pcell.py")), device, name, str(path), *pairs],
