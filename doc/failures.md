@@ -133,8 +133,9 @@ schematic unless a line says otherwise; the bench that showed each is named.
   self-heating off. The reference's electrothermal response turns the sign below about 30 MHz;
   the closed loops settle a 5 uA step at their break monotonically within 100 ns. The margin is
   read at the crossover from the principal phase.
-- **KLU at fast_cold.** With the KLU solver the biasloop bench's operating point did not converge
-  at fast_cold (singular matrix at the broken line); the bench runs the default solver.
+- **KLU at the fast corners.** The KLU solver gave the same whole-circuit figures with 15 % less
+  CPU, but its operating point failed in biasloop at fast_cold (singular matrix at the broken
+  line) and in rfbuf_bias at fast_hot. The default solver stays.
 
 ## Mixer linearity
 
@@ -172,9 +173,12 @@ schematic unless a line says otherwise; the bench that showed each is named.
   differential against the hybrid's 230, so 41 of 244 uW reached each mixer. Fix: 37.7 fF in
   series and 43.2 pH across the port, the hybrid refitted for it: 105 uW a mixer, 116 to 201 mV
   over corners and band (schematic driver).
-- **Driver input V_bc against low drive (open).** The driver's bases swing about 450 mV pk
-  differential, which puts its V_bc at 0.39 V at slow_cold; less drive drops slow_hot under
-  120 mV, and the pair's fundamental keeps rising with drive, so -6 dBm gives -1.9 dB.
+- **LO level over corners and drive (open).** With the drawn driver the level runs from 110 mV
+  (slow_hot, 160 GHz) to 210 mV (fast_cold, 160 GHz), 5.6 dB against the 4.4 dB window; the
+  quads' port seen through the hybrid moves 4.4 dB of it. Every way of cutting the driver's
+  swing at the fast corners (damping, detuned chokes, less input) cost level at slow_hot, and
+  the pair's fundamental keeps rising with drive, so -6 dBm gives about -2 to -4 dB. Three LO
+  rounds of attempts are in the records of this issue's work; the rows stay open.
 
 ## Drawn core
 
@@ -185,8 +189,19 @@ schematic unless a line says otherwise; the bench that showed each is named.
 - **The drawn quad's wiring cost 12 dB.** The first drawing ran both tail tracks and both output
   tracks the full width of the cell, 0.26 and 0.3 um apart: 10.7 fF between the tails, which
   swing at twice the LO, and 9.0 fF across the outputs (extracted). Against the bare devices the
-  whole circuit lost 12 dB at tt (upconv -8.0 against +4.1 dB).
+  whole circuit lost 12 dB at tt (upconv -8.0 against +4.1 dB). Fix: each tail's emitters joined
+  locally and the two tails crossing once at right angles on Metal4/Metal5, the outputs joined
+  on Metal5 along opposite edges: 0.60 fF between the tails, 0.34 fF across the outputs, 26 fF
+  of wiring in all (52 before). The same run read +0.77 dB instead of -9.52 dB.
 - **The drawn driver's extraction raised V_ce.** The extraction put about 9 fF a side on the
   output pair's bases and more on the driver collectors than the estimates, which moved the
   cascode's V_ce to 1.75 V at fast_cold and 1.64 V at tt (lodrv_bias, upconv) against the locked
-  1.6 V.
+  1.6 V. Fix (lostage, the driver's surroundings): 25 pH driver chokes with 300 ohm across the
+  collectors, 300 ohm across the driver bases, an 8 ohm driver feed, and the driver's cascode
+  bases lifted 0.15 V above vcas by a local divider: at most 1.57 V and 0.28 V over the five
+  corners at 150 GHz (lodrv_bias, extracted). Raising vcas itself cost the RF buffer 5 dB of
+  OIP3 at slow_hot and was reverted.
+- **Damping the driver tank made its feed oscillate in common mode.** With the driver feed cut
+  to 8 ohm, lomu read a common-mode mu of -0.94 at fast_cold, 132 GHz; with the cascode lift's
+  local decoupling, -1.49 at 93 GHz. Fix: 20 ohm in series with the feed's decoupling and 40 ohm
+  in the cascode decoupling: lo_mu_min 1.0004 at every corner.
