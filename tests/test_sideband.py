@@ -199,3 +199,21 @@ def test_post_flatness_spread(tmp_path):
     assert r.returncode == 0, r.stderr
     flat = float(r.stdout.split("flat_db = ")[1])
     assert flat == pytest.approx(20 * np.log10(0.05 / 0.04), abs=0.01)
+
+
+def test_post_lodrive_reads_the_level_steps(tmp_path):
+    # three levels whose wanted sidebands stand 2 dB under and 1 dB over the middle one
+    t = grid(t_end=TW + 0.8e-9)
+    a0 = 0.05
+    for level, db in (("m6", -2.0), ("0", 0.0), ("p3", 1.0)):
+        v = a0 * 10 ** (db / 20) * np.cos(2 * np.pi * (FLO + FBB) * t + 0.4)
+        raw.write_binary(tmp_path / f"rf_{level}.raw", ["time", "v(rf)"], [t, v])
+    (tmp_path / "lodrive.par").write_text(f"flo {FLO}\ntw {TW}\n")
+    r = run_post(tmp_path, "lodrive")
+    assert r.returncode == 0, r.stderr
+    figures = {k: float(v) for k, v in (line.split(" = ") for line in r.stdout.splitlines())}
+    assert figures["low_db"] == pytest.approx(-2.0, abs=0.02)
+    assert figures["high_db"] == pytest.approx(1.0, abs=0.02)
+    os.remove(tmp_path / "rf_p3.raw")
+    r = run_post(tmp_path, "lodrive")
+    assert r.returncode == 1 and "high_db" not in r.stdout

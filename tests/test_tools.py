@@ -1,0 +1,57 @@
+"""Tests of the probe generator, the gain-share arithmetic and the leakage-term statistics."""
+
+import math
+
+import pytest
+
+from thrquad import gains, leakterms, probes
+
+
+def test_tree_max_keeps_every_term_once():
+    assert probes.tree_max(["a"]) == "a"
+    assert probes.tree_max(["a", "b", "c"]) == "max(max(a,b),c)"
+    text = probes.tree_max([f"t{k}" for k in range(7)])
+    assert all(text.count(f"t{k}") == 1 for k in range(7))
+
+
+def test_include_judges_parallel_devices_once(tmp_path):
+    cell = tmp_path / "cells.sp"
+    cell.write_text(".subckt top c b e\n"
+                    "xq1 c b e 0 npn13G2 Nx=1\n"
+                    "xq2 c b e 0 npn13G2 Nx=1\n"
+                    "xq3 b c e 0 npn13G2 Nx=1\n"
+                    ".ends top\n")
+    found = probes.hbts("top", "xdut", ["nc", "nb", "ne"], files=[str(cell)])
+    text = probes.include(found)
+    assert "3 npn13G2 instances" in text
+    vce = "\n".join(line for line in text.splitlines() if line.startswith("bprobe_vce_"))
+    assert vce.count("v(nc)-v(ne)") == 1 and vce.count("v(nb)-v(ne)") == 1
+    assert "bprobe_vce_max probe_vce_max 0 v = max(" in vce
+    with pytest.raises(probes.ProbeError):
+        probes.hbts("nothing", "xdut", [], files=[str(cell)])
+
+
+def test_shares_add_up_to_the_conversion_gain():
+    # 141.4 mV of source, 282.8 mV at the pair, 2.828 mA of wanted current, 50 ohm of zt:
+    # v_rf = 0.1414 V, so CG = 10 log(0.1414^2 / 100 / 50e-6) = 6.02 dB
+    mix = {"vbb_pk_mv": 282.84, "ia_wanted_ma": 2.8284}
+    g_bb, g_mix, z_t, cg = gains.shares(mix, {"zt150_ohm": 50.0}, 150e9)
+    assert g_bb == pytest.approx(6.02, abs=0.01)
+    assert g_mix == pytest.approx(20 * math.log10(0.01), abs=0.01)
+    assert cg == pytest.approx(6.02, abs=0.02)
+    with pytest.raises(gains.GainsError):
+        gains.shares(mix, {"zt140_ohm": 50.0}, 150e9)
+
+
+def test_figures_refuse_a_run_without_numbers():
+    good = "mixer tt: vlo_pk_mv=160, ia_wanted_ma=1.2\nrow x, met"
+    assert gains.figures(good, "mixer", "tt")["vlo_pk_mv"] == 160
+    with pytest.raises(gains.GainsError):
+        gains.figures("mixer tt: ngspice: Error: timestep too small", "mixer", "tt")
+    with pytest.raises(gains.GainsError):
+        gains.figures("", "mixer", "tt")
+
+
+def test_rms_of_signed_terms():
+    assert leakterms.rms([0.03, -0.03, 0.03, -0.03]) == pytest.approx(0.03)
+    assert leakterms.rms([0.0, 0.04]) == pytest.approx(0.04 / math.sqrt(2))
