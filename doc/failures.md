@@ -174,11 +174,21 @@ schematic unless a line says otherwise; the bench that showed each is named.
   series and 43.2 pH across the port, the hybrid refitted for it: 105 uW a mixer, 116 to 201 mV
   over corners and band (schematic driver).
 - **LO level over corners and drive (open).** With the drawn driver the level runs from 110 mV
-  (slow_hot, 160 GHz) to 210 mV (fast_cold, 160 GHz), 5.6 dB against the 4.4 dB window; the
-  quads' port seen through the hybrid moves 4.4 dB of it. Every way of cutting the driver's
-  swing at the fast corners (damping, detuned chokes, less input) cost level at slow_hot, and
-  the pair's fundamental keeps rising with drive, so -6 dBm gives about -2 to -4 dB. Three LO
-  rounds of attempts are in the records of this issue's work; the rows stay open.
+  (slow_hot, 160 GHz) to 210 mV (fast_cold, 160 GHz), 5.6 dB against the 4.4 dB window, and
+  -6 dBm of LO gives 2 to 4 dB less than 0 dBm. The quads' port seen through the hybrid moves
+  4.4 dB of it; the stage's output moves 1.5 dB. Attempts, lo_swing:
+  1. A pair switching a 2 to 2.5 mA tail, DC-coupled or AC-coupled, with or without 2 fF of
+     cross neutralization: 8 to 9 dB over corners.
+  2. The pair without neutralization, the driver tank above the band at the slow corners, a
+     fixed real part at the quad port: 1.5 dB over corners with the schematic driver, but 2 dB
+     under the window's centre.
+  3. The LO port matched to the hybrid and the hybrid refitted: 116 to 201 mV over corners and
+     band (schematic driver); match_lo and balun_lo refitted for less drive at the driver's bases
+     (V_bc 0.23 V at slow_hot), which dropped slow_hot to 95 to 103 mV, not kept.
+  4. With the drawn driver: damped driver tank, damped input, local cascode lift, 120 ohm quad
+     feed: 110 to 210 mV. Every way of cutting the driver's swing at the fast corners (damping,
+     detuned chokes, less input) cost level at slow_hot, and the pair's fundamental keeps rising
+     with drive up to its clamp.
 
 ## Drawn core
 
