@@ -36,7 +36,7 @@ tables:
 	$(PYTHON) -m thrquad.tables
 
 gains: deps layout
-	$(PYTHON) -m thrquad.gains
+	$(PYTHON) -m thrquad.gains $(CORNERS)
 
 iref: deps layout
 	$(PYTHON) -m thrquad.irefsweep
@@ -45,7 +45,7 @@ leakterms: deps layout
 	$(PYTHON) -m thrquad.leakterms
 
 crossings: deps layout
-	$(PYTHON) -m thrquad.crossings
+	$(PYTHON) -m thrquad.crossings $(CORNERS)
 
 layout: deps
 	$(PYTHON) layout/core.py build/gds

@@ -4,10 +4,16 @@ rfbuf_gain: inter + rfbuf + balun_rf, driven by a current source standing for th
 * 3 fF of wire each on the shared mix node. The wanted current, 0.9 mA pk differential in all,
 * is injected as two equal halves at the quad side of the routes. Bias from cells/bias.sp with an
 * ideal 100 uA IREF. Load: 50 ohm at rf.
-* zt is |V(rf)| over the mixers' differential current; oip3_rf_dbm comes from two 0.25 mA pk tones
+* zt is |V(rf)| over the mixers' differential current; oip3_rf_dbm comes from two 0.45 mA pk tones
 * at 149.75 and 150.25 GHz in one coherent 4 ns window, p1db_dbm from a staircase of drive, and
 * vce_max_v is the upper devices' highest V_ce in the two-tone window. vmix_pk_v is the highest
 * swing at a quad's collectors over 140 to 160 GHz for 0.9 mA pk.
+
+* Two tones of 0.45 mA pk peak together at the 0.9 mA of the wanted current. At 0.25 mA the IM3
+* sat in a dip (5.6 dB per dB of drive up to 0.45 mA, 3.6 above), so its OIP3 read +20 dBm at
+* slow_hot against +13.5 here. Gear at reltol 1e-4 read 0.4 to 1.2 dB under trap at 4e-4 at this
+* level, so the deck keeps gear over the configuration's trap.
+.options method=gear reltol=1e-4
 
 * The bias and the quads' tails are preset because the operating point failed at fast_cold from
 * ngspice's own start (ideal sinks on floating tails).
@@ -41,7 +47,7 @@ cw_mix_p mix_p 0 6f
 cw_mix_n mix_n 0 6f
 
 * the mixers' wanted current: AC 1 A in all for .ac; two tones or a staircase for the transients
-.param a2t=0.25m
+.param a2t=0.45m
 isigi qi_n qi_p dc 0 ac 0.5 sin(0 {a2t/2} 149.75e9)
 isigi2 qi_n qi_p dc 0 sin(0 {a2t/2} 150.25e9)
 isigq qq_n qq_p dc 0 ac 0.5 sin(0 {a2t/2} 149.75e9)

@@ -3,142 +3,115 @@ Design review of thrquad
 
 The plan (architecture and budgets) was reviewed against the specification before design work:
 twelve findings R1 to R12 and six minor ones. A second reading of the plan found four more cases
-(S1 to S4). Building the first cut found five more (B1 to B5). Each row names the failing case,
-its severity, the fix in the design, and the test or run that covers it. Its status says which runs
-exist now, which figure they gave, and whether it comes from the schematic or the model.
+(S1 to S4). Building the first cut found five more (B1 to B5). The second review, after the first
+cut, found nine (C1 to C9), and closing the corners and drawing the core found ten more (D1 to
+D10). Each row names the failing case, the fix in the design, and the test or run that covers it,
+with its status: which runs exist now, which figure they gave, and where the figure comes from.
 
-All figures here are from the schematic. None comes from a drawn layout or from the model, because
-neither exists yet. Rows are the rows of ``signoff/thrquad.toml`` and its locked limits. A figure
-not met stands in ``signoff/pending``.
+Unless a row says otherwise, a figure comes from the CI run of ``signoff run
+signoff/thrquad.toml`` on a clean clone (``.ci/run``, the run of this issue's last commit; 420 CPU minutes, see the README): the whole circuit on transistors,
+with the mixer quads and the LO driver extracted from their drawn layout (``layout/core.py``) and
+every other block from its schematic. No figure comes from the model, which is not built yet.
+Rows are the rows of ``signoff/thrquad.toml`` and its locked limits. A figure not met stands in
+``signoff/pending``.
 
 Status words:
 
-* **covered**: the test exists and runs in CI at the corners named.
+* **covered**: the test exists, runs in CI at the corners named, and is met.
 * **open**: the test runs and misses; the row is in ``signoff/pending``.
-* **later**: the test belongs to a part not built yet (corners and mismatch closure, the drawn
-  core, the model); it is listed in ``signoff/pending``.
+* **later**: the test belongs to a part not built yet (the model, the register logic, the
+  datasheet); it is listed in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 25 7 25 20 18
+   :widths: 5 25 25 20 25
 
    * - ID
      - Failing case
-     - Severity
      - Fix
      - Test or run
      - Status
    * - R1
      - LO leakage with mismatch does not close: the buffer offset was referred to the mixer and
        not to its own 70.7 mV input; the quads' C_bc mismatch, tails and loads were not counted.
-       All 10 samples pass with 3 to 10 % odds.
-     - serious
-     - At least 12 instances a side in the bbbuf EF and pair; lower pair at least 4 a side;
-       separate instances, never ``m=``. The quads use two instances per transistor (S3). The
-       leakage budget now has a sqrt(2) larger quad term.
-     - Row ``lo_leakage_mismatch`` (upconv, 10 samples, 3 LO frequencies); row
-       ``bbbuf_offset`` (sigma of 10 samples); a quad-only mixer bench with 10 samples.
-     - **open**. ``lo_leakage_mismatch``: 8 of 30 samples above -20 dBc, worst -15.6 dBc (tt,
-       140 GHz). ``bbbuf_offset``: sigma 2.09 mV against the 1.7 mV allocation (tt, 10 samples).
-       The quad-only mismatch bench is **later**.
+     - Twelve instances a side in the bbbuf followers and pair; the lower pair six a side at
+       0.58 mA; two instances per quad transistor; the quads bled to 2.0 mA (D1, D2). Separate
+       instances, never ``m=``.
+     - Locked row ``lo_leakage_mismatch`` (upconv, 10 samples, 3 LO frequencies); rows
+       ``bbbuf_offset`` (sigma of 10 samples) and ``quad_leak_mismatch`` (quad_leak, balanced
+       tails, 10 samples); ``make leakterms``.
+     - ``lo_leakage_mismatch`` **covered**: -20.54 dBc worst (tt, 160 GHz, sample 8), 30 of 30 samples under -20 dBc. ``quad_leak_mismatch`` **covered**: 0.0220 mean of 10 samples (row 0.025).
+       ``bbbuf_offset`` **open**: 2.05 mV sigma against the 1.7 mV allocation.
    * - R2
-     - OIP3 below 0 dBm at the lowest-gain corner (chain IIP3 +9.5 dBm, CG -10 dB).
-     - serious
-     - The lower pair runs 3.5 mA a side with R_E 200 ohm (S4); the RF buffer's own OIP3 is
-       at least +13 dBm.
-     - Model row ``oip3`` at every corner. Rows ``chain_iip3`` (mixer_iip3, tt and slow_hot)
-       and ``rfbuf_oip3`` (rfbuf_gain, tt and slow_hot).
-     - ``chain_iip3`` is **open**: +8.5 dBm at slow_hot against +12. ``rfbuf_oip3`` is
-       **open**: +13.5 dBm at tt, +10.1 at slow_hot. The model row is **later**.
+     - OIP3 below 0 dBm at the lowest-gain corner.
+     - The lower pair at 3.5 mA a side with R_E 200 ohm (S4); the RF buffer's own OIP3 at least
+       +13 dBm (a common-base cascode, D7).
+     - Model row ``oip3``; rows ``chain_iip3`` and ``rfbuf_oip3`` (tt and slow_hot).
+     - ``rfbuf_oip3`` **covered**: +13.5 dBm at slow_hot, +15.4 at tt (two tones at the wanted current; see D10). ``chain_iip3`` **open**: +8.70 dBm at slow_hot, +10.09 at tt. The model row
+       is **later**; the estimate is in "OIP3 at each corner" below.
    * - R3
-     - The voltage stack used nominal V_be and resistors and left out fast_cold; V_bc reached
-       0.26 to 0.34 V.
-     - serious
-     - Levels follow tracking rules: vlocm = vcc - 0.1 V; bbbuf output CM from a V_be/R tail
-       current; level shift of at least 0.3 V after the EF.
-     - Locked rows ``vbc_max`` and ``vce_max`` (every HBT, upconv). Rows ``bbbuf_vbc``,
-       ``lower_pair_vbc``, ``bbbuf_tail_vds``, ``lower_pair_tail_vds`` and ``quad_vbc`` at
-       every corner. A make target sweeping IREF +-20 % at slow_cold and fast_cold.
-     - **covered**. ``vbc_max`` 0.28 V worst (slow_cold), ``vce_max`` 1.51 V (fast_cold); the
-       block rows hold at five corners. Two departures from the plan, both held by these rows:
-       bbbuf's level shift is 0.25 V, not 0.3 V, and its EFs are biased by an rppd divider, not
-       hv-NMOS sinks (the sinks' mismatch added 2.7 mV of offset). The IREF sweep target is
-       **later**.
+     - The voltage stack used nominal V_be and resistors and left out fast_cold.
+     - vlocm = vcc - 0.1 V; bbbuf's output common mode from a V_be/R tail current; level shift
+       after the followers.
+     - Locked rows ``vbc_max`` and ``vce_max`` (every HBT, upconv, over the window). Rows
+       ``bbbuf_vbc``, ``lower_pair_vbc``, ``bbbuf_tail_vds``, ``lower_pair_tail_vds`` and
+       ``quad_vbc`` over the tone cycle (mixer bench). ``make iref``.
+     - Locked rows **covered**: ``vce_max`` 1.588 V worst (slow_cold, 160 GHz), ``vbc_max`` 0.294 V worst (fast_cold, 160 GHz). The project's 0.2 V
+       targets: ``lower_pair_vbc`` 0.156 V, tails 0.308 V (lower pair, slow_cold) and 0.424 V (bbbuf) met; ``bbbuf_vbc`` 0.2085 V (slow_hot) and ``quad_vbc`` 0.238 V (fast_cold) **open**. ``make iref``: see D9.
    * - R4
      - The LO cannot reach 250 mV pk diff at the quads.
-     - serious
-     - A shunt inductor to vlocm at each quad base (33 pH); the quads' port is about
-       125 ohm a side; the hybrid is built for 115 ohm; target 150 mV (120 to 200).
-     - Rows ``lo_swing_i``, ``lo_swing_q``, ``lo_quadrature_phase`` and
-       ``lo_quadrature_amplitude`` (lo_swing, 140/150/160 GHz, every corner).
-     - **open**: 158 to 179 mV at tt, but 110 to 118 mV at slow_hot and up to 322 mV at
-       fast_cold. The driver's gain follows f_T (see failures). Phase error is within 1.7 degrees;
-       amplitude error reaches -0.40 dB at fast_cold, 160 GHz (row open).
+     - A shunt inductor to vlocm at each quad base; target 150 mV (120 to 200).
+     - Rows ``lo_swing_i``, ``lo_swing_q``, ``lo_quadrature_phase``,
+       ``lo_quadrature_amplitude`` (lo_swing, 140/150/160 GHz, five corners).
+     - Quadrature **covered**: phase error -0.02 to +2.05 degrees, amplitude error -0.19 to +0.19 dB. Level **open**: 110.0 to 210.4 mV (slow_hot 160 GHz to fast_cold 160 GHz), 7 of 30 points outside 120 to 200 mV (C2).
    * - R5
-     - The tail-less stages drift -32 % to +19 % over corners when biased by diode references
-       through kilohm resistors.
-     - serious
-     - Beta-helper lines from replicas at equal current density: the LO driver copies its
-       reference 1:1, the RF buffer 2:1 (B1).
-     - Rows ``bias_copy_lo``, ``lodrv_current``, ``rfbuf_current`` and
-       ``rfbuf_current_driven`` at every corner.
-     - **covered**. LO driver 9.7 to 10.3 mA; RF buffer 11.1 to 12.6 mA.
+     - The tail-less stages drift -32 % to +19 % over corners when biased by diode references.
+     - Beta-helper lines from replicas at equal current density (B1); their loops stabilised
+       (C4).
+     - Rows ``bias_copy_lo``, ``lodrv_current``, ``rfbuf_current``, ``rfbuf_current_driven``;
+       locked row ``bias_loop_stability``.
+     - **covered**: vb_lo copy 1.234 to 1.306 mA, LO driver 9.85 to 10.95 mA, RF buffer 11.79 to 12.17 mA at rest and 11.80 to 12.18 mA driven; loop margin 64.4 to 72.4 degrees.
    * - R6
      - The stability bench would pass falsely with no inductance in the decoupling.
-     - serious
-     - Estimated series L and R in every decoupling branch and ground return. Both sides share
-       one cascode-base node, with a resistive common-mode path.
-     - Locked row ``rfbuf_mu`` (rfmu: least mu over 1 to 400 GHz, both modes, with a 0 to
-       60 pH sweep of the decoupling and ground-return inductance).
-     - **covered**. mu_min 1.12 to 1.22 over the five corners. The LO driver's mu is printed
-       beside it by the lomu bench (row ``lodrv_mu``): 1.0003, its least at 1 GHz, where its
-       AC-coupled ports reflect almost all; no inductance sweep there yet.
+     - Estimated series L and R in every decoupling branch and ground return; one shared
+       cascode-base node with a resistive common-mode path.
+     - Locked row ``rfbuf_mu`` (rfmu); row ``lodrv_mu`` (lomu), both over 1 to 400 GHz with a 0
+       to 60 pH sweep of decoupling and ground-return inductance.
+     - **covered**: ``rfbuf_mu`` 1.067 worst (fast_cold); ``lodrv_mu`` 1.0004 worst.
    * - R7
      - The LO driver's upper cascode reaches 1.63 to 1.66 V at slow_cold.
-     - serious
-     - vcas = vcc/2 + V_be from equal rppd halves around two diodes (unbuffered, see B2).
-     - Row ``lodrv_cascode_vce`` at every corner; locked row ``vce_max``.
-     - **covered**: 1.35 to 1.47 V.
+     - vcas = vcc/2 + V_be; the driver's cascode bases lifted 0.15 V by a local divider (D6).
+     - Row ``lodrv_cascode_vce`` (project target 1.5 V); locked row ``vce_max``.
+     - Locked row **covered**. ``lodrv_cascode_vce`` **open**: 1.570 V at slow_cold, 4 of 5 corners over 1.5 V.
    * - R8
      - The spur budget is ambiguous by 6 dB and has no margin.
-     - serious
      - S is defined on the complex gain (S2), with the target S <= 0.6 /V.
-     - Model rows ``spur_sideband`` and ``spur_lo``; a unit test of the spur formula on a
-       synthetic AM and PM signal.
+     - Model rows ``spur_sideband`` and ``spur_lo``; a unit test of the spur formula.
      - **later** (model).
    * - R9
      - CI time is over budget.
-     - serious
-     - Trim runs in one session per sample with two whole runs. Faults aim at short rows. TMAX is
-       0.2 ps. Only the RF port, the supply and the HBT terminals are saved.
-     - The time of one tt upconv run, and of each CI run.
-     - One tt upconv run on the schematic takes 163 s of CPU (``signoff sim``, tt, 150 GHz). The
-       whole CI run took 28 min 19 s on 8 cores (207 CPU minutes), inside the 30 minutes aimed
-       at; on 2 cores it would take about 1 h 45 min (50 upconv, 15 flatness and 20 trim
-       transients). **covered** on 8 cores.
+     - Trim in one session per sample with two short runs; faults on short rows; only the RF
+       port, the supply and the probes saved; trap integration (C5).
+     - The CPU time of one upconv run and of the clean-clone CI run (README, Run time).
+     - **open**: 420 CPU minutes and 58.5 minutes on 8 cores, against 180 and 30 (C5).
    * - R10
      - The window sits on thermal and bias transients.
-     - serious
-     - Upconv prints drift_db; settle of 2 ns; bias lines settle before the window.
-     - drift_db printed by upconv at every corner.
-     - **covered** (printed): -0.0045 to +0.0016 dB over every upconv run.
+     - Upconv prints drift_db and lo_drift_db; the tones start on an envelope (C9).
+     - Both printed by every upconv run.
+     - **covered**: drift_db -0.018 to -0.003 dB, lo_drift_db -3.6 to +2.0 dB on a -57 to -61 dBc LO (nominal runs) and -0.07 to +0.08 dB in the mismatch samples.
    * - R11
      - Flatness fails at the slow corners (4 GHz output pole).
-     - serious
-     - bbbuf output pole at least 5 GHz (R_L 580 ohm, capacitor across R_E).
-     - Locked row ``gain_flatness`` (flatness, every corner); rows ``bbbuf_pole`` and
-       ``bbbuf_droop``.
-     - **covered**. bbbuf f3db 6.7 to 15.8 GHz; droop -0.23 to +0.06 dB.
+     - bbbuf output pole at least 5 GHz; its level-shift divider compensated (C9).
+     - Locked row ``gain_flatness`` (five corners); rows ``bbbuf_pole``, ``bbbuf_droop``.
+     - **covered**: 0.11 to 0.27 dB over the corners; bbbuf f3db 5.37 GHz worst (slow_hot), droop 0.09 to 0.28 dB.
    * - R12
      - The grounded-emitter LO driver rectifies, adding about 8 mA.
-     - serious
-     - 160 ohm of emitter degeneration per instance (small junction swing); the current is
-       counted with the LO applied.
-     - Row ``lodrv_rectification`` (on/off ratio); locked row ``supply_current`` (upconv, tt).
-     - **covered**. Ratio 1.002 to 1.004.
+     - Emitter degeneration; the current counted with the LO applied.
+     - Row ``lodrv_rectification``; locked row ``supply_current``.
+     - **covered**: ratio 1.028 to 1.098; supply current 48.8 mA at tt (45.4 to 52.7 mA over the corners).
 
 Minor findings of the first review
 ----------------------------------
@@ -152,8 +125,8 @@ Minor findings of the first review
      - Test or run, status
    * - Image-rejection arithmetic (0.5 dB and 5 degrees give 25.6 dB)
      - Systematic targets of 0.3 dB and 3 degrees.
-     - Rows ``lo_quadrature_*`` (covered). Locked rows ``image_rejection`` and
-       ``image_rejection_mismatch`` run in CI.
+     - Rows ``lo_quadrature_*``; locked rows ``image_rejection`` and
+       ``image_rejection_mismatch`` (covered).
    * - One gate line for the lv and hv tails
      - Separate lines vbn_lv (V_be/R) and vbn_hv (IREF).
      - bias bench (covered).
@@ -162,16 +135,16 @@ Minor findings of the first review
      - Row ``bias_iref_range`` (covered).
    * - An interdigitated LO driver lengthens its nets
      - Two mirrored compact halves.
-     - layout/core.py (**later**).
+     - layout/core.py draws lodrv so; signoff/lodrv.toml (covered).
    * - Capacitance-only extraction leaves out 15 to 20 pH on the core's longer nets
      - The level above keeps an estimated series L on each port net of a drawn cell.
-     - The drawn core (**later**).
+     - mixer.sp (17.5 pH on LO and tail nets, 25 pH on the outputs) and lostage.sp (covered).
    * - OIP3 +5 dBm (stretch) is not reached by the plan's numbers
      - Stays a stretch row.
      - Model (**later**).
 
-Cases of the second review (issue 4)
-------------------------------------
+Cases of the second reading
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -183,26 +156,22 @@ Cases of the second review (issue 4)
      - Status
    * - S1
      - The OIP3 model leaves out the quads' compression.
-     - The model is not built yet. Its plan: take the mixer's a1 and a3 from the wanted
-       sideband of the LO-driven mixer bench at two or more baseband amplitudes, at each corner.
-     - **later** (model), listed.
+     - The model's plan: the mixer's a1 and a3 from the wanted sideband of the LO-driven mixer
+       bench at two or more baseband amplitudes, at each corner.
+     - **later** (model).
    * - S2
-     - The spur figure counts supply-induced amplitude modulation only. Phase modulation adds
-       and can make -44.7 dBc.
-     - The model is not built yet. Its plan: S is abs(d ln G / d vcc) of the complex gain;
-       gain-versus-supply runs record phase; the LO driver and hybrid path are included.
-     - **later** (model), listed.
+     - The spur figure counts supply-induced amplitude modulation only.
+     - The model's plan: S is abs(d ln G / d vcc) of the complex gain, through the LO driver and
+       hybrid too.
+     - **later** (model).
    * - S3
      - One instance per quad transistor runs above the card's 3 mA.
-     - Mixer bench, tt: one instance peaked at 3.27 mA with 150 mV of LO. The quad now has two
-       instances per transistor: peak 1.7 to 2.95 mA over the corners. Row
-       ``quad_peak_current`` guards it.
-     - **fixed**; the row is covered at five corners.
+     - Two instances per quad transistor; row ``quad_peak_current``.
+     - **covered**: 1.19 to 2.19 mA.
    * - S4
      - The planned lower pair gives about +8 dBm IIP3, not +12.
-     - mixer_iip3 bench: +5.1 dBm at 2.5 mA a side (slow_hot), +8.4 dBm at 3.5 mA with
-       R_E 200 ohm. More tail current is held back by the quads' 3 mA. Row ``chain_iip3``.
-     - Held; **open** at +8.4 dBm (slow_hot).
+     - mixer_iip3: see "Mixer linearity" in doc/failures.md for the attempts.
+     - **open**: ``chain_iip3`` +8.70 dBm at slow_hot, +10.09 at tt.
 
 Findings from building the first cut
 ------------------------------------
@@ -216,31 +185,409 @@ Findings from building the first cut
      - Fix
      - Test or run, status
    * - B1
-     - A 1:10 copy of a beta-helper reference at Nx=1 misses by V_T ln 10 (60 mV, +-10 mV over
-       temperature). The stage instance ran 0.85 mA, not 2.5.
-     - The LO driver's reference is a 1:1 replica (1.25 mA, with its own cascode). The RF
-       buffer's is a 1:2 one (1.0 mA against 2.0 mA) with a collector resistor, so that its
-       V_ce and self-heating match.
+     - A 1:10 copy of a beta-helper reference misses by V_T ln 10.
+     - 1:1 replica for the LO driver, 1:2 for the RF buffer.
      - Rows ``bias_copy_lo``, ``lodrv_current``, ``rfbuf_current`` (covered).
    * - B2
-     - The plan's vcas buffer is impossible: an emitter follower giving vcc/2 + V_be needs its
-       base at vcc/2 + 2 V_be, about 3.1 V, above vcc.
-     - vcas comes straight from the divider (600 ohm Thevenin), decoupled at each cascode. At
-       slow_hot about 75 uA of base current would pull it about 45 mV low (600 ohm x 75 uA, an
-       estimate; not run on its own).
-     - bias bench ``vcas_half_v``; rows ``lodrv_cascode_vce`` and ``rfbuf_vce`` (covered).
+     - The plan's vcas buffer needs its base above vcc.
+     - vcas straight from the divider, decoupled at each cascode.
+     - bias bench; rows ``lodrv_cascode_vce`` and ``rfbuf_vce``.
    * - B3
-     - The bias cell's internal devices broke the card. A reference's V_ce was 1.65 V, and the
-       V_be/R generator's V_bc was 0.25 V.
-     - A cascode or collector resistor under each reference; an NMOS follower in the V_be/R
-       generator.
+     - The bias cell's internal devices broke the card (V_ce 1.65 V, V_bc 0.25 V).
+     - A collector resistor under each reference; an NMOS follower in the V_be/R generator.
      - Locked rows ``vce_max`` and ``vbc_max`` probe every HBT, bias included (covered).
    * - B4
-     - The LO level at the quads follows the driver's f_T over corners (110 to 286 mV).
-     - No fix yet. Options: a limiting driver, which needs a tail against the plan, or
-       inductive emitter degeneration.
+     - The LO level at the quads follows the driver's f_T over corners.
+     - Became C2.
      - Rows ``lo_swing_*``, **open**.
    * - B5
-     - The RF buffer's V_ce reaches 1.55 V at fast_cold with its 200 ohm load.
-     - No fix yet. Options: a larger feed drop, or less step-up in the interstage.
-     - Row ``rfbuf_vce``, **open** at 1.55 V (the locked 1.6 V row holds).
+     - The RF buffer's V_ce reached 1.55 V at fast_cold with its 200 ohm load.
+     - The common-base cascode buffer (D7).
+     - Row ``rfbuf_vce``: 1.297 V worst (fast_hot), **covered**.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 40 30
+
+   * - ID
+     - Failing case
+     - Fix, and the runs that cover it
+     - Status
+   * - C1
+     - Conversion gain spreads 30 dB over corners (-19.1 dB at slow_hot 160 GHz, +10.8 dB at
+       fast_cold 140 GHz).
+     - ``make gains`` splits the gain into block shares at five corners and three frequencies
+       (table below). The RF buffer became a common-base cascode whose current gain is alpha,
+       not f_T/f (D7); the interstage, coupling and balun were fitted over the 15 points; the
+       LO chain as in C2. Locked row ``conv_gain`` on the extracted core.
+     - Locked row **covered**: -7.93 dB (slow_hot, 160 GHz) to +10.43 dB (fast_cold, 150 GHz); +4.52 dB at tt, 150 GHz. Targets of the plan: >= -6 dB at slow_hot 150 GHz
+       (-4.77 dB, met), >= -9 dB worst (-7.93 dB, met), <= +6 dB best (+10.43 dB, missed: the fast
+       corners keep 6 to 10 dB more than tt).
+   * - C2
+     - No mechanism holds the LO level (110 to 322 mV).
+     - An output pair switching a 2 mA tail from cutoff, its C_bc not neutralized, driver chokes
+       tuned above the band at the slow corners, a fixed real part at the quad port, the mixer's
+       LO port matched to the hybrid (doc/failures.md, LO level over corners, four attempts).
+       Rows ``lo_swing_i/q`` (five corners, three frequencies), ``lo_level_low_drive``,
+       ``lo_level_high_drive``, ``lo_swing_low_drive``, ``lo_drive_low``, ``lo_drive_high``.
+     - **open**: 110.0 to 210.4 mV (slow_hot 160 GHz to fast_cold 160 GHz), 7 of 30 points outside 120 to 200 mV; with -6 dBm of LO 66.4 to 76.8 mV at slow_hot, -2.08 dB of level and -1.71 dB of gain at tt; ``lo_drive_high`` +0.42 dB, met; ``lo_level_high_drive`` +0.61 dB, met.
+   * - C3
+     - LO leakage with mismatch misses (8 of 30 samples above -20 dBc).
+     - Each term alone at tt, 10 samples (``make leakterms``, table below). The quads' DC
+       current, not their C_bc, led (D1): bleeds carry 1.5 mA of each lower-pair tail. The lower
+       pair's R_E doubled its V_be mismatch (D2): six devices a side. No quad instances added.
+     - ``lo_leakage_mismatch`` **covered**: -20.54 dBc worst (tt, 160 GHz, sample 8), 30 of 30 samples under -20 dBc; ``image_rejection_mismatch`` **covered**:
+       25.4 dB worst (tt, 150 GHz, sample 5). ``bbbuf_offset`` **open** (R1).
+   * - C4
+     - The beta-helper loops had no stability shown.
+     - biasloop: Tian's two injections at the break of each line, loaded by its stage's bases
+       and decoupling; 1.2 pF of compensation and a 200 uA helper sink (D4).
+     - Locked row ``bias_loop_stability`` **covered**: 64.4 to 72.4 degrees (fast_hot worst).
+   * - C5
+     - CI would not land on a 2-core machine (264 CPU minutes before the core).
+     - Trap integration at reltol 4e-4, which gave the same gain as gear at 1e-4 within
+       0.06 dB with 45 % less CPU (tt 150 GHz and fast_cold 160 GHz, ``signoff sim``, extracted
+       core); KLU dropped (D5); a shorter settle (C9). The CPU time of one transient is in the
+       README.
+     - **open**: 420 CPU minutes and 58.5 minutes on 8 cores, against 180 and 30. The locked rows need about 50 whole-circuit transients of 4.5 ns and
+       15 for flatness.
+   * - C6
+     - The register read-back select is undefined for most values.
+     - The register logic is not built yet.
+     - **later** (logic).
+   * - C7
+     - The drawn cells' configurations had no locked corners.
+     - signoff/mixquad.toml and signoff/lodrv.toml include the locked mixquad.limits.toml and
+       lodrv.limits.toml, each with one row of its own (``quad_commutation``,
+       ``lodrv_output_current``) on the extracted netlist at the five corners.
+     - **covered**: SIGNOFF PASS for both; quad_commutation 0.521 worst (slow_hot), lodrv_output_current 1.194 mA worst (slow_hot).
+   * - C8
+     - The lower pair's tails were judged at the operating point only.
+     - The mixer bench (the whole circuit with the Q tone off) takes tail V_ds and V_bc of the
+       buffers and the lower pair over the tone cycle; it reads ``mixer_wanted_current`` from the
+       route inductor currents at the level the LO chain gives at each corner.
+     - Tails **covered**: lower pair 0.308 V, bbbuf 0.424 V (slow_cold), V_bc as R3. ``mixer_wanted_current`` **open**: 0.868 mA at slow_hot (row 0.9 mA), where the quads see 127 mV of LO.
+   * - C9
+     - The LO leakage figure was not settled (-33.6 to -44.3 dBc after 1 to 4 ns).
+     - The tones rise on a 0.3 ns raised-cosine envelope; bbbuf's speed-up capacitor is 0.94 pF
+       (0.75 pF asked, plus the pair's input); upconv prints lo_drift_db; the settle is 0.5 ns.
+     - **covered**: at tt, 150 GHz, lo_dbc -58.79 and -58.71 dBc (0.08 dB apart; gain 4.515 and 4.507 dB) after 0.5 and 2.5 ns of settle
+       (``signoff sim``, extracted core, trap at reltol 4e-4).
+
+Findings from closing the corners and drawing the core
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - ID
+     - Case
+     - Fix
+     - Test or run, status
+   * - D1
+     - The quads leaked through their DC current, not their C_bc: 0.074 of the wanted sideband
+       rms at 130 mV of LO with balanced 3.5 mA tails, nearly the same at 200 mV.
+     - Bleeds from vcc carry 1.5 mA of each lower-pair tail; the quads run 2.0 mA.
+     - ``quad_leak_mismatch`` and ``make leakterms`` (covered).
+   * - D2
+     - The lower pair's 28 ohm emitter resistance doubled its V_be mismatch (3.6 mV sigma).
+     - Six devices a side at 0.58 mA.
+     - leak_dc bench (``make leakterms``).
+   * - D3
+     - The drawn quad's tail and output tracks, run side by side, cost 12 dB at tt.
+     - Tails joined locally and crossing once at right angles; outputs on opposite edges:
+       0.60 fF between the tails, 0.34 fF across the outputs.
+     - signoff/mixquad.toml and the whole circuit on the extracted quad (covered).
+   * - D4
+     - The vb_lo loop had 41 degrees at fast_hot, and its loop gain is negative below 30 MHz,
+       where the reference's self-heating turns its sign.
+     - 1.2 pF of compensation, a 200 uA helper sink; the margin read at the crossover.
+     - biasloop (covered).
+   * - D5
+     - KLU's operating point failed in biasloop at fast_cold and in rfbuf_bias at fast_hot.
+     - The default solver.
+     - Every bench at five corners.
+   * - D6
+     - The drawn driver's extraction raised its cascode's V_ce to 1.75 V at fast_cold.
+     - Damped driver chokes, the cascode bases lifted locally.
+     - Locked ``vce_max`` (covered); ``lodrv_cascode_vce`` (open).
+   * - D7
+     - A common-emitter RF buffer follows f_T (9.7 to 11 dB of spread).
+     - A common-base cascode; the interstage bench's stand-in matches the mixers' collectors.
+     - rfbuf_gain (covered).
+   * - D8
+     - Damping the driver tank made its feed oscillate in common mode (mu -0.94 at fast_cold).
+     - 20 ohm in series with the feed's decoupling, 40 ohm in the cascode decoupling.
+     - lomu (covered).
+   * - D9
+     - With IREF 20 % high at slow_cold the LO output pair's tail rises with it: vce_max
+       1.712 V, vbc_max 0.345 V.
+     - Not mended.
+     - ``make iref`` (listed: ``iref-headroom``).
+   * - D10
+     - rfbuf_gain read the RF buffer's OIP3 from two 0.25 mA pk tones, where its IM3 sits in a dip:
+       +20.1 dBm at slow_hot with gear at 1e-4, +15.5 with trap at 4e-4. From 0.25 to 0.45 mA pk
+       the IM3 rose 5.6 dB per dB of drive, from 0.45 to 0.75 mA 3.6.
+     - Two tones of 0.45 mA pk, whose peak is the 0.9 mA wanted current: +13.5 dBm at slow_hot
+       and +15.4 at tt (gear), within 0.4 and 1.2 dB of trap; the deck keeps gear.
+     - ``rfbuf_oip3`` (covered, 0.5 dB of margin at slow_hot).
+
+Block shares of the conversion gain
+-----------------------------------
+
+``make gains`` (``thrquad/gains.py``; the mixer bench and rfbuf_gain through ``signoff sim``,
+schematic blocks with the extracted core, the configuration's trap integration). G_bb is bbbuf's
+tone at the lower-pair bases over the source's open-circuit tone; G_mix the I mixer's
+wanted-sideband current over that drive, with the LO chain's own level at the quads (LO, pk
+differential); Z_t the interstage, RF buffer and balun from the quads' output ports to the RF
+port. CG is their product; it leaves out the quads' port wiring, which both benches read through,
+so it runs 0.9 to 5.1 dB above the whole circuit (upconv, last column, from the CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - LO, GHz
+     - LO at quads, mV
+     - G_bb, dB
+     - G_mix, dB(S)
+     - Z_t, dB(ohm)
+     - CG, dB
+     - upconv, dB
+   * - tt
+     - 140
+     - 150
+     - 5.50
+     - -43.07
+     - 39.74
+     - 8.20
+     - 4.39
+   * - tt
+     - 150
+     - 171
+     - 5.50
+     - -43.44
+     - 39.19
+     - 7.27
+     - 4.52
+   * - tt
+     - 160
+     - 161
+     - 5.50
+     - -45.38
+     - 37.90
+     - 4.04
+     - 2.66
+   * - slow_cold
+     - 140
+     - 147
+     - 6.21
+     - -43.91
+     - 38.13
+     - 6.45
+     - 3.56
+   * - slow_cold
+     - 150
+     - 160
+     - 6.21
+     - -44.74
+     - 37.17
+     - 4.66
+     - 2.87
+   * - slow_cold
+     - 160
+     - 146
+     - 6.21
+     - -46.56
+     - 35.69
+     - 1.36
+     - 0.50
+   * - slow_hot
+     - 140
+     - 121
+     - 5.34
+     - -48.60
+     - 36.24
+     - -1.00
+     - -3.39
+   * - slow_hot
+     - 150
+     - 127
+     - 5.34
+     - -49.58
+     - 34.93
+     - -3.29
+     - -4.77
+   * - slow_hot
+     - 160
+     - 111
+     - 5.34
+     - -51.60
+     - 33.20
+     - -7.04
+     - -7.93
+   * - fast_cold
+     - 140
+     - 164
+     - 5.51
+     - -39.38
+     - 41.90
+     - 14.05
+     - 8.98
+   * - fast_cold
+     - 150
+     - 203
+     - 5.51
+     - -38.82
+     - 42.39
+     - 15.10
+     - 10.43
+   * - fast_cold
+     - 160
+     - 209
+     - 5.51
+     - -40.12
+     - 41.74
+     - 13.15
+     - 10.07
+   * - fast_hot
+     - 140
+     - 151
+     - 4.78
+     - -41.97
+     - 41.10
+     - 9.93
+     - 5.30
+   * - fast_hot
+     - 150
+     - 182
+     - 4.78
+     - -41.57
+     - 41.19
+     - 10.42
+     - 6.42
+   * - fast_hot
+     - 160
+     - 182
+     - 4.78
+     - -43.18
+     - 40.26
+     - 7.88
+     - 5.44
+
+From tt to slow_hot at 150 GHz the shares lose 10.6 dB: 0.2 dB in bbbuf, 6.1 dB in the mixer (its
+LO falls from 171 to 127 mV) and 4.3 dB in the interstage and RF buffer. At fast_cold, 150 GHz,
+the shares gain 7.8 dB over tt (the whole circuit 5.9 dB), 4.6 dB of it in the mixer and 3.2 dB
+in the buffer; that is the spread over the plan's +6 dB best-case target (``gain-spread-best`` in ``signoff/pending``).
+
+LO leakage terms at tt
+----------------------
+
+``make leakterms`` (10 samples, schematic blocks with the extracted quad), each term alone as a
+fraction of the wanted sideband per axis, beside the budget of the plan:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - measured
+     - budget
+   * - bbbuf offset
+     - 0.032
+     - 0.022
+   * - lower pair and tails
+     - 0.0145
+     - 0.008
+   * - quads, 130 mV of LO
+     - 0.0199
+     - 0.020
+   * - quads, 200 mV of LO
+     - 0.0138
+     - 0.020
+
+The whole circuit still meets ``lo_leakage_mismatch`` (-20.54 dBc worst (tt, 160 GHz, sample 8), 30 of 30 samples under -20 dBc), because the terms add with random
+phases; the buffer term is the largest and is open (``bbbuf_offset``).
+
+OIP3 at each corner
+-------------------
+
+Estimate from the block benches, without the quads' compression (the model of the next part will
+add it): the chain's output intercept IIP3 + CG (CG from upconv at 150 GHz) in cascade with the
+RF buffer's own OIP3, 1/OIP3 = 1/(IIP3 CG) + 1/OIP3_rf in mW. chain IIP3 at tt and slow_hot and
+CG from the CI run; chain IIP3 at the other corners from mixer_iip3 under gear at reltol 1e-4
+(signoff sim, before the change to trap; that bench read the same +8.70 and +10.09 dBm under
+both); the RF buffer's OIP3 from rfbuf_gain at five corners (signoff sim, two tones at the wanted
+current, D10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - chain IIP3, dBm
+     - CG, dB
+     - IIP3 + CG, dBm
+     - RF buffer OIP3, dBm
+     - OIP3 estimate, dBm
+   * - tt
+     - +10.1
+     - +4.5
+     - +14.6
+     - +15.4
+     - +12.0
+   * - slow_cold
+     - +9.8
+     - +2.9
+     - +12.7
+     - +15.5
+     - +10.8
+   * - slow_hot
+     - +8.7
+     - -4.8
+     - +3.9
+     - +13.5
+     - +3.5
+   * - fast_cold
+     - +11.6
+     - +10.4
+     - +22.0
+     - +17.0
+     - +15.8
+   * - fast_hot
+     - +10.1
+     - +6.4
+     - +16.5
+     - +15.2
+     - +12.8
+
+Every corner clears the locked 0 dBm by the estimate, slow_hot by 3.5 dB; the stretch +5 dBm is
+missed there, where the conversion gain is lowest.
+
+Crossed corners
+---------------
+
+``make crossings`` (signoff/crossings/crossings.toml, outside CI, gear at reltol 1e-4) runs each
+block's shortest bench at four corners the specification's ranges allow but the locked corners do
+not hold: slow process cold at high supply, fast process hot at low supply, and fast passives with
+slow HBTs and the other way round. Bias, biasloop, bbbuf_ac, rfbuf_gain, rfmu and lomu met every
+row there. Misses:
+
+* slow, cold, 2.625 V: ``lodrv_cascode_vce`` 1.578 V; the low-drive LO rows as at tt.
+* fast, hot, 2.375 V: ``lo_level_low_drive`` -1.76 dB.
+* fast passives, slow HBTs: ``mixer_wanted_current`` 0.75 mA, LO 105 to 118 mV, quadrature
+  amplitude 0.306 dB, ``rfbuf_current`` 10.66 mA (its reference counts 18.8 ohm of choke model
+  resistance that is not rppd).
+* slow passives, fast HBTs: ``quad_vbc`` 0.229 V, LO 219 mV, driver V_ce 1.521 V and V_bc
+  0.297 V, ``rfbuf_current`` 13.66 mA.
+
+None is mended; they stand in ``signoff/pending`` (``crossed-corners``).
+
+IREF at +-20 %
+--------------
+
+``make iref`` (schematic blocks with the extracted core): with 80 uA at slow_cold vce_max reads
+1.434 V and vbc_max 0.195 V; with 120 uA 1.712 V and 0.345 V (D9). At fast_cold with 80 uA,
+1.544 V and 0.227 V; the 120 uA run at fast_cold was not recorded.

@@ -18,7 +18,9 @@ whole circuit's figure (upconv). Then
     CG = v_rf^2 / (2 * 50 ohm) / P_avail,    P_avail = 50 uW (both sources).
 """
 
+import concurrent.futures
 import math
+import os
 import re
 import subprocess
 import sys
@@ -53,7 +55,9 @@ def figures(text, bench, corner):
 
 
 def sim(bench, corner, at=None):
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    """One run of BENCH at CORNER, in its own output folder so that runs can go side by side."""
+    out = os.path.join("build", "signoff", "gains", f"{bench}-{corner}" + (f"-{at}" if at else ""))
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
     if at:
         cmd += ["--at", at]
     r = subprocess.run(cmd, capture_output=True, text=True)
@@ -82,10 +86,14 @@ def main(argv):
         raise GainsError(f"no corner {unknown[0]}")
     print(f"{'corner':10} {'flo':>5} {'lo_mV':>6} {'G_bb':>6} {'G_mix':>7} {'Z_t':>6} {'CG':>6}")
     print(f"{'':10} {'GHz':>5} {'pk':>6} {'dB':>6} {'dB(S)':>7} {'dBohm':>6} {'dB':>6}")
+    jobs = [(b, c, at) for c in corners
+            for b, at in [("rfbuf_gain", None)] + [("mixer", f"flo={f:g}") for f in FLOS]]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        runs = dict(zip(jobs, pool.map(lambda j: sim(*j), jobs)))
     for corner in corners:
-        rf = sim("rfbuf_gain", corner)
+        rf = runs[("rfbuf_gain", corner, None)]
         for flo in FLOS:
-            mix = sim("mixer", corner, f"flo={flo:g}")
+            mix = runs[("mixer", corner, f"flo={flo:g}")]
             g_bb, g_mix, z_t, cg = shares(mix, rf, flo)
             print(f"{corner:10} {flo / 1e9:5.0f} {mix['vlo_pk_mv']:6.0f} {g_bb:6.2f} "
                   f"{g_mix:7.2f} {z_t:6.2f} {cg:6.2f}", flush=True)

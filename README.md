@@ -11,10 +11,14 @@ baluns, the hybrid and the matching lines are lumped models with a Q of 15.
 The design follows the I/Q upconverter of the DREAM project, deliverable D2.3, "Final report on
 D-band transceiver front end functional stage tests" (2020), section 2.
 
-**Status: first cut.** The whole circuit upconverts on transistors at the typical corner, and
-every transistor row of the specification has its bench. Corners and mismatch are not closed
-yet. The core (mixer quads, LO driver) is not drawn yet, and the model and datasheet are not
-written yet. `signoff/pending` lists everything that is open, with its reason, and CI prints it.
+**Status: corners and mismatch closed on the schematic, core drawn.** The whole circuit upconverts
+on transistors at the five corners of the specification, with the mixer quads and the LO driver
+drawn (`layout/core.py`) and extracted. Every locked row judged on transistors is met with the
+extracted core. Open: the model's and the register logic's rows (not built yet), several of the
+project's own tighter rows (the LO level window, the chain's intercept, the buffer offset, the
+I mixer's current at slow_hot, the 0.2 V and 1.5 V headroom targets), and the CI time, which is
+over its budget (Run time, below). `signoff/pending` lists everything that is open, with its
+reason, and CI prints it.
 
 ## Block diagram
 
@@ -23,52 +27,79 @@ written yet. `signoff/pending` lists everything that is open, with its reason, a
 
  BBI± ─► bbbuf(I) ─► mixer(I) ──┐ shared          ┌────────────┐
                         ▲       ├─ mix± ─► inter ─►│ rfbuf      │─► balun_rf ─► RF (50 Ω)
- BBQ± ─► bbbuf(Q) ─► mixer(Q) ──┘ (collectors)     │ cascode    │
-                        ▲  ▲                       └────────────┘
- LO ─► match_lo ─► balun_lo ─► lostage(lodrv) ─► hybrid ─► LO_I±, LO_Q± ─► shunt L to vlocm at each quad
- (50 Ω)                        (quasi-differential)  (differential quadrature, isolated port terminated)
+ BBQ± ─► bbbuf(Q) ─► mixer(Q) ──┘ (collectors)     │ common-base│
+                        ▲  ▲                       │ cascode    │
+                        │  │                       └────────────┘
+ LO ─► match_lo ─► balun_lo ─► lostage(lodrv) ─► hybrid ─► LO_I±, LO_Q± ─► mixers' LO ports
+ (50 Ω)                        (quasi-differential   (differential quadrature, isolated port terminated)
+                                driver, switched output pair)
 ```
 
-| block | file | current (tt) | what it is |
+| block | file | current (design, tt) | what it is |
 |---|---|---|---|
-| bias | cells/bias.sp | 3.6 mA | IREF mirrors; V_be/R tail line; vlocm = vcc - 0.1 V; vcas = vcc/2 + V_be; beta-helper replica lines for the LO driver and RF buffer |
-| bbbuf x2 | cells/bbbuf.sp | 4.6 mA each | 100 ohm termination, 12 EFs a side, rppd level shift, degenerated pair of 12 a side, rppd loads |
-| mixer x2 | cells/mixer.sp, cells/mixquad.sp | 7 mA each | lower pair 4 a side at 3.5 mA, R_E 200 ohm; quad of two Nx=1 instances per transistor; 33 pH shunt L to vlocm at the quad bases |
-| LO driver | cells/lostage.sp, cells/lodrv.sp | 10 mA | cascode, four degenerated instances a side under two cascode devices, chokes, DC blocks |
-| RF buffer | cells/rfbuf.sp, cells/passive/lines.sp | 12 mA | differential cascode, three instances a side, interstage from the shared mixer collectors |
-| passives | cells/passive/*.sp | - | match_lo, balun_lo, hybrid (two lumped couplers at 115 ohm), balun_rf: ideal L, C, K with series R for Q = 15 at 150 GHz |
+| bias | cells/bias.sp | about 4 mA | IREF mirrors; V_be/R tail line; vlocm = vcc - 0.1 V; vcas = vcc/2 + V_be; beta-helper replica loops for the LO driver and RF buffer, compensated |
+| bbbuf x2 | cells/bbbuf.sp | 4.6 mA each | 100 ohm termination, 12 followers a side, compensated rppd level shift, degenerated pair of 12 a side, rppd loads |
+| mixer x2 | cells/mixer.sp, cells/mixquad.sp (drawn) | 7 mA each | lower pair of 6 a side at 3.5 mA, R_E 200 ohm, 1.5 mA a side bled from vcc; quad of two instances per transistor at 2.0 mA, common-centroid cross-quad; LO port matched to the hybrid |
+| LO driver | cells/lostage.sp, cells/lodrv.sp (drawn) | 10 mA + 2 mA | quasi-differential degenerated cascode, damped chokes, and a current-steering output pair on a 2 mA tail, switched from cutoff |
+| RF buffer | cells/rfbuf.sp | 12 mA | differential common-base cascode, fed by the interstage from the shared mixer collectors |
+| passives | cells/passive/*.sp | - | match_lo, balun_lo, inter, hybrid (two lumped couplers), balun_rf: ideal L, C, K with series R for Q = 15 at 150 GHz |
 
 ## Results
 
-All figures below come from the schematic, with the whole circuit on transistors. None comes
-from a drawn layout or from the model. They were produced by `signoff run signoff/thrquad.toml` in
-`.ci/run` on a clean clone of the first cut (report `build/signoff/thrquad/spec/table.md`). Each
-figure's row is the locked row of the specification or the project's own row of that name.
+Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone (CI run of the last commit of this issue; report
+`build/signoff/thrquad/spec/table.md`): the whole circuit on transistors, with mixquad and lodrv
+**extracted** from their drawn layout and every other block from its **schematic**. None comes
+from the model, which is not built yet. Each row is the locked row of the specification or the
+project's own row of that name; the block rows and the review's cases are in
+`doc/design_review.rst`.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | -3.1 dB | upconv, tt | met |
-| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -19.1 to +10.8 dB | upconv, slow_hot 160 GHz worst | **missed** at slow_hot |
-| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 36.5 to 61.6 dB | upconv swap=1, five corners | met |
-| image_rejection | >= 20 dB | 33.8 to 65.5 dB | upconv, five corners | met |
-| image_rejection_mismatch (10 samples) | >= 20 dB | 21.9 dB worst | upconv, tt | met |
-| lo_leakage | <= -20 dBc | -32.5 dBc worst | upconv, slow_hot | met |
-| lo_leakage_mismatch (10 samples) | <= -20 dBc | -15.6 dBc worst, 8 of 30 over | upconv, tt | **missed** |
-| gain_flatness: 250 MHz, 500 MHz, 1.25 GHz | <= 1 dB | 0.29 dB worst | flatness, five corners | met |
-| supply_current | <= 80 mA | 47.7 mA | upconv, tt | met |
-| vce_max, every HBT over the window | <= 1.6 V | 1.51 V | upconv, fast_cold 160 GHz | met |
-| vbc_max, every HBT over the window | <= 0.3 V | 0.28 V | upconv, slow_cold 160 GHz | met |
-| rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.12 | rfmu, fast_cold | met |
-| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -35.6 dBc worst | trim, tt | met |
+| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | +4.52 dB | upconv, tt | met |
+| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -7.93 to +10.43 dB | upconv, slow_hot 160 GHz to fast_cold 150 GHz | met |
+| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 36.7 to 47.6 dB | upconv swap=1, five corners | met |
+| image_rejection | >= 20 dB | 35.0 to 48.9 dB | upconv, five corners | met |
+| image_rejection_mismatch (10 samples) | >= 20 dB | 25.4 dB worst | upconv, tt, 150 GHz, sample 5 | met |
+| lo_leakage | <= -20 dBc | -57.5 dBc worst | upconv, fast_hot 160 GHz | met |
+| lo_leakage_mismatch (10 samples) | <= -20 dBc | -20.54 dBc worst | upconv, tt, 160 GHz, sample 8 | met |
+| gain_flatness: 250 MHz, 500 MHz, 1.25 GHz | <= 1 dB | 0.27 dB worst | flatness, fast_cold | met |
+| supply_current | <= 80 mA | 48.8 mA | upconv, tt | met |
+| vce_max, every HBT over the window | <= 1.6 V | 1.588 V | upconv, slow_cold 160 GHz | met |
+| vbc_max, every HBT over the window | <= 0.3 V | 0.294 V | upconv, fast_cold 160 GHz | met |
+| rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.067 | rfmu, fast_cold | met |
+| bias_loop_stability | >= 45 deg | 64.4 deg | biasloop, fast_hot | met |
+| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -45.8 dBc worst | trim, tt, sample 6 | met |
 | spur_sideband, spur_lo, oip3, model_agreement, oip3_stretch | | not measured | model | not built |
+| logic_bench, logic_bench_checks, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | not measured | register logic | not built |
 
-Drift of the wanted sideband over the window (R10) is -0.0045 to +0.0016 dB over every upconv run;
-the supply current is 44.0 to 52.2 mA over the corners. One whole-circuit
-upconv transient at tt takes 163 s of CPU on the schematic (`signoff sim`, tt, 150 GHz). The whole
-CI run (`.ci/run`, clean clone, 8 cores) took 28 min 19 s wall and 207 min of CPU (35 min when
-another job shared the cores). The
-block-bench rows and their figures are in `doc/design_review.rst`, and `signoff/pending` holds
-what is open.
+The project's own rows that miss (each with its figure in `signoff/pending`): the LO level at the
+quads, 110 to 210 mV against 120 to 200 (lo_swing_i/q), and its fall with -6 dBm of LO
+(lo_level_low_drive, lo_swing_low_drive, lo_drive_low); the chain's IIP3, +8.7 dBm at slow_hot
+against +12; bbbuf's offset, 2.05 mV sigma against 1.7; the I mixer's wanted current at slow_hot,
+0.868 mA against 0.9; and the project's tighter headroom targets (V_ce 1.5 V in the LO driver,
+V_bc 0.2 V in the LO driver, the quads and bbbuf), where the locked 1.6 V and 0.3 V rows hold.
+The RF buffer's own OIP3 is +13.5 dBm at slow_hot (row +13; rfbuf_gain with two tones at the
+wanted current). The mismatch samples' LO phasor drifts -0.07 to +0.08 dB over the window.
+
+The drawn cells are signed off on their own by `signoff run signoff/mixquad.toml` and
+`signoff/lodrv.toml` (DRC, LVS, and one row each on the extracted netlist at five corners):
+SIGNOFF PASS for both in the same CI run. mixquad: 8 devices, 26.4 fF of wiring,
+quad_commutation 0.521 worst (slow_hot, row 0.45), and the planted crossed base strap caught by
+LVS. lodrv: 35 devices, 151.6 fF of wiring, lodrv_output_current 1.194 mA worst (slow_hot, row
+0.85 mA). The planted swap of the hybrid's outputs is caught by function_typical (-42.9 dB).
+
+## Run time
+
+The locked rows need about 50 whole-circuit transients of 4.5 ns (15 nominal, 5 with I and Q
+swapped, 30 with mismatch) and 15 more for flatness, besides the block benches and the trim
+search. One upconv transient with the extracted core, trap integration at reltol 4e-4, takes
+about 250 s of CPU at tt, 150 GHz and 420 s at fast_cold, 160 GHz (`signoff sim`, six to eight
+runs side by side on the 8 cores); gear at reltol 1e-4, as before, took 504 and 765 s with eight
+side by side. The whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 58 min 30 s wall
+and 420 CPU minutes (user and system, `time`), on the commit before the RF buffer bench's
+two-tone level was raised. That is over the 180 CPU minutes of the budget, which would let it land
+within CI's 120 minutes on a 2-core machine; on 2 cores this run would take about 3.5 hours, past the 120-minute limit. The
+overrun stands in `signoff/pending` (ci-time).
 
 ## Tools
 
@@ -82,28 +113,44 @@ what is open.
 ## Use
 
 ```
-make demo     # the whole circuit at tt, 150 GHz: conversion gain, image rejection, LO leakage
-make check    # tests, probe blocks up to date, then signoff run on signoff/thrquad.toml (CI)
-make tables   # remake tables/ (npn13G2 gm, f_T, C_be, C_bc, V_be against I_c, five corners)
-make probes   # rewrite the generated HBT probe blocks of benches/upconv.sp
+make demo       # the whole circuit at tt, 150 GHz: conversion gain, image rejection, LO leakage
+make check      # tests, probe blocks up to date, the drawn core, then signoff run on each
+                # configuration in signoff/ (what CI runs)
+make layout     # draw mixquad and lodrv into build/gds (gdstk); make layout-png redraws doc/*.png
+make gains      # each block's share of the conversion gain, five corners, 140 to 160 GHz
+make leakterms  # each mismatch term of the LO leakage alone, tt, 10 samples
+make iref       # headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
+make crossings  # each block's shortest bench at the crossed corners (signoff/crossings)
+make tables     # remake tables/ (npn13G2 gm, f_T, C_be, C_bc, V_be against I_c, five corners)
+make probes     # rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 ```
 
-On a fresh machine these two commands do all the set-up: each first runs `make deps`. `.ci/run`
-does the same from an empty HOME and then calls `make check`.
+gains and crossings take corners on the command line (`make gains
+CORNERS="tt slow_hot"` passes them through) and run outside CI. On a fresh machine demo and check
+do all the set-up: each first runs `make deps`. `.ci/run` does the same from an empty HOME and
+then calls `make check`.
 
 ## Repository
 
 - `cells/`: one subcircuit a file. The leaf cells are bias, bbbuf, mixquad, lodrv and rfbuf, and
-  `signoff/thrquad.toml` lists them. The parents (mixer, lostage, thrquad) and the lumped passives
-  in `cells/passive/` are included by the decks.
+  `signoff/thrquad.toml` lists them; mixquad and lodrv are drawn. The parents (mixer, lostage,
+  thrquad) and the lumped passives in `cells/passive/` are included by the decks.
 - `benches/`: plain ngspice decks. `whole_circuit.inc` holds the specification's sources and
-  load, and the upconv, flatness and trim benches all use it.
-- `thrquad/`: the project's measurement code. `raw.py` reads ngspice raw files and `sideband.py`
-  splits the sidebands from a coherent window. `post.py` holds the whole-circuit post scripts,
-  `mu.py` computes stability, `trim.py` runs the LO trim bench, `probes.py` writes the HBT probe
-  lists, and `tables.py` generates the gm/f_T tables.
+  load, and the upconv, flatness, lodrive, mixer and trim benches all use it.
+  `upconv_probes.inc` is generated by `thrquad/probes.py` (`make probes`).
+- `layout/`: `core.py` draws the core with gdstk from the kit's npn13G2 cell and its rppd PCells
+  (`pcell.py`); `plot.py` makes the PNGs in `doc/`. No GDS is committed; CI builds it.
+- `thrquad/`: the project's measurement code. `raw.py` reads ngspice raw files, `sideband.py`
+  splits the sidebands from a coherent window, `post.py` holds the whole-circuit post scripts,
+  `mu.py` and `mupost.py` compute stability, `trim.py` runs the LO trim bench, `probes.py`
+  writes the HBT probes, and gains, leakterms, irefsweep and crossings are the make targets
+  above.
 - `tables/`: generated by `thrquad/tables.py`. Do not edit.
-- `signoff/`: the configuration, the locked limits (an unchanged copy), and `pending`.
-- `tests/`: pytest tests of the measurement code. `tests/faults/` holds the planted faults.
-- `doc/`: `design_review.rst` (the review table), `failures.md` (design failures, with their
-  causes and fixes).
+- `signoff/`: the configurations (thrquad, mixquad, lodrv, and crossings outside CI), the locked
+  limits (unchanged copies), and `pending`.
+- `tests/`: pytest tests of the measurement code. `tests/faults/` holds the planted faults: the
+  hybrid's outputs swapped (caught by function_typical) and a crossed base strap in the drawn
+  quad (caught by LVS).
+- `doc/`: `design_review.rst` (the review's cases, block shares, leakage terms, OIP3 estimate,
+  crossed corners), `failures.md` (design failures, with their causes and fixes), and the PNGs of
+  the drawn cells.

@@ -97,7 +97,9 @@ schematic unless a line says otherwise; the bench that showed each is named.
   Fix: the tones rise on a 0.3 ns raised-cosine envelope, C_s is 0.94 pF (bbbuf_ac flat within
   0.15 dB from 10 MHz to 1.25 GHz), and upconv prints the LO's drift (lo_drift_db). With 1, 2 and
   3 ns of settling lo_dbc then read -77.5, -77.0 and -77.3 dBc (schematic, tt, before the new LO
-  chain), so the settle is 1 ns. The compensation costs 1.2 dB of buffer gain at 1.25 GHz.
+  chain). With the extracted core and trap integration, -58.79 dBc after 0.5 ns and -58.71 after
+  2.5 ns (upconv, tt, 150 GHz, signoff sim), so the settle is 0.5 ns. The compensation costs
+  1.2 dB of buffer gain at 1.25 GHz.
 
 ## LO leakage with mismatch
 
@@ -160,6 +162,13 @@ schematic unless a line says otherwise; the bench that showed each is named.
   the interstage, coupling capacitor and balun fitted over the 15 points: 3.9 dB of spread, tt
   within 1.3 dB over the band, OIP3 +18 dBm at slow_hot.
 
+- **The RF buffer's OIP3 read in an IM3 dip.** rfbuf_gain's two tones of 0.25 mA pk gave +20.1
+  dBm at slow_hot under gear at reltol 1e-4 and +15.5 under trap at 4e-4, while its P1dB was
+  +2 dBm. From 0.25 to 0.45 mA pk the IM3 rose 5.6 dB per dB of drive, from 0.45 to 0.75 mA 3.6
+  (rfbuf_gain, slow_hot, signoff sim): at the lower level the third-order term nearly cancels.
+  Fix in the bench: two tones of 0.45 mA pk, whose peak is the 0.9 mA wanted current; +13.5 dBm
+  at slow_hot, +15.4 at tt.
+
 ## LO level over corners
 
 - **A switched output pair still follows f_T at 150 GHz.** The plan's output stage, a pair
@@ -215,3 +224,19 @@ schematic unless a line says otherwise; the bench that showed each is named.
   to 8 ohm, lomu read a common-mode mu of -0.94 at fast_cold, 132 GHz; with the cascode lift's
   local decoupling, -1.49 at 93 GHz. Fix: 20 ohm in series with the feed's decoupling and 40 ohm
   in the cascode decoupling: lo_mu_min 1.0004 at every corner.
+
+## Run time
+
+- **CI over its CPU budget (open).** The locked rows need about 50 whole-circuit transients of
+  4.5 ns and 15 for flatness; with the extracted core each took 500 to 770 s of CPU under gear at
+  reltol 1e-4 (upconv, tt 150 GHz and fast_cold 160 GHz, eight runs side by side), and the CI run
+  of the previous commit took 102 minutes on 8 cores. Attempts (upconv, signoff sim, same load):
+  1. KLU: 15 % less CPU, same figures, but its operating point failed in biasloop at fast_cold
+     and in rfbuf_bias at fast_hot; dropped.
+  2. TMAX 0.3 ps instead of 0.2 ps with trap: no faster (602 against 567 s at fast_cold 160 GHz).
+  3. Gear at reltol 2e-4: 24 % less CPU, but gear's damping moved the gain by 0.13 dB.
+  4. Trap at reltol 2e-4 and 4e-4: 45 % less CPU than gear at 1e-4, gain within 0.06 dB of it
+     and within 0.02 dB of each other at both points; taken (4e-4).
+  The rest would need fewer whole-circuit runs than the locked rows ask, or fewer devices
+  (bbbuf's 48 HBTs trade against its offset, which is already open). The CI time with trap is in
+  the README (Run time).
