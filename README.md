@@ -37,7 +37,7 @@ reason, and CI prints it.
 
 | block | file | current (design, tt) | what it is |
 |---|---|---|---|
-| bias | cells/bias.sp | about 4 mA | IREF mirrors; V_be/R tail line; vlocm = vcc - 0.1 V; vcas = vcc/2 + V_be; beta-helper replica loops for the LO driver and RF buffer, compensated |
+| bias | cells/bias.sp | about 1.6 mA, the rest of the 48.8 mA total | IREF mirrors; V_be/R tail line; vlocm = vcc - 0.1 V; vcas = vcc/2 + V_be; beta-helper replica loops for the LO driver and RF buffer, compensated |
 | bbbuf x2 | cells/bbbuf.sp | 4.6 mA each | 100 ohm termination, 12 followers a side, compensated rppd level shift, degenerated pair of 12 a side, rppd loads |
 | mixer x2 | cells/mixer.sp, cells/mixquad.sp (drawn) | 7 mA each | lower pair of 6 a side at 3.5 mA, R_E 200 ohm, 1.5 mA a side bled from vcc; quad of two instances per transistor at 2.0 mA, common-centroid cross-quad; LO port matched to the hybrid |
 | LO driver | cells/lostage.sp, cells/lodrv.sp (drawn) | 10 mA + 2 mA | quasi-differential degenerated cascode, damped chokes, and a current-steering output pair on a 2 mA tail, switched from cutoff |
@@ -46,7 +46,7 @@ reason, and CI prints it.
 
 ## Results
 
-Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone (CI run of the last commit of this issue; report
+Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone of this commit (report
 `build/signoff/thrquad/spec/table.md`): the whole circuit on transistors, with mixquad and lodrv
 **extracted** from their drawn layout and every other block from its **schematic**. None comes
 from the model, which is not built yet. Each row is the locked row of the specification or the
@@ -95,11 +95,12 @@ swapped, 30 with mismatch) and 15 more for flatness, besides the block benches a
 search. One upconv transient with the extracted core, trap integration at reltol 4e-4, takes
 about 250 s of CPU at tt, 150 GHz and 420 s at fast_cold, 160 GHz (`signoff sim`, six to eight
 runs side by side on the 8 cores); gear at reltol 1e-4, as before, took 504 and 765 s with eight
-side by side. The whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 58 min 30 s wall
-and 420 CPU minutes (user and system, `time`), on the commit before the RF buffer bench's
-two-tone level was raised. That is over the 180 CPU minutes of the budget, which would let it land
-within CI's 120 minutes on a 2-core machine; on 2 cores this run would take about 3.5 hours, past the 120-minute limit. The
-overrun stands in `signoff/pending` (ci-time).
+side by side. The whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 53 min 6 s wall and
+389 CPU minutes (user and system, `time`), on the commit before this README's run-time figures
+were written in (the same sources otherwise); the run before it, with the RF buffer bench's
+earlier two-tone level, took 58 min 30 s and 420 CPU minutes. That is over the 180 CPU minutes
+of the budget, which would let CI land within its 120 minutes on a 2-core machine; on 2 cores
+this run would take about 3.3 hours. The overrun stands in `signoff/pending` (ci-time).
 
 ## Tools
 
