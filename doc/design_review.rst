@@ -487,7 +487,8 @@ in the buffer; that is the spread over the plan's +6 dB best-case target (``gain
 LO leakage terms at tt
 ----------------------
 
-``make leakterms`` (10 samples, schematic blocks with the extracted quad), each term alone as a
+``make leakterms`` (10 samples, schematic blocks with the extracted quad, gear at reltol 1e-4
+before the change to trap), each term alone as a
 fraction of the wanted sideband per axis, beside the budget of the plan:
 
 .. list-table::
@@ -588,6 +589,7 @@ None is mended; they stand in ``signoff/pending`` (``crossed-corners``).
 IREF at +-20 %
 --------------
 
-``make iref`` (schematic blocks with the extracted core): with 80 uA at slow_cold vce_max reads
+``make iref`` (schematic blocks with the extracted core, gear at reltol 1e-4 before the change to
+trap): with 80 uA at slow_cold vce_max reads
 1.434 V and vbc_max 0.195 V; with 120 uA 1.712 V and 0.345 V (D9). At fast_cold with 80 uA,
 1.544 V and 0.227 V; the 120 uA run at fast_cold was not recorded.
