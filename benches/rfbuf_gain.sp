@@ -9,10 +9,10 @@ rfbuf_gain: inter + rfbuf + balun_rf, driven by a current source standing for th
 * vce_max_v is the upper devices' highest V_ce in the two-tone window. vmix_pk_v is the highest
 * swing at a quad's collectors over 140 to 160 GHz for 0.9 mA pk.
 
-* Two tones of 0.45 mA pk peak together at the 0.9 mA of the wanted current. At 0.25 mA the IM3
-* sat in a dip (5.6 dB per dB of drive up to 0.45 mA, 3.6 above), so its OIP3 read +20 dBm at
-* slow_hot against +13.5 here. Gear at reltol 1e-4 read 0.4 to 1.2 dB under trap at 4e-4 at this
-* level, so the deck keeps gear over the configuration's trap.
+* The tones peak together at the 0.9 mA of the wanted current. At 0.25 mA pk the IM3 sat in a
+* dip (5.6 dB per dB of drive up to 0.45 mA, 3.6 above), so OIP3 read +20 dBm at slow_hot against
+* +13.5 here. Which integrator is nearer at this level is not settled: gear at reltol 1e-4 reads
+* 0.4 to 1.2 dB under trap at 4e-4, and the deck keeps the lower reading over the configuration's.
 .options method=gear reltol=1e-4
 
 * The bias and the quads' tails are preset because the operating point failed at fast_cold from

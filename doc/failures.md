@@ -230,7 +230,7 @@ schematic unless a line says otherwise; the bench that showed each is named.
 - **CI over its CPU budget (open).** The locked rows need about 50 whole-circuit transients of
   4.5 ns and 15 for flatness; with the extracted core each took 500 to 770 s of CPU under gear at
   reltol 1e-4 (upconv, tt 150 GHz and fast_cold 160 GHz, eight runs side by side), and the CI run
-  of the previous commit took 102 minutes on 8 cores. Attempts (upconv, signoff sim, same load):
+  of the drawn core under gear took 102 minutes on 8 cores. Attempts (upconv, signoff sim, same load):
   1. KLU: 15 % less CPU, same figures, but its operating point failed in biasloop at fast_cold
      and in rfbuf_bias at fast_hot; dropped.
   2. TMAX 0.3 ps instead of 0.2 ps with trap: no faster (602 against 567 s at fast_cold 160 GHz).
