@@ -95,12 +95,13 @@ swapped, 30 with mismatch) and 15 more for flatness, besides the block benches a
 search. One upconv transient with the extracted core, trap integration at reltol 4e-4, takes
 about 250 s of CPU at tt, 150 GHz and 420 s at fast_cold, 160 GHz (`signoff sim`, six to eight
 runs side by side on the 8 cores); gear at reltol 1e-4, as before, took 504 and 765 s with eight
-side by side. The whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 53 min 6 s wall and
-389 CPU minutes (user and system, `time`), on the commit before this README's run-time figures
-were written in (the same sources otherwise); the run before it, with the RF buffer bench's
-earlier two-tone level, took 58 min 30 s and 420 CPU minutes. That is over the 180 CPU minutes
-of the budget, which would let CI land within its 120 minutes on a 2-core machine; on 2 cores
-this run would take about 3.3 hours. The overrun stands in `signoff/pending` (ci-time).
+side by side. The whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 48 min 43 s wall and
+351 CPU minutes (user and system, `time`), on the commit before these run-time figures were
+written in (the same sources otherwise). An earlier run of the same benches and circuit took
+53 min 6 s and 389 CPU minutes, and one with the RF buffer bench's earlier two-tone level 58 min
+30 s and 420; the time moves with the machine's load. That is over the 180 CPU minutes of the
+budget, which would let CI land within its 120 minutes on a 2-core machine; on 2 cores this run
+would take about 3 hours. The overrun stands in `signoff/pending` (ci-time).
 
 ## Tools
 
