@@ -1,0 +1,553 @@
+"""thrquad's behavioural model, fed by block runs at the corner it is run at.
+
+Conversion gain, as wanted-sideband amplitude at the RF port:
+
+    v_w = 2 * V_s * G_bb * G_mix * Z_m * G_rf * L_p
+
+V_s is one source's open-circuit tone (141.4 mV pk differential). G_bb is the baseband buffer's
+tone at the lower-pair bases over V_s, G_mix the I mixer's wanted-sideband current over that
+tone (driven by the LO chain's own level), Z_m the shared mixer node's impedance (its wanted
+voltage over that current), G_rf the RF buffer's voltage gain and L_p the interstage's and the
+RF balun's loss. The I and Q mixers each give half of v_w. The first three come from the whole
+circuit with the Q tone off (the mixer bench's setup), the last two from an .ac run of the
+interstage, RF buffer and balun driven at the mixer node.
+
+    CG = (v_w^2 / 2 R_L) / P_av,   P_av = 50 uW (both sources)
+    IRR = (1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)
+    LO feed-through = |L_0 + k_I V_os,I + j k_Q V_os,Q|
+    OIP3: y = a1 x + a3 x^3 on the wanted sideband, x_ip3 = sqrt(4/3 |a1 / a3|);
+          1 / P_oip3 = 1 / P_front + 1 / P_rf
+    spur = 1/2 |S| V_r |H(70 MHz)|,   S = d ln G / d vcc (complex: amplitude and phase)
+
+The front's a1 and a3 come from the wanted sideband at two tone amplitudes, S from a run at a
+higher supply (front, LO chain and hybrid in one, the RF path by .ac), H from an .ac run of the
+whole circuit fed through 1 ohm. The noise floor is an estimate from .noise of the baseband
+buffer and lower pair only.
+"""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from thrquad import raw, sideband
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+CELLS = os.path.join(ROOT, "cells")
+
+FLO = 150e9
+FBB = 1.25e9
+SETTLE_S = 0.5e-9
+WINDOW_S = 0.8e-9
+V_SRC = 2 * 70.71e-3
+R_LOAD = 50.0
+P_AVAIL = 50e-6
+K_BOLTZMANN = 1.380649e-23
+T_REF = 290.0
+
+# the second tone amplitude of the compression fit, relative to the specification's
+A_HIGH = 2.0
+# supply step of the sensitivity run
+DVCC = 0.05
+# 20 mVpp of ripple behind 1 ohm
+V_RIPPLE_PK = 10e-3
+F_RIPPLE = 70e6
+# the binding LO-leakage limit, as the leakage that the ripple can modulate
+LO_LEAK_MAX = 10 ** (-20 / 20)
+
+BIAS_LINES = ["vb_lo", "vb_rf", "vcas", "vlocm", "vbn_lv", "vbn_hv"]
+# where each line is moved from: the beta-helper lines through their loops' high-impedance
+# node, since the lines themselves hold within a few ohms and a direct push cuts their
+# helpers off
+LINE_DRIVE = {"vb_lo": "xbias.xreflo.x", "vb_rf": "xbias.xrefrf.x", "vcas": "vcas",
+              "vlocm": "vlocm", "vbn_lv": "vbn_lv", "vbn_hv": "vbn_hv"}
+
+
+class ModelError(Exception):
+    pass
+
+
+# equations
+
+def db20(x):
+    return 20 * math.log10(abs(x))
+
+
+def dbm(v_pk, r=R_LOAD):
+    return 10 * math.log10(v_pk ** 2 / (2 * r) / 1e-3)
+
+
+def conversion_gain_db(v_wanted_pk):
+    return 10 * math.log10(abs(v_wanted_pk) ** 2 / (2 * R_LOAD) / P_AVAIL)
+
+
+def wanted_at_rf(v_src, g_front, h_rf):
+    """Both mixers' wanted sideband at the RF port; g_front = Z_m G_mix G_bb of one channel."""
+    return 2 * v_src * g_front * h_rf
+
+
+def image_rejection_db(g, phi_rad):
+    num = 1 + 2 * g * math.cos(phi_rad) + g * g
+    den = 1 - 2 * g * math.cos(phi_rad) + g * g
+    if den <= 0:
+        return math.inf
+    return 10 * math.log10(num / den)
+
+
+def lo_feedthrough(l0, k_i, k_q, vos_i, vos_q):
+    return abs(l0 + k_i * vos_i + 1j * k_q * vos_q)
+
+
+def cubic_fit(x1, y1, x2, y2):
+    """a1 and 3/4 a3 of y = a1 x + a3 x^3 read at the fundamental, from two (x, y) pairs."""
+    if x1 <= 0 or x2 <= 0 or abs(x2 - x1) < 1e-12 * max(x1, x2):
+        raise ModelError("the compression fit needs two different, positive amplitudes")
+    r1, r2 = y1 / x1, y2 / x2
+    c3 = (r2 - r1) / (x2 ** 2 - x1 ** 2)
+    c1 = r1 - c3 * x1 ** 2
+    return c1, c3
+
+
+def input_intercept(c1, c3):
+    """Amplitude x at which the third-order product equals the linear one: sqrt(4/3 |a1/a3|),
+    with c3 = 3/4 a3."""
+    if c3 == 0:
+        return math.inf
+    return math.sqrt(abs(c1) / abs(c3))
+
+
+def cascade_oip3_dbm(*oip3_dbm):
+    """Output intercepts referred to one port, third-order products adding in phase."""
+    inv = sum(10 ** (-p / 10) for p in oip3_dbm)
+    return -10 * math.log10(inv)
+
+
+def supply_sensitivity(g_nominal, g_stepped, dv):
+    """S = d ln G / d vcc of a complex gain, from two runs dv apart (1/V)."""
+    return (np.log(complex(g_stepped)) - np.log(complex(g_nominal))) / dv
+
+
+def spur_dbc(s, v_ripple_pk, h):
+    return 20 * math.log10(0.5 * abs(s) * v_ripple_pk * abs(h))
+
+
+def noise_floor_dbm_hz(noise_factor, cg_db):
+    """Output noise density of a channel pair with the given noise factor and conversion gain."""
+    return 10 * math.log10(K_BOLTZMANN * T_REF * noise_factor / 1e-3) + cg_db
+
+
+# runs
+
+def ngspice(deck_path, log_path):
+    """One batch run; stdout (the echoed figures) and stderr kept apart, so that notes never
+    split a figure's line."""
+    err_path = os.path.splitext(log_path)[0] + ".err"
+    with open(log_path, "w") as log, open(err_path, "w") as err:
+        p = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=err,
+                           cwd=os.path.dirname(deck_path))
+    with open(log_path) as f:
+        text = f.read()
+    with open(err_path) as f:
+        both = text + f.read()
+    if p.returncode != 0:
+        raise ModelError(f"ngspice exited {p.returncode} on {os.path.basename(deck_path)} "
+                         f"(see {log_path})")
+    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses:"):
+        if bad in both:
+            raise ModelError(f"'{bad}' in {log_path} or its .err")
+    return text
+
+
+def echoed(text, names, where):
+    out = {}
+    for n in names:
+        m = re.findall(rf"^{re.escape(n)} = ([-+0-9.eE]+)\s*$", text, re.M)
+        if len(m) != 1:
+            raise ModelError(f"{where}: '{n}' printed {len(m)} times")
+        out[n] = float(m[0])
+    return out
+
+
+def head(env, title):
+    return [title,
+            f".include {env['header']}",
+            f".include {env['netlist']}"]
+
+
+def whole_circuit(env, name, a_i, a_q, vcc, save, tstop, inject=None):
+    lines = head(env, f"thrquad model: {name}")
+    lines += [
+        f".param flo={FLO:g} fbb={FBB:g} swap=0 iref_ua=100 dio=0 dqo=0 tw={SETTLE_S:g}",
+        f".include {os.path.join(BENCHES, 'whole_circuit.inc')}",
+        f".param a_i={a_i:g} a_q={a_q:g}",
+    ]
+    if inject is not None:
+        lines += [f"iinj_{b} 0 xdut.{LINE_DRIVE[b]} dc {i:.6e}"
+                  for b, i in zip(BIAS_LINES, inject)]
+    lines += [
+        ".control",
+        f"alter vcc dc={vcc:.6f}",
+        "set filetype=binary",
+        "save " + " ".join(save),
+        f"tran 0.2p {tstop:g} {SETTLE_S - 10e-12:g} 0.2p",
+        f"write {name}.raw " + " ".join(save),
+        ".endc",
+        ".end", ""]
+    return "\n".join(lines)
+
+
+MIXER_SAVE = ["v(sip)", "v(sin)", "v(xdut.bbi_op)", "v(xdut.bbi_on)", "v(xdut.mix_p)",
+              "v(xdut.mix_n)", "i(l.xdut.xmixi.lop)", "i(l.xdut.xmixi.lon)",
+              "v(xdut.xmixi.qq_p)", "v(xdut.xmixi.qq_n)", "v(xdut.xmixq.qq_p)",
+              "v(xdut.xmixq.qq_n)", "v(rf)"]
+
+
+def rf_path_deck(env, vcc, name):
+    """Interstage, RF buffer and balun, driven at the mixer node; the bias cell as in the IP."""
+    freqs = [FLO - FBB, FLO, FLO + FBB]
+    lines = head(env, f"thrquad model: {name}")
+    lines += [
+        f".include {os.path.join(CELLS, 'passive', 'inter.sp')}",
+        f".include {os.path.join(CELLS, 'passive', 'balun_rf.sp')}",
+        f"vcc vcc 0 {vcc:.6f}",
+        "iref vcc iref dc 100u",
+        "xb iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias",
+        ".nodeset v(iref)=1.06 v(vbn_hv)=1.06 v(vbn_lv)=0.44 v(vcas)=2.05 v(vlocm)=2.39",
+        "+ v(vb_rf)=1.11 v(vb_lo)=1.02",
+        "vmp mix_p vcm dc 0 ac 0.5",
+        "vmn mix_n vcm dc 0 ac -0.5",
+        f"vmc vcm 0 dc {vcc:.6f}",
+        "xint mix_p mix_n rfi_p rfi_n vcc 0 inter",
+        "xdut rfi_p rfi_n rfo_p rfo_n vcc 0 vb_rf vcas rfbuf",
+        "xbal rfo_p rfo_n rf 0 balun_rf",
+        "rl rf 0 50",
+        ".control",
+        "op",
+    ]
+    for k, f in enumerate(freqs):
+        lines += [
+            f"ac lin 1 {f:g} {f:g}",
+            "let h = v(rf)",
+            "let gr = (v(rfo_p) - v(rfo_n)) / (v(rfi_p) - v(rfi_n))",
+            "let li = (v(rfi_p) - v(rfi_n))",
+            f"let hre{k} = real(h)",
+            f"let him{k} = imag(h)",
+            f"let grm{k} = mag(gr)",
+            f"let lim{k} = mag(li)",
+            f"echo \"hre{k} = $&hre{k}\"",
+            f"echo \"him{k} = $&him{k}\"",
+            f"echo \"grm{k} = $&grm{k}\"",
+            f"echo \"lim{k} = $&lim{k}\"",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ripple_deck(env, name):
+    """The whole circuit at rest, fed through 1 ohm (1 H across it for DC). .ac at 1 kHz and
+    70 MHz gives the ripple at the supply pin and on the bias lines; a 1 A injection into each
+    line at 1 kHz gives the lines' transresistance matrix."""
+    lines = head(env, f"thrquad model: {name}")
+    for f in ("passive/match_lo.sp", "passive/balun_lo.sp", "passive/balun_rf.sp",
+              "passive/hybrid.sp", "passive/inter.sp", "mixer.sp", "lostage.sp", "thrquad.sp"):
+        lines.append(f".include {os.path.join(CELLS, f)}")
+    lines += [
+        "vdc src 0 {vdd}",
+        "vrip src mid dc 0 ac 1",
+        "rs mid vcc 1",
+        "lbypass mid vcc 1",
+        "iref vcc iref 100u",
+        "rlo lo 0 50",
+        "vbip bip 0 2.4",
+        "vbin bin 0 2.4",
+        "vbqp bqp 0 2.4",
+        "vbqn bqn 0 2.4",
+        "rip bip bbi_p 50",
+        "rin bin bbi_n 50",
+        "rqp bqp bbq_p 50",
+        "rqn bqn bbq_n 50",
+        "xdut vcc 0 bbi_p bbi_n bbq_p bbq_n lo rf iref thrquad",
+        "rload rf 0 50",
+    ]
+    lines += [f"iinj_{b} 0 xdut.{LINE_DRIVE[b]} dc 0 ac 0" for b in BIAS_LINES]
+    lines += [".control", "op"]
+    nodes = ["vcc"] + [f"xdut.{b}" for b in BIAS_LINES]
+    labels = ["pin"] + BIAS_LINES
+    for tag, f in (("dc", 1e3), ("rip", F_RIPPLE)):
+        lines.append(f"ac lin 1 {f:g} {f:g}")
+        for lab, n in zip(labels, nodes):
+            lines += [f"let x = real(v({n}))", f"echo \"{tag}_{lab}_re = $&x\"",
+                      f"let x = imag(v({n}))", f"echo \"{tag}_{lab}_im = $&x\""]
+    # the lines' own transresistances, with the supply held
+    lines += ["alter @vrip[acmag] = 0", "alter rs = 1u"]
+    for b in BIAS_LINES:
+        lines += [f"alter @iinj_{b}[acmag] = 1", "ac lin 1 1k 1k"]
+        for c in BIAS_LINES:
+            lines += [f"let x = real(v(xdut.{c}))", f"echo \"r_{c}_{b} = $&x\""]
+        lines.append(f"alter @iinj_{b}[acmag] = 0")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ripple(text):
+    """Pin and line ripple per volt of source, their DC tracking, and the transresistances."""
+    labels = ["pin"] + BIAS_LINES
+    names = [f"{t}_{l}_{p}" for t in ("dc", "rip") for l in labels for p in ("re", "im")]
+    names += [f"r_{c}_{b}" for b in BIAS_LINES for c in BIAS_LINES]
+    f = echoed(text, names, "ripple")
+    dc = {l: complex(f[f"dc_{l}_re"], f[f"dc_{l}_im"]) for l in labels}
+    rip = {l: complex(f[f"rip_{l}_re"], f[f"rip_{l}_im"]) for l in labels}
+    r = np.array([[f[f"r_{c}_{b}"] for b in BIAS_LINES] for c in BIAS_LINES])
+    return dc, rip, r
+
+
+def quasi_static(dc, rip, r, part):
+    """Supply step and line currents that put the pin and the lines where the 70 MHz ripple's
+    real (or imaginary) part puts them, per volt of ripple: the lines already follow the pin as
+    at DC, so the currents add only the difference."""
+    pick = (lambda z: z.real) if part == "re" else (lambda z: z.imag)
+    dv_pin = pick(rip["pin"])
+    extra = np.array([pick(rip[b]) - (dc[b] / dc["pin"]).real * dv_pin for b in BIAS_LINES])
+    return dv_pin, np.linalg.solve(r, extra)
+
+
+def noise_deck(env, name):
+    """bbbuf into the mixer's lower pair (the setup of bbbuf_ac), noise referred to the source."""
+    lines = head(env, f"thrquad model: {name}")
+    lines += [
+        f".include {os.path.join(CELLS, 'mixer.sp')}",
+        "vcc vcc 0 {vdd}",
+        "iref vcc iref 100u",
+        "xbias iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias",
+        "vcm cm 0 2.4",
+        "vsd sp cm dc 0 ac 1",
+        "rsp sp in_p 50",
+        "rsn cm in_n 50",
+        "xdut in_p in_n bb_p bb_n vcc 0 vbn_lv bbbuf",
+        "xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm mixer",
+        "rlop lo_p 0 100",
+        "rlon lo_n 0 100",
+        "lmp vcc mix_p 30p",
+        "lmn vcc mix_n 30p",
+        "rmp vcc mix_p 100",
+        "rmn vcc mix_n 100",
+        ".control",
+        "op",
+        f"noise v(xmix.ct_p, xmix.ct_n) vsd lin 1 {FBB:g} {FBB:g}",
+        "setplot noise1",
+        "let en = inoise_spectrum",
+        "echo \"en = $&en\"",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rfbuf_gain_deck(env, name):
+    """benches/rfbuf_gain.sp as it stands, with the sample's header and cells."""
+    with open(os.path.join(BENCHES, "rfbuf_gain.sp")) as f:
+        body = f.read().splitlines()[1:]
+    fixed = []
+    for line in body:
+        m = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if m and not os.path.isabs(m.group(1)):
+            line = f".include {os.path.normpath(os.path.join(BENCHES, m.group(1)))}"
+        fixed.append(line)
+    return "\n".join(head(env, f"thrquad model: {name}") + fixed) + "\n"
+
+
+def upconv_deck(env, name):
+    return whole_circuit(env, name, 1, 1, env["vdd"], ["v(rf)"], SETTLE_S + sideband.WINDOW_S)
+
+
+def wave(data, name, path):
+    for k in (name, name.lower()):
+        if k in data:
+            return data[k]
+    raise ModelError(f"{path}: no {name}")
+
+
+def mixer_phasors(path):
+    names, data = raw.read(path)
+    t = data["time"]
+    ph = lambda x, f: sideband.phasor(t, x, f, SETTLE_S, WINDOW_S)
+    vs = wave(data, "v(sip)", path) - wave(data, "v(sin)", path)
+    vbb = wave(data, "v(xdut.bbi_op)", path) - wave(data, "v(xdut.bbi_on)", path)
+    vm = wave(data, "v(xdut.mix_p)", path) - wave(data, "v(xdut.mix_n)", path)
+    iod = wave(data, "i(l.xdut.xmixi.lon)", path) - wave(data, "i(l.xdut.xmixi.lop)", path)
+    loi = wave(data, "v(xdut.xmixi.qq_p)", path) - wave(data, "v(xdut.xmixi.qq_n)", path)
+    loq = wave(data, "v(xdut.xmixq.qq_p)", path) - wave(data, "v(xdut.xmixq.qq_n)", path)
+    return {
+        "vs": ph(vs, FBB), "vbb": ph(vbb, FBB),
+        "vm_usb": ph(vm, FLO + FBB), "vm_lo": ph(vm, FLO), "iod_usb": ph(iod, FLO + FBB),
+        "rf_usb": ph(wave(data, "v(rf)", path), FLO + FBB),
+        "rf_lo": ph(wave(data, "v(rf)", path), FLO),
+        "lo_i": ph(loi, FLO), "lo_q": ph(loq, FLO),
+    }
+
+
+def rf_path(text, where):
+    f = echoed(text, [f"{p}{k}" for k in range(3) for p in ("hre", "him", "grm", "lim")], where)
+    return [{"h": complex(f[f"hre{k}"], f[f"him{k}"]), "g_rf": f[f"grm{k}"],
+             "l_in": f[f"lim{k}"]} for k in range(3)]
+
+
+def run(d, env):
+    def deck(name, text):
+        path = os.path.join(d, f"{name}.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+    # the ripple's reach first: it sets the supply runs
+    logs = {"ripple": ngspice(deck("ripple", ripple_deck(env, "ripple")),
+                              os.path.join(d, "ripple.log"))}
+    dc, rip, r = ripple(logs["ripple"])
+    steps = {part: quasi_static(dc, rip, r, part) for part in ("re", "im")}
+
+    vdd = env["vdd"]
+    span = SETTLE_S + WINDOW_S
+    decks = {
+        "upconv": upconv_deck(env, "upconv"),
+        "mix_low": whole_circuit(env, "mix_low", 1, 0, vdd, MIXER_SAVE, span),
+        "mix_high": whole_circuit(env, "mix_high", A_HIGH, 0, vdd, MIXER_SAVE, span),
+        "rfbuf_gain": rfbuf_gain_deck(env, "rfbuf_gain"),
+        "rf_path": rf_path_deck(env, vdd, "rf_path"),
+        "noise": noise_deck(env, "noise"),
+    }
+    for part, (dv_pin, currents) in steps.items():
+        decks[f"mix_{part}"] = whole_circuit(env, f"mix_{part}", 1, 0, vdd + DVCC * dv_pin,
+                                             MIXER_SAVE, span, DVCC * currents)
+    paths = {n: deck(n, text) for n, text in decks.items()}
+    jobs = int(os.environ.get("THRQUAD_MODEL_JOBS", "4"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {n: pool.submit(ngspice, p, os.path.join(d, f"{n}.log"))
+                   for n, p in paths.items()}
+        for n, fu in futures.items():
+            logs[n] = fu.result()
+    return logs, rip
+
+
+def figures(d, env, logs, rip):
+    temp_k = env["temp"] + 273.15
+
+    # front: bbbuf, I mixer with the LO chain's level, mixer node
+    low = mixer_phasors(os.path.join(d, "mix_low.raw"))
+    high = mixer_phasors(os.path.join(d, "mix_high.raw"))
+    runs = {part: mixer_phasors(os.path.join(d, f"mix_{part}.raw")) for part in ("re", "im")}
+    g_bb = abs(low["vbb"]) / abs(low["vs"])
+    g_mix = abs(low["iod_usb"]) / abs(low["vbb"])
+    z_m = abs(low["vm_usb"]) / abs(low["iod_usb"])
+    g_front = low["vm_usb"] / low["vs"]
+
+    # RF path at flo - fbb, flo, flo + fbb
+    rf = rf_path(logs["rf_path"], "rf_path")
+    h_usb, h_lo = rf[2]["h"], rf[1]["h"]
+    g_rf = rf[2]["g_rf"]
+    l_p = abs(h_usb) / g_rf
+
+    v_w = wanted_at_rf(V_SRC, g_front, h_usb)
+    cg_model = conversion_gain_db(v_w)
+
+    # transistors, for agreement
+    names, data = raw.read(os.path.join(d, "upconv.raw"))
+    up = sideband.split(data["time"], wave(data, "v(rf)", "upconv.raw"), FLO, FBB, 0, SETTLE_S)
+    cg_tr = up["gain_db"]
+
+    # image rejection from the LO's quadrature at the quads
+    g_lo = abs(low["lo_q"]) / abs(low["lo_i"])
+    phi = abs(np.angle(low["lo_i"] / low["lo_q"])) - math.pi / 2
+    irr = image_rejection_db(g_lo, phi)
+
+    # LO feed-through without offsets
+    lo0 = low["vm_lo"] * h_lo
+    lo0_dbc = db20(max(abs(lo0), 1e-30) / abs(v_w))
+
+    # third order: the front's a1, a3 on the wanted sideband; the RF buffer's own bench
+    c1, c3 = cubic_fit(abs(low["vs"]), low["vm_usb"], abs(high["vs"]), high["vm_usb"])
+    x_ip3 = input_intercept(c1, c3)
+    oip3_front = dbm(abs(wanted_at_rf(x_ip3, c1, h_usb)))
+    oip3_rf = echoed(logs["rfbuf_gain"], ["oip3_rf_dbm"], "rfbuf_gain")["oip3_rf_dbm"]
+    oip3 = cascade_oip3_dbm(oip3_front, oip3_rf)
+    compression_db = db20(high["vm_usb"] / high["vs"]) - db20(g_front)
+
+    # supply: the two quasi-static runs give the 70 MHz modulation of the whole gain, per volt
+    # of ripple at the source; S is referred to the pin
+    g_0 = low["rf_usb"] / low["vs"]
+    s_re, s_im = (supply_sensitivity(g_0, runs[p]["rf_usb"] / runs[p]["vs"], DVCC)
+                  for p in ("re", "im"))
+    h_pin = abs(rip["pin"])
+    s = max(abs(s_re + 1j * s_im), abs(s_re - 1j * s_im)) / h_pin
+    spur_sb = spur_dbc(s, V_RIPPLE_PK, h_pin)
+    w_full = 2 * abs(low["rf_usb"])
+    dl_re, dl_im = ((runs[p]["rf_lo"] - low["rf_lo"]) / DVCC for p in ("re", "im"))
+    dl = max(abs(dl_re + 1j * dl_im), abs(dl_re - 1j * dl_im)) / h_pin
+    spur_lo = 20 * math.log10(0.5 * V_RIPPLE_PK * h_pin * (dl / w_full + s * LO_LEAK_MAX))
+
+    # noise: baseband buffer and lower pair referred to the 100 ohm source
+    en = echoed(logs["noise"], ["en"], "noise")["en"]
+    f_bb = en ** 2 / (4 * K_BOLTZMANN * temp_k * 100.0)
+    noise = noise_floor_dbm_hz(f_bb, cg_model)
+
+    return [
+        ("gain_error_db", abs(cg_model - cg_tr)),
+        ("oip3_dbm", oip3),
+        ("spur_sb_dbc", spur_sb),
+        ("spur_lo_dbc", spur_lo),
+        ("cg_model_db", cg_model),
+        ("cg_transistor_db", cg_tr),
+        ("g_bb_db", db20(g_bb)),
+        ("g_mix_dbs", db20(g_mix)),
+        ("z_mix_dbohm", db20(z_m)),
+        ("g_rf_db", db20(g_rf)),
+        ("l_passive_db", db20(l_p)),
+        ("ir_model_db", irr),
+        ("lo_gain_ratio_db", db20(g_lo)),
+        ("lo_phase_error_deg", math.degrees(phi)),
+        ("lo0_dbc", lo0_dbc),
+        ("compression_db", compression_db),
+        ("oip3_front_dbm", oip3_front),
+        ("oip3_rf_dbm", oip3_rf),
+        ("s_abs_per_v", s),
+        ("ripple_pin_ratio", h_pin),
+        ("noise_factor_bb_db", 10 * math.log10(f_bb)),
+        ("noise_floor_estimate_dbm_hz", noise),
+    ]
+
+
+def environment():
+    env = {}
+    for key, var in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"),
+                     ("dir", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD"), ("temp", "SIGNOFF_TEMP")):
+        if not os.environ.get(var):
+            raise ModelError(f"{var} is not set (run through signoff)")
+        env[key] = os.environ[var]
+    for key in ("header", "netlist", "dir"):
+        env[key] = os.path.abspath(env[key])
+    env["vdd"] = float(env["vdd"])
+    env["temp"] = float(env["temp"])
+    return env
+
+
+def main():
+    try:
+        env = environment()
+        d = env["dir"]
+        logs, rip = run(d, env)
+        out = figures(d, env, logs, rip)
+    except (ModelError, raw.RawError, sideband.SplitError, OSError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    for name, value in out:
+        if not math.isfinite(value):
+            print(f"model: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
