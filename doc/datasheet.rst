@@ -116,8 +116,8 @@ targets (1.5 V of V_ce, 0.2 V of V_bc and 0.3 V of tail V_ds).
      - met
 
 Every HBT stays under the locked 1.6 V and 0.3 V at every corner. Note that the highest V_ce of
-the circuit is found at slow_cold and not at the high supply. The LO driver's cascode is the
-device nearest the limit in its own bench, at 1.570 V there. The RF buffer's V_ce row is judged at
+the circuit is found at slow_cold and not at the high supply. In the block benches the LO driver
+comes nearest the limit there, at 1.570 V. The RF buffer's V_ce row is judged at
 the two fast corners only. The project's own 1.5 V and 0.2 V targets are missed in the LO driver
 (V_ce at four of five corners, V_bc at slow_cold and fast_cold), in the quads at fast_cold and in
 the baseband pair at slow_hot. These rows stand open in ``signoff/pending``.
