@@ -50,8 +50,9 @@ P_AVAIL = 50e-6
 K_BOLTZMANN = 1.380649e-23
 T_REF = 290.0
 
-# the second tone amplitude of the compression fit, relative to the specification's
-A_HIGH = 2.0
+# the compression fit's smaller tone, relative to the specification's; the larger is the
+# specification's own, whose peak a two-tone test at half level also reaches
+A_FIT = 0.5
 # supply step of the sensitivity run
 DVCC = 0.05
 # 20 mVpp of ripple behind 1 ohm
@@ -80,6 +81,11 @@ def db20(x):
 
 def dbm(v_pk, r=R_LOAD):
     return 10 * math.log10(v_pk ** 2 / (2 * r) / 1e-3)
+
+
+def source_dbm(v_src_pk):
+    """Power available from both sources with a tone of this open-circuit peak amplitude."""
+    return 10 * math.log10(2 * v_src_pk ** 2 / 2 / (4 * 100.0) / 1e-3)
 
 
 def conversion_gain_db(v_wanted_pk):
@@ -205,6 +211,8 @@ MIXER_SAVE = ["v(sip)", "v(sin)", "v(xdut.bbi_op)", "v(xdut.bbi_on)", "v(xdut.mi
               "v(xdut.mix_n)", "i(l.xdut.xmixi.lop)", "i(l.xdut.xmixi.lon)",
               "v(xdut.xmixi.qq_p)", "v(xdut.xmixi.qq_n)", "v(xdut.xmixq.qq_p)",
               "v(xdut.xmixq.qq_n)", "v(rf)"]
+LOWER_PAIR = [f"@q.xdut.xmixi.xlow.xql{side}{k}.qnpn13g2[ic]" for side in "pn" for k in range(1, 7)]
+MIXER_SAVE = MIXER_SAVE + LOWER_PAIR
 
 
 def rf_path_deck(env, vcc, name):
@@ -380,8 +388,10 @@ def mixer_phasors(path):
     iod = wave(data, "i(l.xdut.xmixi.lon)", path) - wave(data, "i(l.xdut.xmixi.lop)", path)
     loi = wave(data, "v(xdut.xmixi.qq_p)", path) - wave(data, "v(xdut.xmixi.qq_n)", path)
     loq = wave(data, "v(xdut.xmixq.qq_p)", path) - wave(data, "v(xdut.xmixq.qq_n)", path)
+    ilp = (sum(wave(data, n, path) for n in LOWER_PAIR[:6])
+           - sum(wave(data, n, path) for n in LOWER_PAIR[6:]))
     return {
-        "vs": ph(vs, FBB), "vbb": ph(vbb, FBB),
+        "vs": ph(vs, FBB), "vbb": ph(vbb, FBB), "ilp": ph(ilp, FBB),
         "vm_usb": ph(vm, FLO + FBB), "vm_lo": ph(vm, FLO), "iod_usb": ph(iod, FLO + FBB),
         "rf_usb": ph(wave(data, "v(rf)", path), FLO + FBB),
         "rf_lo": ph(wave(data, "v(rf)", path), FLO),
@@ -413,7 +423,7 @@ def run(d, env):
     decks = {
         "upconv": upconv_deck(env, "upconv"),
         "mix_low": whole_circuit(env, "mix_low", 1, 0, vdd, MIXER_SAVE, span),
-        "mix_high": whole_circuit(env, "mix_high", A_HIGH, 0, vdd, MIXER_SAVE, span),
+        "mix_fit": whole_circuit(env, "mix_fit", A_FIT, 0, vdd, MIXER_SAVE, span),
         "rfbuf_gain": rfbuf_gain_deck(env, "rfbuf_gain"),
         "rf_path": rf_path_deck(env, vdd, "rf_path"),
         "noise": noise_deck(env, "noise"),
@@ -436,7 +446,7 @@ def figures(d, env, logs, rip):
 
     # front: bbbuf, I mixer with the LO chain's level, mixer node
     low = mixer_phasors(os.path.join(d, "mix_low.raw"))
-    high = mixer_phasors(os.path.join(d, "mix_high.raw"))
+    fit = mixer_phasors(os.path.join(d, "mix_fit.raw"))
     runs = {part: mixer_phasors(os.path.join(d, f"mix_{part}.raw")) for part in ("re", "im")}
     g_bb = abs(low["vbb"]) / abs(low["vs"])
     g_mix = abs(low["iod_usb"]) / abs(low["vbb"])
@@ -466,13 +476,18 @@ def figures(d, env, logs, rip):
     lo0 = low["vm_lo"] * h_lo
     lo0_dbc = db20(max(abs(lo0), 1e-30) / abs(v_w))
 
-    # third order: the front's a1, a3 on the wanted sideband; the RF buffer's own bench
-    c1, c3 = cubic_fit(abs(low["vs"]), low["vm_usb"], abs(high["vs"]), high["vm_usb"])
+    # third order: a1 and a3 of the front at each node on the way, from the wanted sideband at
+    # two tone levels; the RF buffer's own from its bench
+    ladder = {}
+    for node in ("vbb", "ilp", "iod_usb", "vm_usb"):
+        c1, c3 = cubic_fit(abs(fit["vs"]), fit[node], abs(low["vs"]), low[node])
+        ladder[node] = input_intercept(c1, c3)
+    c1, c3 = cubic_fit(abs(fit["vs"]), fit["vm_usb"], abs(low["vs"]), low["vm_usb"])
     x_ip3 = input_intercept(c1, c3)
     oip3_front = dbm(abs(wanted_at_rf(x_ip3, c1, h_usb)))
     oip3_rf = echoed(logs["rfbuf_gain"], ["oip3_rf_dbm"], "rfbuf_gain")["oip3_rf_dbm"]
     oip3 = cascade_oip3_dbm(oip3_front, oip3_rf)
-    compression_db = db20(high["vm_usb"] / high["vs"]) - db20(g_front)
+    compression_db = db20(low["vm_usb"] / low["vs"]) - db20(fit["vm_usb"] / fit["vs"])
 
     # supply: the two quasi-static runs give the 70 MHz modulation of the whole gain, per volt
     # of ripple at the source; S is referred to the pin
@@ -510,6 +525,10 @@ def figures(d, env, logs, rip):
         ("lo0_dbc", lo0_dbc),
         ("compression_db", compression_db),
         ("oip3_front_dbm", oip3_front),
+        ("iip3_bb_dbm", source_dbm(ladder["vbb"])),
+        ("iip3_lower_pair_dbm", source_dbm(ladder["ilp"])),
+        ("iip3_quad_dbm", source_dbm(ladder["iod_usb"])),
+        ("iip3_node_dbm", source_dbm(ladder["vm_usb"])),
         ("oip3_rf_dbm", oip3_rf),
         ("s_abs_per_v", s),
         ("ripple_pin_ratio", h_pin),
