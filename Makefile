@@ -6,6 +6,7 @@
 #   make iref    headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
 #   make leakterms  each mismatch term of the LO leakage alone, tt, 10 samples
 #   make crossings  each block's shortest bench at the crossed corners (signoff/crossings)
+#   make twotone  whole-circuit two-tone OIP3 at slow_hot, 150 GHz, against the model's
 #   make probes  rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 #   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
 # Both demo and check first install the Python packages that the project imports (make deps).
@@ -14,7 +15,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 
-.PHONY: deps demo check test probes probes-check tables gains iref leakterms crossings layout layout-png signoff clean
+.PHONY: deps demo check test probes probes-check tables gains iref leakterms crossings twotone layout layout-png signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -46,6 +47,9 @@ leakterms: deps layout
 
 crossings: deps layout
 	$(PYTHON) -m thrquad.crossings $(CORNERS)
+
+twotone: deps layout
+	$(PYTHON) -m thrquad.twotone $(LEVELS)
 
 layout: deps
 	$(PYTHON) layout/core.py build/gds

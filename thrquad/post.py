@@ -4,16 +4,17 @@ figures as `name = number`.
     python3 -m thrquad.post upconv     upconv.par + rf.raw          -> gain_db ir_db lo_dbc drift_db lo_drift_db
     python3 -m thrquad.post flatness   flatness.par + rf_<k>.raw    -> gain_<k>_db ... flat_db
     python3 -m thrquad.post lodrive    lodrive.par + rf_<level>.raw -> gain_<level>_db, low_db, high_db
+    python3 -m thrquad.post twotone    twotone.par + rf.raw         -> tone, IM3 and OIP3 figures
 
 The .par files are written by the decks' .control blocks, one `key value` pair a line: the window
-start tw (s), flo, swap and, for upconv, fbb; for flatness the tone list fbb_<k>. Any missing file,
-key or unparsed line is an error (exit 1), never a figure.
+start tw (s), flo, swap and, for upconv, fbb; for flatness the tone list fbb_<k>; for twotone the
+tones f1 and f2. Any missing file, key or unparsed line is an error (exit 1), never a figure.
 """
 
 import os
 import sys
 
-from thrquad import raw, sideband
+from thrquad import raw, sideband, twotone as two
 
 FBB_LODRIVE = 1.25e9
 LODRIVE_WINDOW_S = 0.8e-9
@@ -94,6 +95,16 @@ def lodrive(d):
     print(f"high_db = {gains['p3'] - gains['0']:.4f}")
 
 
+def twotone(d):
+    ppath = os.path.join(d, "twotone.par")
+    par = read_par(ppath)
+    t, v = rf_wave(os.path.join(d, "rf.raw"))
+    flo, f1, f2, tw = (need(par, k, ppath) for k in ("flo", "f1", "f2", "tw"))
+    out = two.intercept(t, v, flo, f1, f2, tw, swap=int(round(need(par, "swap", ppath))))
+    for k in two.FIGURES:
+        print(f"{k} = {out[k]:.4f}")
+
+
 def spread(values):
     """Largest less smallest."""
     if not values:
@@ -104,11 +115,11 @@ def spread(values):
 def main(argv):
     d = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        benches = {"upconv": upconv, "flatness": flatness, "lodrive": lodrive}
+        benches = {"upconv": upconv, "flatness": flatness, "lodrive": lodrive, "twotone": twotone}
         if len(argv) != 2 or argv[1] not in benches:
-            raise sideband.SplitError("usage: python3 -m thrquad.post upconv|flatness|lodrive")
+            raise sideband.SplitError(f"usage: python3 -m thrquad.post {'|'.join(benches)}")
         benches[argv[1]](d)
-    except (raw.RawError, sideband.SplitError) as e:
+    except (raw.RawError, sideband.SplitError, two.TwoToneError) as e:
         print(f"thrquad.post: {e}", file=sys.stderr)
         return 1
     return 0
