@@ -372,7 +372,7 @@ def upconv_deck(env, name):
 
 
 def wave(data, name, path):
-    for k in (name, name.lower()):
+    for k in (name, name.lower(), f"i({name})"):
         if k in data:
             return data[k]
     raise ModelError(f"{path}: no {name}")
