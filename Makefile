@@ -8,13 +8,15 @@
 #   make crossings  each block's shortest bench at the crossed corners (signoff/crossings)
 #   make probes  rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 #   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
+#   make regs    the register logic's Icarus bench and reset test, into build/regs
+#   make regs-flow  the register logic through the kit's ORFS flow, into build/regs_flow
 # Both demo and check first install the Python packages that the project imports (make deps).
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 
-.PHONY: deps demo check test probes probes-check tables gains iref leakterms crossings layout layout-png signoff clean
+.PHONY: deps demo check test probes probes-check tables gains iref leakterms crossings layout layout-png regs regs-flow signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -52,6 +54,13 @@ layout: deps
 
 layout-png: layout
 	$(PYTHON) layout/plot.py mixquad lodrv
+
+regs:
+	benches/regs.sh bench build/regs
+	benches/regs.sh reset build/regs
+
+regs-flow:
+	flow/regs.sh
 
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
