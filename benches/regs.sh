@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs an Icarus bench of the register logic: regs.sh bench|reset [folder]
 set -euo pipefail
 
 case "${1:-}" in

@@ -83,16 +83,15 @@ module regs_tb;
   endtask
 
   // spi master, mode 0, msb first
-  real         half = FAST_HALF;
-  int unsigned seed = 32'd7;
+  real    half = FAST_HALF;
+  integer seed = 7;
 
   task automatic transfer(input logic [7:0] command, input logic [7:0] data,
                           output logic [7:0] received, input int bits = 16);
     logic [15:0] frame = {command, data};
 
     // start at a random phase of clk
-    #(($urandom(seed) % 14286) * 0.001);
-    seed = seed + 1;
+    #(($unsigned($random(seed)) % 14286) * 0.001);
 
     received = 8'h00;
     ss_n = 1'b0;

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# The register logic through the kit's stock ORFS flow, into build/regs_flow. Prints the worst
-# setup and hold slack over the slow and fast corners and the detailed router's violations.
 set -euo pipefail
 
 project="$(pwd)"

@@ -47,7 +47,7 @@ module spi_slave (
             write <= 1'b1;
         end
 
-        // mode 0: the next bit goes out on the falling edge
+        // mode 0 shifts the next bit out on the falling edge
         if (fall) begin
           if (count == 5'd8 && read)
             transmit <= read_data;
