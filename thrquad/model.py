@@ -1,28 +1,18 @@
 """thrquad's behavioural model, fed by block runs at the corner it is run at.
 
-Conversion gain, as wanted-sideband amplitude at the RF port:
+    v_w   = 2 V_s G_bb G_mix Z_m G_rf L_p
+    CG    = (v_w^2 / 2 R_L) / P_av
+    IRR   = (1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)
+    L     = |L_0 + k_I V_os,I + j k_Q V_os,Q|
+    x_ip3 = sqrt(4/3 |a1 / a3|),   1 / P_oip3 = 1 / P_front + 1 / P_rf
+    spur  = 1/2 |S| V_r |H(70 MHz)|,   S = d ln G / d vcc
 
-    v_w = 2 * V_s * G_bb * G_mix * Z_m * G_rf * L_p
-
-V_s is one source's open-circuit tone (141.4 mV pk differential). G_bb is the baseband buffer's
-tone at the lower-pair bases over V_s, G_mix the I mixer's wanted-sideband current over that
-tone (driven by the LO chain's own level), Z_m the shared mixer node's impedance (its wanted
-voltage over that current), G_rf the RF buffer's voltage gain and L_p the interstage's and the
-RF balun's loss. The I and Q mixers each give half of v_w. The first three come from the whole
-circuit with the Q tone off (the mixer bench's setup), the last two from an .ac run of the
-interstage, RF buffer and balun driven at the mixer node.
-
-    CG = (v_w^2 / 2 R_L) / P_av,   P_av = 50 uW (both sources)
-    IRR = (1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)
-    LO feed-through = |L_0 + k_I V_os,I + j k_Q V_os,Q|
-    OIP3: y = a1 x + a3 x^3 on the wanted sideband, x_ip3 = sqrt(4/3 |a1 / a3|);
-          1 / P_oip3 = 1 / P_front + 1 / P_rf
-    spur = 1/2 |S| V_r |H(70 MHz)|,   S = d ln G / d vcc (complex: amplitude and phase)
-
-The front's a1 and a3 come from the wanted sideband at two tone amplitudes, S from a run at a
-higher supply (front, LO chain and hybrid in one, the RF path by .ac), H from an .ac run of the
-whole circuit fed through 1 ohm. The noise floor is an estimate from .noise of the baseband
-buffer and lower pair only.
+V_s is one source's open-circuit tone and P_av the power of both sources. G_bb, G_mix and Z_m
+(baseband buffer, I mixer at the LO chain's own level, mixer node) come from the whole circuit
+with the Q tone off; G_rf and L_p (RF buffer, interstage and balun) from an .ac run driven at the
+mixer node. The I and Q mixers each give half of v_w. S is complex (amplitude and phase) and is
+taken with the pin and the bias lines where the 70 MHz ripple puts them. The noise floor is an
+estimate from .noise of the baseband buffer and lower pair only.
 """
 
 import concurrent.futures

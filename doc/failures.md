@@ -225,6 +225,61 @@ schematic unless a line says otherwise; the bench that showed each is named.
   local decoupling, -1.49 at 93 GHz. Fix: 20 ohm in series with the feed's decoupling and 40 ohm
   in the cascode decoupling: lo_mu_min 1.0004 at every corner.
 
+## Model
+
+- **Block shares 0.9 to 5.1 dB over the whole circuit.** The first product of block gains used
+  rfbuf_gain's transimpedance, whose test current enters beside quads that do not switch and
+  never meets the other mixer's port as the whole circuit's current does (make gains, five
+  corners). Fix: the model takes the mixer node's own wanted voltage, read in the whole circuit
+  with the Q tone off, and the RF path's transfer from that node by .ac. The model then agrees
+  with upconv within 0.02 to 0.15 dB at the five corners (model bench, signoff sim).
+- **Spur bound 14 dB too high.** Scaling the supply sensitivity by the largest bias line's ratio
+  of 70 MHz to DC ripple read -31.7 dBc at tt, because vbn_hv barely follows the supply at DC and
+  its ratio came to 24. Fix: two quasi-static runs put the pin and every bias line where the
+  real and the imaginary part of the 70 MHz ripple put them (.ac of the whole circuit through
+  1 ohm), which reads -53.7 dBc at tt.
+- **Bias lines pushed off their helpers.** The first quasi-static runs pushed 1.3 and 2.1 mA
+  straight into vb_lo and vb_rf, which hold within an ohm at low frequency. vb_rf fell to
+  -0.03 V and the transient failed at its operating point. Fix: the beta-helper lines are moved
+  through their loops' reference collector (160 and 300 ohm of transresistance), with a few uA.
+- **Intercept read past the cubic range.** Fitted at the specification's tone and twice it, the
+  front compressed 1.6 dB and the model read +0.2 dBm at slow_hot, 3.7 dB above the whole
+  circuit's two-tone figure. Fix: the fit uses half the tone and the tone, whose peaks a two-tone
+  test at 0.25 and 0.5 of the level also reaches; the model reads -3.44 dBm against -3.47 to
+  -3.60 dBm from make twotone.
+- **Two-tone OIP3 read past the cubic range.** At the specification's tone level the
+  whole-circuit two-tone run read OIP3 +0.1 dBm at slow_hot. From half that level the IM3 rose
+  only 1.8 dB per dB, and the fifth-order products rose 40 dB to IM3's own level, because the
+  two-tone peak clips. Fix: make twotone reads the intercept at 0.25 and 0.5 of the tone level,
+  where the IM3 slope is 3.0, and prints the slope with every reading.
+
+## Output IP3 at slow_hot
+
+- **OIP3 -3.44 dBm at slow_hot (open).** The model's ladder of input intercepts (both sources,
+  slow_hot, 150 GHz) reads +12.0 dBm at bbbuf's output, +8.4 dBm at the lower pair's collectors
+  and +1.6 dBm at the quads' output, so the quads set it, at the 127 mV of LO that they get
+  there. Attempts, each on a copy with the model at slow_hot (signoff sim), moving the quads'
+  DC current by the bleeds:
+  1. Bleeds 0.75 mA a side (quads 2.75 mA): conversion gain -7.09 dB, OIP3 -5.95 dBm.
+  2. No bleeds (quads 3.5 mA): -9.49 dB, -7.90 dBm.
+  3. Bleeds 2.0 mA (quads 1.5 mA): -3.40 dB, -1.00 dBm.
+  4. Bleeds 2.5 mA (quads 1.0 mA): -2.54 dB, -2.47 dBm.
+  The quads' input intercept stays between -0.3 and +2.7 dBm as their current moves, and their
+  gain falls with current at this LO level, so OIP3 follows the gain. The best (-1.00 dBm) still
+  misses and would move the gain, the LO feed-through and the headroom at every corner, so the
+  design keeps 1.5 mA of bleed. Left: a larger LO at slow_hot (bounded by the quads' V_bc at
+  fast_cold and the LO level rows) or more gain after the quads, where the RF buffer's own
+  +13.5 dBm leaves room.
+
+## Register logic
+
+- **Bench parameters.** Icarus 13 refused the bench's packed and unpacked array parameters
+  ("sorry: ... not supported yet"), so the list of select values became one flat 32-bit
+  parameter.
+- **Routing time.** Lowering the flow's core utilization to 25 % did not shorten detailed
+  routing: one violation stayed through the stubborn-tile iterations for over 12 minutes, so the
+  die stays at 40 % (302 x 302 um, 1,343 cells, about 10 minutes of CPU).
+
 ## Run time
 
 - **CI over its CPU budget (open).** The locked rows need about 50 whole-circuit transients of
