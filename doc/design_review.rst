@@ -5,22 +5,21 @@ The plan (architecture and budgets) was reviewed against the specification befor
 twelve findings R1 to R12 and six minor ones. A second reading of the plan found four more cases
 (S1 to S4). Building the first cut found five more (B1 to B5). The second review, after the first
 cut, found nine (C1 to C9), and closing the corners and drawing the core found ten more (D1 to
-D10). Each row names the failing case, the fix in the design, and the test or run that covers it,
+D10). Building the model and the register logic found three more (E1 to E3). Each row names the failing case, the fix in the design, and the test or run that covers it,
 with its status: which runs exist now, which figure they gave, and where the figure comes from.
 
 Unless a row says otherwise, a figure comes from the CI run of ``signoff run
 signoff/thrquad.toml`` on a clean clone (``.ci/run``, of the same commit as this file; its run time is in the README): the whole circuit on transistors,
 with the mixer quads and the LO driver extracted from their drawn layout (``layout/core.py``) and
-every other block from its schematic. No figure comes from the model, which is not built yet.
-Rows are the rows of ``signoff/thrquad.toml`` and its locked limits. A figure not met stands in
+every other block from its schematic; the model's rows come from the model, fed by block runs
+of the same netlists at each corner. Rows are the rows of ``signoff/thrquad.toml`` and its locked limits. A figure not met stands in
 ``signoff/pending``.
 
 Status words:
 
 * **covered**: the test exists, runs in CI at the corners named, and is met.
 * **open**: the test runs and misses; the row is in ``signoff/pending``.
-* **later**: the test belongs to a part not built yet (the model, the register logic, the
-  datasheet); it is listed in ``signoff/pending``.
+* **later**: the test belongs to a part not built yet; it is listed in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -50,8 +49,12 @@ Findings of the first review
      - The lower pair at 3.5 mA a side with R_E 200 ohm (S4); the RF buffer's own OIP3 at least
        +13 dBm (a common-base cascode, D7).
      - Model row ``oip3``; rows ``chain_iip3`` and ``rfbuf_oip3`` (tt and slow_hot).
-     - ``rfbuf_oip3`` **covered**: +13.5 dBm at slow_hot, +15.4 at tt (two tones at the wanted current; see D10). ``chain_iip3`` **open**: +8.70 dBm at slow_hot, +10.09 at tt. The model row
-       is **later**; the estimate is in "OIP3 at each corner" below.
+     - ``rfbuf_oip3`` **covered**: +13.5 dBm at slow_hot, +15.4 at tt (two tones at the wanted current; see D10). ``chain_iip3`` **open**: +8.70 dBm at slow_hot, +10.09 at tt.
+       Model row ``oip3`` **open**: -3.44 dBm at slow_hot, +4.15 to +13.4 dBm at the other
+       corners ("The model at each corner" below). The quads set it (E3). The two-tone check of
+       R2 (``make twotone``, whole circuit on transistors, slow_hot, 150 GHz) reads -3.60 and
+       -3.47 dBm at 0.25 and 0.5 of the specification's tone, IM3 slope 3.0, against the
+       model's -3.44 dBm: the model's a3 **passes** this check.
    * - R3
      - The voltage stack used nominal V_be and resistors and left out fast_cold.
      - vlocm = vcc - 0.1 V; bbbuf's output common mode from a V_be/R tail current; level shift
@@ -90,7 +93,10 @@ Findings of the first review
      - The spur budget is ambiguous by 6 dB and has no margin.
      - S is defined on the complex gain (S2), with the target S <= 0.6 /V.
      - Model rows ``spur_sideband`` and ``spur_lo``; a unit test of the spur formula.
-     - **later** (model).
+     - **covered**: ``spur_sideband`` -51.1 dBc worst (slow_hot, S = 0.57 /V on the complex
+       gain), ``spur_lo`` -70.8 dBc worst. ``tests/test_model.py`` checks the formula on
+       synthetic AM, PM and mixed signals of known depth (both sidebands within 0.05 dB of
+       1/2 |S| V_r), which catches the power-gain reading's factor of 2.
    * - R9
      - CI time is over budget.
      - Trim in one session per sample with two short runs; faults on short rows; only the RF
@@ -141,7 +147,7 @@ Minor findings of the first review
      - mixer.sp (17.5 pH on LO and tail nets, 25 pH on the outputs) and lostage.sp (covered).
    * - OIP3 +5 dBm (stretch) is not reached by the plan's numbers
      - Stays a stretch row.
-     - Model (**later**).
+     - Model: +6.55 dBm at tt, missed at slow_cold (+4.15) and slow_hot (-3.44); printed only.
 
 Cases of the second reading
 ---------------------------
@@ -156,14 +162,16 @@ Cases of the second reading
      - Status
    * - S1
      - The OIP3 model leaves out the quads' compression.
-     - The model's plan: the mixer's a1 and a3 from the wanted sideband of the LO-driven mixer
-       bench at two or more baseband amplitudes, at each corner.
-     - **later** (model).
+     - The model takes a1 and a3 of the front from the wanted sideband of the whole circuit with
+       the Q tone off (the mixer bench's setup, the LO chain's own level) at half the tone and
+       the tone, at each corner, and reads them node by node.
+     - **covered**: the quads' compression is in the model and sets its OIP3 (E3).
    * - S2
      - The spur figure counts supply-induced amplitude modulation only.
-     - The model's plan: S is abs(d ln G / d vcc) of the complex gain, through the LO driver and
-       hybrid too.
-     - **later** (model).
+     - S is d ln G / d vcc of the complex gain of the whole circuit with the Q tone off (LO
+       driver and hybrid included), with the pin and the bias lines where the 70 MHz ripple's
+       real and imaginary parts put them (E2).
+     - **covered**: S = 0.27 to 0.57 /V (fast_cold to slow_hot).
    * - S3
      - One instance per quad transistor runs above the card's 3 mA.
      - Two instances per quad transistor; row ``quad_peak_current``.
@@ -256,8 +264,12 @@ Cases of the second review
        15 for flatness.
    * - C6
      - The register read-back select is undefined for most values.
-     - The register logic is not built yet.
-     - **later** (logic).
+     - The decoding rules of the plan in ``rtl/reg_file.sv``; ``regs`` (Icarus): every value
+       0 to 255 into registers 1 to 31, read back through regs[1] and regs[0] and on the parallel
+       outputs; select values 0x00, 0x20, 0x40 and 0xFF; reads and writes at 0, 31, 32, 127 and
+       every address from 32 to 127; ss_n raised after 1 to 15 bits; SCK at 50 kHz and clk/8.
+     - **covered**: 32,110 checks, 0 failures; ``regs_reset`` 0 unknown outputs; the planted
+       address fault (one bit short) gives 147 failures.
    * - C7
      - The drawn cells' configurations had no locked corners.
      - signoff/mixquad.toml and signoff/lodrv.toml include the locked mixquad.limits.toml and
@@ -513,59 +525,127 @@ fraction of the wanted sideband per axis, beside the budget of the plan:
 The whole circuit still meets ``lo_leakage_mismatch`` (-20.54 dBc worst (tt, 160 GHz, sample 8), 30 of 30 samples under -20 dBc), because the terms add with random
 phases; the buffer term is the largest and is open (``bbbuf_offset``).
 
-OIP3 at each corner
--------------------
+The model at each corner
+------------------------
 
-Estimate from the block benches, without the quads' compression (the model of the next part will
-add it): the chain's output intercept IIP3 + CG (CG from upconv at 150 GHz) in cascade with the
-RF buffer's own OIP3, 1/OIP3 = 1/(IIP3 CG) + 1/OIP3_rf in mW. chain IIP3 at tt and slow_hot and
-CG from the CI run; chain IIP3 at the other corners from mixer_iip3 under gear at reltol 1e-4
-(signoff sim, before the change to trap; that bench read the same +8.70 and +10.09 dBm under
-both); the RF buffer's OIP3 from rfbuf_gain at five corners (signoff sim, two tones at the wanted
-current, D10).
+The model bench (``python3 -m thrquad.model``, ``signoff sim`` at each corner, the same netlists as
+the CI run: schematic blocks with the extracted core, trap integration at reltol 4e-4). Its
+conversion gain is built from the block runs and compared with the whole circuit's upconv
+transient, which the bench runs itself. The input intercepts are referred to both sources and
+read at each node of the front: bbbuf's output, the lower pair's collectors and the quads'
+output. OIP3 cascades the front's intercept with the RF buffer's own (rfbuf_gain), and S is the
+complex supply sensitivity at 70 MHz referred to the pin.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - chain IIP3, dBm
-     - CG, dB
-     - IIP3 + CG, dBm
+     - upconv CG, dB
+     - model CG, dB
+     - error, dB
+     - IIP3 at bbbuf, dBm
+     - at lower pair, dBm
+     - at quads, dBm
      - RF buffer OIP3, dBm
-     - OIP3 estimate, dBm
+     - OIP3, dBm
+     - abs(S), 1/V
+     - spur_sb, dBc
+     - spur_lo, dBc
    * - tt
-     - +10.1
-     - +4.5
+     - +4.52
+     - +4.56
+     - 0.05
      - +14.6
+     - +10.0
+     - +2.6
      - +15.4
-     - +12.0
+     - +6.55
+     - 0.42
+     - -53.7
+     - -73.5
    * - slow_cold
-     - +9.8
-     - +2.9
+     - +2.87
+     - +2.94
+     - 0.07
      - +12.7
+     - +9.3
+     - +1.8
      - +15.5
-     - +10.8
+     - +4.15
+     - 0.47
+     - -52.7
+     - -72.5
    * - slow_hot
-     - +8.7
-     - -4.8
-     - +3.9
+     - -4.77
+     - -4.71
+     - 0.06
+     - +12.0
+     - +8.4
+     - +1.6
      - +13.5
-     - +3.5
+     - -3.44
+     - 0.57
+     - -51.1
+     - -70.8
    * - fast_cold
-     - +11.6
-     - +10.4
-     - +22.0
+     - +10.43
+     - +10.58
+     - 0.15
+     - +16.7
+     - +11.8
+     - +3.5
      - +17.0
-     - +15.8
+     - +12.72
+     - 0.27
+     - -57.6
+     - -77.0
    * - fast_hot
-     - +10.1
-     - +6.4
-     - +16.5
+     - +6.42
+     - +6.50
+     - 0.08
+     - +15.7
+     - +10.4
+     - +4.2
      - +15.2
-     - +12.8
+     - +9.76
+     - 0.37
+     - -54.7
+     - -74.4
 
-Every corner clears the locked 0 dBm by the estimate, slow_hot by 3.5 dB; the stretch +5 dBm is
-missed there, where the conversion gain is lowest.
+The quads take the front's intercept down by 6 to 8 dB at every corner, and at slow_hot, where
+they get 127 mV of LO, to +1.6 dBm (E3). The noise floor printed by the bench is an estimate from
+.noise of bbbuf and the lower pair alone, -162.5 to -146.9 dBm/Hz at the RF port (slow_hot to
+fast_cold), and leaves out the quads, the LO chain and the RF buffer.
+
+Findings from building the model and the register logic
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Case
+     - What was run, and the fix
+     - Status
+   * - E1
+     - The product of the block shares (``make gains``) runs 0.9 to 5.1 dB over the whole
+       circuit: rfbuf_gain's test current enters beside quads that do not switch.
+     - The model takes the mixer node's wanted voltage from the whole circuit with the Q tone off
+       and the RF path's transfer from that node by .ac.
+     - **covered**: ``model_agreement`` 0.02 to 0.15 dB.
+   * - E2
+     - Three bias lines carry 2 to 4 times their DC share of the supply ripple at 70 MHz (vb_lo
+       0.057 V/V against 0.013 at tt), so a supply step at DC understates S.
+     - .ac of the whole circuit fed through 1 ohm gives each line's 70 MHz ripple; two
+       quasi-static runs put the pin and every line there, the beta-helper lines through their
+       loops' reference collectors (doc/failures.md, Model).
+     - **covered**: ``spur_sideband`` -51.1 dBc worst.
+   * - E3
+     - OIP3 at slow_hot: the quads' intercept, not the chain's, limits it.
+     - Four attempts on the quads' DC current (doc/failures.md, Output IP3 at slow_hot), best
+       -1.00 dBm with 2.0 mA bleeds, not taken.
+     - **open**: ``oip3`` -3.44 dBm at slow_hot (the two-tone check agrees, R2).
 
 Crossed corners
 ---------------

@@ -11,14 +11,17 @@ baluns, the hybrid and the matching lines are lumped models with a Q of 15.
 The design follows the I/Q upconverter of the DREAM project, deliverable D2.3, "Final report on
 D-band transceiver front end functional stage tests" (2020), section 2.
 
-**Status: corners and mismatch closed on the schematic, core drawn.** The whole circuit upconverts
-on transistors at the five corners of the specification, with the mixer quads and the LO driver
-drawn (`layout/core.py`) and extracted. Every locked row judged on transistors is met with the
-extracted core. Open: the model's and the register logic's rows (not built yet), several of the
-project's own tighter rows (the LO level window, the chain's intercept, the buffer offset, the
-I mixer's current at slow_hot, the 0.2 V and 1.5 V headroom targets), and the CI time, which is
-over its budget (Run time, below). `signoff/pending` lists everything that is open, with its
-reason, and CI prints it.
+**Status: every row of the specification built and judged.** The whole circuit upconverts on
+transistors at the five corners of the specification, with the mixer quads and the LO driver
+drawn (`layout/core.py`) and extracted. The model (`thrquad/model.py`) takes its parameters from
+block runs at each corner and carries the spur and OIP3 rows; the register logic (`rtl/`) passes
+its bench and reset test and goes through the kit's OpenROAD flow. Every locked row is met except
+the model's OIP3 at slow_hot (-3.44 dBm against 0 dBm; the whole-circuit two-tone check of
+`make twotone` reads -3.47 to -3.60 dBm there). Also open: several of the project's own tighter
+rows (the LO level window, the chain's intercept, the buffer offset, the I mixer's current at
+slow_hot, the 0.2 V and 1.5 V headroom targets), and the CI time, which is over its budget (Run
+time, below). `signoff/pending` lists everything that is open, with its reason, and CI prints it.
+The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -48,8 +51,8 @@ reason, and CI prints it.
 
 Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone of this commit (report
 `build/signoff/thrquad/spec/table.md`): the whole circuit on transistors, with mixquad and lodrv
-**extracted** from their drawn layout and every other block from its **schematic**. None comes
-from the model, which is not built yet. Each row is the locked row of the specification or the
+**extracted** from their drawn layout and every other block from its **schematic**, and the
+model's rows from the model, fed by block runs of the same netlists at each corner. Each row is the locked row of the specification or the
 project's own row of that name; the block rows and the review's cases are in
 `doc/design_review.rst`.
 
@@ -69,8 +72,17 @@ project's own row of that name; the block rows and the review's cases are in
 | rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.067 | rfmu, fast_cold | met |
 | bias_loop_stability | >= 45 deg | 64.4 deg | biasloop, fast_hot | met |
 | lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -45.8 dBc worst | trim, tt, sample 6 | met |
-| spur_sideband, spur_lo, oip3, model_agreement, oip3_stretch | | not measured | model | not built |
-| logic_bench, logic_bench_checks, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | not measured | register logic | not built |
+| model_agreement: model against upconv, 150 GHz | <= 1 dB | 0.15 dB worst | model, five corners | met |
+| oip3 (model), 150 GHz | >= 0 dBm | -3.44 dBm at slow_hot, +4.15 dBm at slow_cold | model, five corners | missed at slow_hot |
+| oip3_stretch (model) | >= +5 dBm | +6.55 dBm at tt | model | stretch, missed at slow_hot and slow_cold |
+| spur_sideband: 20 mVpp at 70 MHz through 1 ohm | <= -45 dBc | -51.1 dBc worst | model, slow_hot | met |
+| spur_lo | <= -45 dBc | -70.8 dBc worst | model, slow_hot | met |
+| logic_bench: failures against the register model | 0 | 0 | regs (Icarus) | met |
+| logic_bench_checks | >= 7936 | 32,110 | regs (Icarus) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | regs_reset (Icarus) | met |
+| logic_setup_slack, slow and fast, 5 % derate, 70 MHz | >= 0 ns | +9.95 ns | regs_flow (ORFS) | met |
+| logic_hold_slack | >= 0 ns | +0.057 ns | regs_flow (ORFS) | met |
+| logic_route_violations | 0 | 0 | regs_flow (ORFS) | met |
 
 The project's own rows that miss (each with its figure in `signoff/pending`): the LO level at the
 quads, 110 to 210 mV against 120 to 200 (lo_swing_i/q), and its fall with -6 dBm of LO
@@ -111,6 +123,8 @@ would take about 3 hours. The overrun stands in `signoff/pending` (ci-time).
   that every failure is in `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`).
 - Python 3.11 with the packages in `requirements.txt`, which `make deps` installs.
+- Icarus Verilog (`iverilog`, `vvp`) for the register logic's benches, and Yosys, OpenROAD and
+  the stock OpenROAD flow (ORFS, `$FLOW_HOME`, platform ihp-sg13g2) for `flow/regs.sh`.
 
 ## Use
 
@@ -123,6 +137,10 @@ make gains      # each block's share of the conversion gain, five corners, 140 t
 make leakterms  # each mismatch term of the LO leakage alone, tt, 10 samples
 make iref       # headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
 make crossings  # each block's shortest bench at the crossed corners (signoff/crossings)
+make twotone    # whole-circuit two-tone OIP3 at slow_hot, 150 GHz, against the model's
+make regs       # the register logic's Icarus bench and reset test, into build/regs
+make regs-flow  # the register logic through ORFS, into build/regs_flow
+make plots      # doc/conv_gain.png and the mismatch plots from a signoff report (REPORT=...)
 make tables     # remake tables/ (npn13G2 gm, f_T, C_be, C_bc, V_be against I_c, five corners)
 make probes     # rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 ```
@@ -142,17 +160,24 @@ then calls `make check`.
   `upconv_probes.inc` is generated by `thrquad/probes.py` (`make probes`).
 - `layout/`: `core.py` draws the core with gdstk from the kit's npn13G2 cell and its rppd PCells
   (`pcell.py`); `plot.py` makes the PNGs in `doc/`. No GDS is committed; CI builds it.
-- `thrquad/`: the project's measurement code. `raw.py` reads ngspice raw files, `sideband.py`
+- `thrquad/`: the model (`model.py`, the bench `model`) and the project's measurement code. `raw.py` reads ngspice raw files, `sideband.py`
   splits the sidebands from a coherent window, `post.py` holds the whole-circuit post scripts,
   `mu.py` and `mupost.py` compute stability, `trim.py` runs the LO trim bench, `probes.py`
-  writes the HBT probes, and gains, leakterms, irefsweep and crossings are the make targets
-  above.
+  writes the HBT probes, `twotone.py` reads the two-tone intercept, `plots.py` draws the
+  datasheet's plots, and gains, leakterms, irefsweep and crossings are the make targets above.
+- `rtl/`: the register logic in SystemVerilog, one module a file (SPI slave, register file,
+  synchroniser, top `thrquad_regs`); `benches/regs_tb.sv` and `benches/regs_reset_tb.sv` are its
+  Icarus benches, run by `benches/regs.sh`. `flow/` holds the ORFS configuration and the one
+  script, `flow/regs.sh`, that runs it and reads its slack and routing reports.
 - `tables/`: generated by `thrquad/tables.py`. Do not edit.
 - `signoff/`: the configurations (thrquad, mixquad, lodrv, and crossings outside CI), the locked
   limits (unchanged copies), and `pending`.
-- `tests/`: pytest tests of the measurement code. `tests/faults/` holds the planted faults: the
-  hybrid's outputs swapped (caught by function_typical) and a crossed base strap in the drawn
-  quad (caught by LVS).
-- `doc/`: `design_review.rst` (the review's cases, block shares, leakage terms, OIP3 estimate,
-  crossed corners), `failures.md` (design failures, with their causes and fixes), and the PNGs of
-  the drawn cells.
+- `tests/`: pytest tests of the model and the measurement code. `tests/faults/` holds the planted
+  faults: the hybrid's outputs swapped (caught by function_typical), the mixer's bleed resistors
+  drawn twice as wide (caught by the model's oip3 at slow_cold), a crossed base strap in the drawn
+  quad (caught by LVS), and an address decoded one bit short in the register logic (caught by
+  logic_bench).
+- `doc/`: `datasheet.rst`, `design_review.rst` (the review's cases, block shares, leakage terms,
+  the model at each corner, crossed corners), `failures.md` (design failures, with their causes
+  and fixes), and the PNGs (the drawn cells from `layout/plot.py`, the gain and mismatch plots
+  from `thrquad/plots.py`).
