@@ -9,8 +9,8 @@ Unless a line says otherwise, every figure in this datasheet comes from the CI r
 19bc29c (``.ci/run`` on a clean clone, ``signoff run signoff/thrquad.toml``). In that run the
 whole circuit is on transistors, with the mixer quads (mixquad) and the LO driver core (lodrv)
 taken from their extracted layout and every other block from its schematic. The tables call this
-source *extracted core*. A bench that contains no drawn cell is marked *schematic*. No figure comes
-from the model, which is not built yet.
+source *extracted core*. A bench that contains no drawn cell is marked *schematic*. The model's
+rows are marked *model*, and the register logic's come from its RTL bench and routed block.
 
 Mixer-stack headroom
 --------------------
@@ -386,25 +386,25 @@ window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt.
      - met
    * - spur_sideband
      - <= -45 dBc
-     - not yet run
-     -
+     - -51.1 dBc
+     - slow_hot
      - model
      - model
-     - not yet run
+     - met
    * - spur_lo
      - <= -45 dBc
-     - not yet run
-     -
+     - -70.8 dBc
+     - slow_hot
      - model
      - model
-     - not yet run
+     - met
    * - oip3
      - >= 0 dBm
-     - not yet run
-     -
+     - -3.44 dBm
+     - slow_hot (+4.15 dBm at slow_cold)
      - model
      - model
-     - not yet run
+     - missed at slow_hot
    * - supply_current
      - <= 80 mA
      - 48.8 mA
@@ -442,11 +442,11 @@ window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt.
      - met
    * - model_agreement
      - <= 1 dB
-     - not yet run
-     -
+     - 0.15 dB
+     - fast_cold
      - model
-     - model
-     - not yet run
+     - model against extracted core
+     - met
    * - lo_leakage_trimmed (stretch)
      - <= -35 dBc
      - -45.75 dBc
@@ -456,28 +456,25 @@ window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt.
      - met
    * - oip3_stretch (stretch)
      - >= 5 dBm
-     - not yet run
-     -
+     - -3.44 dBm
+     - slow_hot (+6.55 dBm at tt)
      - model
      - model
-     - not yet run
+     - missed at slow_hot and slow_cold
    * - logic_bench, logic_bench_checks, logic_reset
      - 0 mismatches, >= 7936 checks, 0 unknown outputs
-     - not yet run
-     -
+     - 0, 32,110, 0
+     - Icarus
      - regs, regs_reset
-     - logic
-     - not yet run
+     - RTL
+     - met
    * - logic_setup_slack, logic_hold_slack, logic_route_violations
      - >= 0 ns, >= 0 ns, 0
-     - not yet run
-     -
+     - +9.95 ns, +0.057 ns, 0
+     - slow and fast Liberty corners, 5 % derate, 70 MHz
      - regs_flow
-     - logic
-     - not yet run
-
-Until the model runs, the design review's estimate of OIP3 from the block benches, which leaves
-out the quads' compression, is +3.5 dBm at slow_hot and +12.0 dBm at tt.
+     - routed block (ORFS)
+     - met
 
 The LO leakage with mismatch meets its row by 0.54 dB. Three of the ten samples (4, 6 and 8) lie
 within 1.3 dB of -20 dBc at every LO frequency. The trim by DC offsets at the baseband inputs
@@ -623,59 +620,175 @@ Bias cell).
 Model
 -----
 
-The model (``thrquad/model.py``) carries the rows that CI cannot afford on transistors. It takes
-its parameters from the block benches at the same corner and is compared with the whole-circuit
-transient on conversion gain, within 1 dB.
+The model (``thrquad/model.py``, the bench ``model``) carries the rows that CI cannot afford on
+transistors: the output intercept and the 70 MHz spurs. It takes its parameters from block runs
+of the same netlists at the corner it is run at, and checks itself against the whole circuit's
+transient on conversion gain.
 
-Conversion gain is the product of the gains of the baseband buffer, the mixer (at the LO chain's
-own level) and the RF side (interstage, RF buffer and balun), each from its block bench, and the
-passives' loss:
+The wanted sideband at the RF port is built from the gains along the path:
 
 .. math::
 
-   \mathrm{CG} = G_{bb} \, G_{mix}(f_{LO}) \, G_{rf}(f_{LO}) \, L_{passive}
+   v_w = 2 \, V_s \, G_{bb} \, G_{mix} \, Z_m \, G_{rf} \, L_p,
+   \qquad \mathrm{CG} = \frac{v_w^2 / 2 R_L}{P_{av}}
 
-Image rejection follows from the I/Q gain ratio :math:`g` and the phase error :math:`\varphi`:
+:math:`V_s` is one source's open-circuit tone (141.4 mV pk differential) and :math:`P_{av}` the
+50 uW available from both sources. :math:`G_{bb}` (the baseband buffer's tone at the lower-pair
+bases), :math:`G_{mix}` (the I mixer's wanted current over that tone, at the LO chain's own level)
+and :math:`Z_m` (the shared mixer node) come from the whole circuit with the Q tone off.
+:math:`G_{rf}` (the RF buffer's voltage gain) and :math:`L_p` (the interstage's and the balun's
+voltage ratio) come from an .ac run of the RF path driven at the mixer node. The I and Q mixers
+each give half of :math:`v_w`.
+
+Image rejection follows from the I/Q gain ratio :math:`g` and the phase error :math:`\varphi`,
+which the model takes from the LO at the two quads:
 
 .. math::
 
    \mathrm{IRR} = \frac{1 + 2 g \cos\varphi + g^2}{1 - 2 g \cos\varphi + g^2}
 
 LO feed-through is the leakage phasor :math:`L_0` with no offset, plus the DC offsets
-:math:`V_{os,I}` and :math:`V_{os,Q}` at the baseband inputs through their leakage gains
-:math:`k_I` and :math:`k_Q`:
+:math:`V_{os,I}` and :math:`V_{os,Q}` at the baseband inputs through their gains :math:`k_I` and
+:math:`k_Q`:
 
 .. math::
 
    L_{LO} = \left| L_0 + k_I V_{os,I} + j \, k_Q V_{os,Q} \right|
 
-OIP3 is taken from the chain's first- and third-order coefficients :math:`a_1` and :math:`a_3`,
-with the mixer's read from the wanted sideband of the LO-driven mixer bench at two or more baseband amplitudes:
+The front's first- and third-order coefficients come from the wanted sideband at half the
+specification's tone and at the tone, where a two-tone test stays in its cubic range. With
+:math:`y = a_1 x + a_3 x^3`, the input intercept and the cascade with the RF buffer's own
+intercept (rfbuf_gain) are
 
 .. math::
 
-   A_{IIP3} = \sqrt{\frac{4}{3} \left| \frac{a_1}{a_3} \right|}
+   x_{IP3} = \sqrt{\frac{4}{3} \left| \frac{a_1}{a_3} \right|},
+   \qquad \frac{1}{P_{OIP3}} = \frac{1}{P_{front}} + \frac{1}{P_{rf}}
 
-and OIP3 is that input intercept referred to the output by :math:`a_1`.
+The model reads the same fit at each node of the front, so it shows which stage sets the
+intercept: at every corner it is the quads.
 
-The 70 MHz spur beside the wanted sideband and beside the LO comes from the ripple :math:`V_r` (20 mVpp
-through 1 ohm on the supply), the supply sensitivity :math:`S` of the complex gain (phase
-included, through the LO driver and the hybrid too) and the bias transfer :math:`H` from a .ac
-run:
+The 70 MHz spur beside the wanted sideband comes from the ripple :math:`V_r` (20 mVpp behind
+1 ohm), its transfer :math:`H` to the supply pin, and the supply sensitivity :math:`S` of the
+complex gain (amplitude and phase, through the LO driver and the hybrid too):
 
 .. math::
 
    \mathrm{spur} = \tfrac{1}{2} \, |S| \, V_r \, |H(70\ \mathrm{MHz})|,
    \qquad S = \frac{d \ln G}{d v_{cc}}
 
-The noise floor is an estimate from .noise and is labelled so, because ngspice has no periodic
-noise analysis and its devices are silent in transient.
+At 70 MHz the bias lines do not follow the supply as they do at DC, so :math:`S` is taken from
+two quasi-static runs of the whole circuit, with the pin and every bias line where the real and
+the imaginary part of the ripple put them (from an .ac run of the whole circuit fed through
+1 ohm). The spur beside the LO adds the modulation of the LO feed-through itself to
+:math:`|S|` times the binding leakage limit (-20 dBc), so it reads 20 dB under the sideband's.
+
+The noise floor is printed as an estimate from .noise of the baseband buffer and the lower pair
+alone, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+.. list-table:: The model at each corner (model bench, signoff sim)
+   :header-rows: 1
+
+   * - corner
+     - CG, model / upconv, dB
+     - OIP3, dBm
+     - spur_sb, dBc
+     - spur_lo, dBc
+     - abs(S), 1/V
+     - noise floor estimate, dBm/Hz
+   * - tt
+     - +4.56 / +4.52
+     - +6.55
+     - -53.7
+     - -73.5
+     - 0.42
+     - -153.2
+   * - slow_cold
+     - +2.94 / +2.87
+     - +4.15
+     - -52.7
+     - -72.5
+     - 0.47
+     - -154.9
+   * - slow_hot
+     - -4.71 / -4.77
+     - -3.44
+     - -51.1
+     - -70.8
+     - 0.57
+     - -162.5
+   * - fast_cold
+     - +10.58 / +10.43
+     - +12.73
+     - -57.6
+     - -77.0
+     - 0.27
+     - -146.9
+   * - fast_hot
+     - +6.50 / +6.42
+     - +9.76
+     - -54.7
+     - -74.4
+     - 0.37
+     - -151.1
+
+The whole-circuit two-tone check (``make twotone``, slow_hot, 150 GHz, transistors with the
+extracted core) reads -3.60 and -3.47 dBm at 0.25 and 0.5 of the specification's tone, with an
+IM3 slope of 3.0, against the model's -3.44 dBm.
 
 Register map
 ------------
 
-The register table is taken from the register logic (the 70 MHz SPI slave), which is not built
-yet.
+The register logic (``rtl/``, top ``thrquad_regs``) is an SPI slave (mode 0) clocked by the
+70 MHz system clock, which samples SCK, SS_n and MOSI through two-stage synchronisers, so SCK may
+run up to clk/8. A transaction is a command byte (bit 7 set for a read, then a 7-bit address)
+followed by 8 data bits, MSB first. A register is written on the 16th SCK edge only, so raising
+SS_n earlier abandons the transaction. MISO returns to 0 within three clock cycles of SS_n rising
+and stays 0 while it is high. RSTN resets every
+register asynchronously and is released synchronously.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - bits
+     - reset
+   * - 0x00
+     - READBACK
+     - [7:0] read-only: the register that SELECT picks, or the identifier 0xD1 when SELECT is 0
+     - 0xD1
+   * - 0x01
+     - SELECT
+     - [4:0] read-back select; [7:5] stored and ignored
+     - 0x00
+   * - 0x02
+     - TRIM_I
+     - [7:0] the I offset-trim code (trim_i)
+     - 0x80
+   * - 0x03
+     - TRIM_Q
+     - [7:0] the Q offset-trim code (trim_q)
+     - 0x80
+   * - 0x04
+     - BIAS_LO
+     - [3:0] the LO driver's bias trim (bias_lo); [7:4] stored, unused
+     - 0x08
+   * - 0x05
+     - BIAS_RF
+     - [3:0] the RF buffer's bias trim (bias_rf); [7:4] stored, unused
+     - 0x08
+   * - 0x06 to 0x1F
+     - spare
+     - [7:0] read and write
+     - 0x00
+   * - 0x20 to 0x7F
+     - none
+     - writes are ignored and reads return 0
+     -
+
+READBACK is also on the eight parallel outputs mux_out. The DACs that take the trim and bias codes
+are later work.
 
 Limitations
 -----------
@@ -692,6 +805,8 @@ Limitations
   the leakage budget.
 * The conversion gain at fast_cold, 150 GHz is +10.43 dB, above the plan's +6 dB target for the
   best corner.
+* The model's OIP3 at slow_hot is -3.44 dBm, under the specification's 0 dBm, with the
+  whole-circuit two-tone check in agreement. The quads' compression sets it.
 * ``make crossings`` (outside CI, gear at reltol 1e-4) found misses at corners that combine fast
   passives with slow HBTs and the other way round, such as 0.75 mA of wanted mixer current and
   an LO driver V_bc of 0.297 V. None is mended.
