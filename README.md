@@ -40,10 +40,10 @@ The datasheet is `doc/datasheet.rst`.
 
 | block | file | current (design, tt) | what it is |
 |---|---|---|---|
-| bias | cells/bias.sp | about 1.6 mA, the rest of the 48.8 mA total | IREF mirrors; V_be/R tail line; vlocm = vcc - 0.1 V; vcas = vcc/2 + V_be; beta-helper replica loops for the LO driver and RF buffer, compensated |
+| bias | cells/bias.sp | 3.9 mA with its two beta-helper references (bias bench) | IREF mirrors; V_be/R tail line; vlocm = vcc - 0.1 V; vcas = vcc/2 + V_be; beta-helper replica loops for the LO driver and RF buffer, compensated |
 | bbbuf x2 | cells/bbbuf.sp | 4.6 mA each | 100 ohm termination, 12 followers a side, compensated rppd level shift, degenerated pair of 12 a side, rppd loads |
 | mixer x2 | cells/mixer.sp, cells/mixquad.sp (drawn) | 7 mA each | lower pair of 6 a side at 3.5 mA, R_E 200 ohm, 1.5 mA a side bled from vcc; quad of two instances per transistor at 2.0 mA, common-centroid cross-quad; LO port matched to the hybrid |
-| LO driver | cells/lostage.sp, cells/lodrv.sp (drawn) | 10 mA + 2 mA | quasi-differential degenerated cascode, damped chokes, and a current-steering output pair on a 2 mA tail, switched from cutoff |
+| LO driver | cells/lostage.sp, cells/lodrv.sp (drawn) | 10.3 mA with its output pair's 2 mA tail (lodrv_bias) | quasi-differential degenerated cascode, damped chokes, and a current-steering output pair on a 2 mA tail, switched from cutoff |
 | RF buffer | cells/rfbuf.sp | 12 mA | differential common-base cascode, fed by the interstage from the shared mixer collectors |
 | passives | cells/passive/*.sp | - | match_lo, balun_lo, inter, hybrid (two lumped couplers), balun_rf: ideal L, C, K with series R for Q = 15 at 150 GHz |
 
@@ -173,10 +173,9 @@ then calls `make check`.
 - `signoff/`: the configurations (thrquad, mixquad, lodrv, and crossings outside CI), the locked
   limits (unchanged copies), and `pending`.
 - `tests/`: pytest tests of the model and the measurement code. `tests/faults/` holds the planted
-  faults: the hybrid's outputs swapped (caught by function_typical), the mixer's bleed resistors
-  drawn twice as wide (caught by the model's oip3 at slow_cold), a crossed base strap in the drawn
-  quad (caught by LVS), and an address decoded one bit short in the register logic (caught by
-  logic_bench).
+  faults: the hybrid's outputs swapped (caught by function_typical), the Q mixer's LO taken from
+  the hybrid's I port (caught by model_agreement), a crossed base strap in the drawn quad (caught
+  by LVS), and an address decoded one bit short in the register logic (caught by logic_bench).
 - `doc/`: `datasheet.rst`, `design_review.rst` (the review's cases, block shares, leakage terms,
   the model at each corner, crossed corners), `failures.md` (design failures, with their causes
   and fixes), and the PNGs (the drawn cells from `layout/plot.py`, the gain and mismatch plots

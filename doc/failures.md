@@ -121,7 +121,15 @@ schematic unless a line says otherwise; the bench that showed each is named.
   sideband per axis, exceeds its 0.022 allocation: twelve instances a side in the followers and
   the pair give 1.5 mV of the input offset, loads, tails and divider the rest. Larger loads
   (220 um^2) were taken; more instances trade directly against the run time (48 HBTs are 17 % of
-  a whole-circuit run).
+  a whole-circuit run). Attempts, each one term at a time on a copy (bbbuf_offset, signoff sim,
+  tt, 10 samples; 2.05 mV as built):
+  1. Followers 24 a side instead of 12: 2.26 mV.
+  2. Pair 24 a side instead of 12: 2.36 mV.
+  3. Tails of four times the area at the same W/L: 2.19 mV.
+  4. Loads of four times the area: 2.03 mV.
+  5. Level-shift divider of four times the area: 1.97 mV.
+  No single term moves the sigma outside the spread of a 10-sample estimate (about 22 %), so
+  several comparable terms add, and no change was taken.
 
 ## Bias loops
 
@@ -252,6 +260,13 @@ schematic unless a line says otherwise; the bench that showed each is named.
   only 1.8 dB per dB, and the fifth-order products rose 40 dB to IM3's own level, because the
   two-tone peak clips. Fix: make twotone reads the intercept at 0.25 and 0.5 of the tone level,
   where the IM3 slope is 3.0, and prints the slope with every reading.
+
+- **A model fault that could catch nothing.** The first planted fault on the model, the mixer's
+  bleed resistors drawn twice as wide, took oip3 at slow_cold from +4.15 to -2.20 dBm (model
+  bench on a patched copy). signoff judges a fault on its whole row, and oip3 already misses at
+  slow_hot, so CI reported that the fault could catch nothing. Fix: the planted fault moved to
+  model_agreement, which holds at every corner: the Q mixer's LO taken from the hybrid's I port,
+  which the model, built from the I channel, does not see.
 
 ## Output IP3 at slow_hot
 
