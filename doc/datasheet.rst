@@ -6,7 +6,7 @@ backhaul radio, built on IHP SG13G2 npn13G2 HBTs at 2.5 V. It takes two differen
 channels and delivers the wanted sideband into a 50 ohm single-ended RF port.
 
 Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit
-19bc29c (``.ci/run`` on a clean clone, ``signoff run signoff/thrquad.toml``). In that run the
+dc4fefd (``.ci/run`` on a clean clone, ``signoff run signoff/thrquad.toml``). In that run the
 whole circuit is on transistors, with the mixer quads (mixquad) and the LO driver core (lodrv)
 taken from their extracted layout and every other block from its schematic. The tables call this
 source *extracted core*. A bench that contains no drawn cell is marked *schematic*. The model's
@@ -512,20 +512,20 @@ brings every sample to -45.75 dBc or less at 150 GHz.
    :alt: conversion gain against LO frequency at five corners
 
    Conversion gain against LO frequency at the five corners, 1.25 GHz tones, with the -12 dB
-   limit. upconv, extracted core, CI run of commit 19bc29c. Drawn by ``make plots`` from that
+   limit. upconv, extracted core, CI run of commit dc4fefd. Drawn by ``make plots`` from that
    run's ``spec/values.csv``.
 
 .. figure:: lo_leakage_mismatch.png
    :alt: LO leakage of each mismatch sample at tt
 
    LO leakage before trim for each of the 10 mismatch samples at tt, at 140, 150 and 160 GHz, with
-   the -20 dBc limit. upconv, extracted core, CI run of commit 19bc29c. Drawn by ``make plots``.
+   the -20 dBc limit. upconv, extracted core, CI run of commit dc4fefd. Drawn by ``make plots``.
 
 .. figure:: image_rejection_mismatch.png
    :alt: image rejection of each mismatch sample at tt
 
    Image rejection for each of the 10 mismatch samples at tt, at 140, 150 and 160 GHz, with the
-   20 dB limit. upconv, extracted core, CI run of commit 19bc29c. Drawn by ``make plots``.
+   20 dB limit. upconv, extracted core, CI run of commit dc4fefd. Drawn by ``make plots``.
 
 Drawn core
 ----------

@@ -102,7 +102,7 @@ Findings of the first review
      - Trim in one session per sample with two short runs; faults on short rows; only the RF
        port, the supply and the probes saved; trap integration (C5).
      - The CPU time of one upconv run and of the clean-clone CI run (README, Run time).
-     - **open**: 351 to 389 CPU minutes and 49 to 53 minutes on 8 cores, against 180 and 30 (C5).
+     - **open**: 528 CPU minutes and 72 min 49 s on 8 cores with the model and the logic (351 to 389 and 49 to 53 minutes before them), against 180 and 30 (C5).
    * - R10
      - The window sits on thermal and bias transients.
      - Upconv prints drift_db and lo_drift_db; the tones start on an envelope (C9).
@@ -260,7 +260,7 @@ Cases of the second review
        0.06 dB with 45 % less CPU (tt 150 GHz and fast_cold 160 GHz, ``signoff sim``, extracted
        core); KLU dropped (D5); a shorter settle (C9). The CPU time of one transient is in the
        README.
-     - **open**: 351 to 389 CPU minutes and 49 to 53 minutes on 8 cores, against 180 and 30. The locked rows need about 50 whole-circuit transients of 4.5 ns and
+     - **open**: 528 CPU minutes and 72 min 49 s on 8 cores with the model and the logic (351 to 389 and 49 to 53 minutes before them), against 180 and 30. The locked rows need about 50 whole-circuit transients of 4.5 ns and
        15 for flatness.
    * - C6
      - The register read-back select is undefined for most values.

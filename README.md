@@ -11,7 +11,7 @@ baluns, the hybrid and the matching lines are lumped models with a Q of 15.
 The design follows the I/Q upconverter of the DREAM project, deliverable D2.3, "Final report on
 D-band transceiver front end functional stage tests" (2020), section 2.
 
-**Status: every row of the specification built and judged.** The whole circuit upconverts on
+**Status: every binding and stretch row of the specification built and judged.** The whole circuit upconverts on
 transistors at the five corners of the specification, with the mixer quads and the LO driver
 drawn (`layout/core.py`) and extracted. The model (`thrquad/model.py`) takes its parameters from
 block runs at each corner and carries the spur and OIP3 rows; the register logic (`rtl/`) passes
@@ -98,7 +98,9 @@ The drawn cells are signed off on their own by `signoff run signoff/mixquad.toml
 SIGNOFF PASS for both in the same CI run. mixquad: 8 devices, 26.4 fF of wiring,
 quad_commutation 0.521 worst (slow_hot, row 0.45), and the planted crossed base strap caught by
 LVS. lodrv: 35 devices, 151.6 fF of wiring, lodrv_output_current 1.194 mA worst (slow_hot, row
-0.85 mA). The planted swap of the hybrid's outputs is caught by function_typical (-42.9 dB).
+0.85 mA). The planted swap of the hybrid's outputs is caught by function_typical (-42.9 dB), the
+Q mixer's LO taken from the hybrid's I port by model_agreement (2.95 to 3.07 dB at the five
+corners), and the register address decoded one bit short by logic_bench (147 failures).
 
 ## Run time
 
@@ -107,13 +109,14 @@ swapped, 30 with mismatch) and 15 more for flatness, besides the block benches a
 search. One upconv transient with the extracted core, trap integration at reltol 4e-4, takes
 about 250 s of CPU at tt, 150 GHz and 420 s at fast_cold, 160 GHz (`signoff sim`, six to eight
 runs side by side on the 8 cores); gear at reltol 1e-4, as before, took 504 and 765 s with eight
-side by side. The whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 48 min 43 s wall and
-351 CPU minutes (user and system, `time`), on the commit before these run-time figures were
-written in (the same sources otherwise). An earlier run of the same benches and circuit took
-53 min 6 s and 389 CPU minutes, and one with the RF buffer bench's earlier two-tone level 58 min
-30 s and 420; the time moves with the machine's load. That is over the 180 CPU minutes of the
-budget, which would let CI land within its 120 minutes on a 2-core machine; on 2 cores this run
-would take about 3 hours. The overrun stands in `signoff/pending` (ci-time).
+side by side. The model bench adds one more upconv transient and four short whole-circuit runs
+at each corner, 9.5 to 11 minutes of CPU (tt, slow_hot), and its planted fault runs it again at
+the five corners; the register logic's flow takes about 10 minutes of CPU on one thread. The
+whole CI run (`.ci/run` on a clean clone of commit dc4fefd, 8 cores, empty HOME) took 72 min 49 s
+wall and 528 CPU minutes (user and system, `time`). Before the model and the logic it took
+48 min 43 s and 351 CPU minutes. That is over the 180 CPU minutes of the budget, which would
+let CI land within its 120 minutes on a 2-core machine; on 2 cores this run would take about
+4.4 hours. The overrun stands in `signoff/pending` (ci-time).
 
 ## Tools
 
