@@ -633,7 +633,7 @@ Findings from building the model and the register logic
        circuit: rfbuf_gain's test current enters beside quads that do not switch.
      - The model takes the mixer node's wanted voltage from the whole circuit with the Q tone off
        and the RF path's transfer from that node by .ac.
-     - **covered**: ``model_agreement`` 0.02 to 0.15 dB.
+     - **covered**: ``model_agreement`` 0.05 to 0.15 dB.
    * - E2
      - Three bias lines carry 2 to 4 times their DC share of the supply ripple at 70 MHz (vb_lo
        0.057 V/V against 0.013 at tt), so a supply step at DC understates S.

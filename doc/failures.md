@@ -240,7 +240,7 @@ schematic unless a line says otherwise; the bench that showed each is named.
   never meets the other mixer's port as the whole circuit's current does (make gains, five
   corners). Fix: the model takes the mixer node's own wanted voltage, read in the whole circuit
   with the Q tone off, and the RF path's transfer from that node by .ac. The model then agrees
-  with upconv within 0.02 to 0.15 dB at the five corners (model bench, signoff sim).
+  with upconv within 0.05 to 0.15 dB at the five corners (model bench, signoff sim).
 - **Spur bound 14 dB too high.** Scaling the supply sensitivity by the largest bias line's ratio
   of 70 MHz to DC ripple read -31.7 dBc at tt, because vbn_hv barely follows the supply at DC and
   its ratio came to 24. Fix: two quasi-static runs put the pin and every bias line where the
