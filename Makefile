@@ -2,8 +2,8 @@
 #   make demo    the whole circuit at the typical corner and 150 GHz: gain, image rejection, LO leakage
 #   make check   the tests, then `signoff run` on each configuration in signoff/ (what CI runs)
 #   make tables  remake tables/ (gm, f_T, C_be, C_bc, V_be of one npn13G2 at each corner)
-#   make gains   each block's share of the conversion gain, five corners, 140 to 160 GHz
-#   make iref    headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
+#   make gains   each block's share of the conversion gain (model, rfbuf_gain), five corners, 140 to 160 GHz
+#   make iref    headroom (upconv, model) with IREF at 80 and 120 uA, slow_cold and fast_cold
 #   make leakterms  each mismatch term of the LO leakage alone, tt, 10 samples
 #   make crossings  each block's shortest bench at the crossed corners (signoff/crossings)
 #   make twotone  whole-circuit two-tone OIP3 at slow_hot, 150 GHz, against the model's

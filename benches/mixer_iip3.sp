@@ -24,7 +24,7 @@ xbb in_p in_n bb_p bb_n vcc 0 vbn_lv bbbuf
 xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm mixer
 rlop lo_p 0 100
 rlon lo_n 0 100
-* STAND-IN interstage load (benches/mixer.sp)
+* stand-in interstage load
 lmp vcc lmpr 42p
 rlmp lmpr mix_p 2.64
 lmn vcc lmnr 42p

@@ -134,3 +134,83 @@ def test_environment_must_come_from_signoff(monkeypatch):
 
 def test_noise_floor_of_a_noiseless_chain_is_kt():
     assert model.noise_floor_dbm_hz(1.0, 0.0) == pytest.approx(-174.0, abs=0.05)
+
+
+def test_window_extreme_reads_only_the_window():
+    t = np.linspace(0, 1.3e-9, 13001)
+    v = 0.2 * np.sin(2 * np.pi * 1.25e9 * t)
+    v[t < 0.4e-9] = 5.0
+    assert model.window_extreme(t, v, 0.5e-9, 0.8e-9, max) == pytest.approx(0.2, abs=1e-5)
+    assert model.window_extreme(t, v, 0.5e-9, 0.8e-9, min) == pytest.approx(-0.2, abs=1e-5)
+    with pytest.raises(sideband.SplitError):
+        model.window_extreme(t, v, 0.6e-9, 0.8e-9, max)
+
+
+def headroom_waves():
+    """Node voltages and quad currents with known extremes over the window, and a settling
+    transient before it that must not count."""
+    t = np.linspace(0, model.SETTLE_S + model.WINDOW_S, 13001)
+    s = np.sin(2 * np.pi * 1.25e9 * t)
+    node = {
+        "xmixi.oq_p": 2.0 + 0.1 * s, "xmixi.oq_n": 2.0 - 0.1 * s,
+        "xmixi.cq_p": 0.9 + 0 * s, "xmixi.cq_n": 0.9 + 0 * s,
+        "xmixi.qq_p": 1.9 + 0.15 * s, "xmixi.qq_n": 1.9 - 0.15 * s,
+        "bbi_op": 2.4 + 0.2 * s, "bbi_on": 2.4 - 0.2 * s,
+        "xmixi.ct_p": 2.3 + 0 * s, "xmixi.ct_n": 2.3 + 0 * s,
+        "xbbi.pbp": 2.45 + 0 * s, "xbbi.pbn": 2.45 + 0 * s,
+        "xmixi.xlow.lep": 0.5 + 0.1 * s, "xmixi.xlow.len": 0.5 - 0.1 * s,
+        "xmixi.xlow.gndi": 0.05 + 0 * s,
+        "xbbi.ep": 0.6 + 0.05 * s, "xbbi.en": 0.6 - 0.05 * s, "xbbi.gndi": 0.1 + 0 * s,
+    }
+    data = {"time": t}
+    for n, v in node.items():
+        v = v.copy()
+        v[t < 0.4e-9] = 3.0 if n == "xmixi.oq_p" else v[t < 0.4e-9]
+        data[f"v(xdut.{n})"] = v
+    for k, name in enumerate(model.QUAD):
+        data[name] = 1e-3 * (1 + s) if k == 3 else 1e-3 + 0 * s
+    data[model.QUAD[5]] = np.where(t < 0.4e-9, 5e-3, 1e-3)
+    return data
+
+
+def test_headroom_of_known_waves():
+    got = model.headroom(headroom_waves(), "waves")
+    assert got["iq_peak_ma"] == pytest.approx(2.0, abs=1e-4)
+    assert got["quad_vce_max_v"] == pytest.approx(1.2, abs=1e-4)
+    assert got["quad_vbc_max_v"] == pytest.approx(0.15, abs=1e-4)
+    assert got["lp_vbc_max_v"] == pytest.approx(0.3, abs=1e-4)
+    assert got["bb_vbc_max_v"] == pytest.approx(0.25, abs=1e-4)
+    assert got["lp_tail_vds_min_v"] == pytest.approx(0.35, abs=1e-4)
+    assert got["bb_tail_vds_min_v"] == pytest.approx(0.45, abs=1e-4)
+
+
+def test_headroom_refuses_a_missing_node():
+    data = headroom_waves()
+    del data["v(xdut.xbbi.gndi)"]
+    with pytest.raises(model.ModelError):
+        model.headroom(data, "waves")
+
+
+def test_the_low_run_saves_what_the_headroom_reads():
+    needed = {f"v(xdut.{n})" for n in model.HEADROOM_NODES} | set(model.QUAD)
+    assert needed <= set(model.LOW_SAVE)
+    assert not needed & set(model.MIXER_SAVE) - {"v(xdut.bbi_op)", "v(xdut.bbi_on)",
+                                                 "v(xdut.xmixi.qq_p)", "v(xdut.xmixi.qq_n)"}
+
+
+def test_mixer_levels_of_known_phasors():
+    ph = {"lo_i": 0.16j, "vbb": -0.2, "ilp": 4e-3 * np.exp(0.3j), "iod_usb": 2e-3j}
+    got = model.mixer_levels(ph)
+    assert got["vlo_pk_mv"] == pytest.approx(160)
+    assert got["vbb_pk_mv"] == pytest.approx(200)
+    assert got["id_bb_ma"] == pytest.approx(4)
+    assert got["ia_wanted_ma"] == pytest.approx(2)
+    assert got["eta"] == pytest.approx(math.pi / 4)
+    assert got["gm_mix_ms"] == pytest.approx(10)
+
+
+def test_mixer_levels_refuse_a_missing_phasor():
+    with pytest.raises(model.ModelError):
+        model.mixer_levels({"lo_i": 0.16j, "vbb": -0.2, "iod_usb": 2e-3j})
+    with pytest.raises(model.ModelError):
+        model.mixer_levels({"lo_i": 0.16j, "vbb": 0.0, "ilp": 4e-3, "iod_usb": 2e-3j})

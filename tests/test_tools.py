@@ -44,12 +44,12 @@ def test_shares_add_up_to_the_conversion_gain():
 
 
 def test_figures_refuse_a_run_without_numbers():
-    good = "mixer tt: vlo_pk_mv=160, ia_wanted_ma=1.2\nrow x, met"
-    assert gains.figures(good, "mixer", "tt")["vlo_pk_mv"] == 160
+    good = "model tt flo=140000000000.0: vlo_pk_mv=160, ia_wanted_ma=1.2\nrow x, met"
+    assert gains.figures(good, "model", "tt")["vlo_pk_mv"] == 160
     with pytest.raises(gains.GainsError):
-        gains.figures("mixer tt: ngspice: Error: timestep too small", "mixer", "tt")
+        gains.figures("model tt: model: ngspice exited 1 on mix_low.sp", "model", "tt")
     with pytest.raises(gains.GainsError):
-        gains.figures("", "mixer", "tt")
+        gains.figures("", "model", "tt")
 
 
 def test_rms_of_signed_terms():

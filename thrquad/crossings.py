@@ -1,5 +1,6 @@
 """`make crossings`: each block's shortest bench at the crossed corners of
-signoff/crossings/crossings.toml, outside CI. Prints every row's verdict that `signoff sim`
+signoff/crossings/crossings.toml, outside CI. The mixer's levels and headroom come from the
+model. Prints every row's verdict that `signoff sim`
 gives, and exits 1 if a run printed no figures (a run that cannot be judged is a failure)."""
 
 import subprocess
@@ -7,7 +8,7 @@ import sys
 
 CONFIG = "signoff/crossings/crossings.toml"
 CORNERS = ["x_slow_cold_hv", "x_fast_hot_lv", "x_pass_fast", "x_pass_slow"]
-BENCHES = ["bias", "biasloop", "bbbuf_ac", "mixer", "lo_swing", "lodrv_bias", "rfbuf_bias",
+BENCHES = ["bias", "biasloop", "bbbuf_ac", "model", "lo_swing", "lodrv_bias", "rfbuf_bias",
            "rfbuf_gain", "rfmu", "lomu"]
 
 

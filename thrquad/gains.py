@@ -6,14 +6,14 @@ The shares multiply to the whole circuit's conversion gain:
     v_rf = V_src * G_bb * G_mix * Z_t
 
 with V_src the I source's open-circuit tone (141.4 mV pk differential), G_bb = v_bb / V_src
-(bbbuf, tone at the lower-pair bases, from the mixer bench), G_mix = i_w / v_bb (the I mixer's
-wanted-sideband current at its output port over its drive, driven by the LO chain's own level
-in the mixer bench) and Z_t = v_rf / i_w (interstage, RF buffer and balun, rfbuf_gain, whose
-current enters at the drawn quads' output ports). The Q mixer adds an equal current, and a
-differential current i_d between the shared nodes equals a floating source of i_d / 2, so the
-two mixers' i_w together drive Z_t with i_w. The product leaves out the quads' port wiring,
-which the mixer bench reads through and rfbuf_gain drives into, so it is a share table, not the
-whole circuit's figure (upconv). Then
+(bbbuf, tone at the lower-pair bases), G_mix = i_w / v_bb (the I mixer's wanted-sideband current
+at its output port over its drive, driven by the LO chain's own level) and Z_t = v_rf / i_w
+(interstage, RF buffer and balun, rfbuf_gain, whose current enters at the drawn quads' output
+ports). v_bb and i_w come from the model, which runs the whole circuit with the Q tone off at
+each flo. The Q mixer adds an equal current, and a differential current i_d between the shared
+nodes equals a floating source of i_d / 2, so the two mixers' i_w together drive Z_t with i_w.
+The product leaves out the quads' port wiring, which the model's i_w reads through and
+rfbuf_gain drives into, so it is a share table, not the whole circuit's figure (upconv). Then
 
     CG = v_rf^2 / (2 * 50 ohm) / P_avail,    P_avail = 50 uW (both sources).
 """
@@ -65,7 +65,7 @@ def sim(bench, corner, at=None):
 
 
 def shares(mix, rf, flo):
-    """dB shares from the mixer bench's and rfbuf_gain's figures."""
+    """dB shares from the model's and rfbuf_gain's figures."""
     tag = f"zt{round(flo / 1e9)}_ohm"
     if tag not in rf:
         raise GainsError(f"rfbuf_gain printed no {tag}")
@@ -87,13 +87,16 @@ def main(argv):
     print(f"{'corner':10} {'flo':>5} {'lo_mV':>6} {'G_bb':>6} {'G_mix':>7} {'Z_t':>6} {'CG':>6}")
     print(f"{'':10} {'GHz':>5} {'pk':>6} {'dB':>6} {'dB(S)':>7} {'dBohm':>6} {'dB':>6}")
     jobs = [(b, c, at) for c in corners
-            for b, at in [("rfbuf_gain", None)] + [("mixer", f"flo={f:g}") for f in FLOS]]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+            for b, at in [("rfbuf_gain", None)] + [("model", f"flo={f:g}") for f in FLOS]]
+    # each model run starts THRQUAD_MODEL_JOBS ngspice processes of its own
+    per_run = int(os.environ.get("THRQUAD_MODEL_JOBS", "4"))
+    workers = max(1, (os.cpu_count() or 1) // per_run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         runs = dict(zip(jobs, pool.map(lambda j: sim(*j), jobs)))
     for corner in corners:
         rf = runs[("rfbuf_gain", corner, None)]
         for flo in FLOS:
-            mix = runs[("mixer", corner, f"flo={flo:g}")]
+            mix = runs[("model", corner, f"flo={flo:g}")]
             g_bb, g_mix, z_t, cg = shares(mix, rf, flo)
             print(f"{corner:10} {flo / 1e9:5.0f} {mix['vlo_pk_mv']:6.0f} {g_bb:6.2f} "
                   f"{g_mix:7.2f} {z_t:6.2f} {cg:6.2f}", flush=True)

@@ -1,7 +1,8 @@
 """`make iref`: the headroom figures with IREF at 80 and 120 uA, at slow_cold and fast_cold.
 
-Runs the whole circuit (upconv, 150 GHz: every HBT's V_ce and V_bc) and the mixer bench (the
-stacks' V_bc and tail V_ds over the tone cycle) through `signoff sim`, and prints one line a run.
+Runs the whole circuit (upconv, 150 GHz: every HBT's V_ce and V_bc) and the model (the stacks'
+V_bc and tail V_ds over the tone cycle, from its run with the Q tone off) through `signoff sim`,
+and prints one line a run.
 """
 
 import re
@@ -32,7 +33,7 @@ def run(bench, corner, *at):
 def main():
     for corner, iref in CASES:
         up = run("upconv", corner, "flo=150e9", f"iref_ua={iref}")
-        mx = run("mixer", corner, f"iref_ua={iref}")
+        mx = run("model", corner, f"iref_ua={iref}")
         words = [f"{k}={up[k]:.4g}" for k in UPCONV] + [f"{k}={mx[k]:.4g}" for k in MIXER]
         print(f"{corner} iref {iref} uA: " + " ".join(words), flush=True)
     return 0

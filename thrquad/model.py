@@ -13,6 +13,11 @@ with the Q tone off; G_rf and L_p (RF buffer, interstage and balun) from an .ac 
 mixer node. The I and Q mixers each give half of v_w. S is complex (amplitude and phase) and is
 taken with the pin and the bias lines where the 70 MHz ripple puts them. The noise floor is an
 estimate from .noise of the baseband buffer and lower pair only.
+
+The run with the Q tone off also gives the I mixer's own figures (LO and tone levels, signal
+currents, commutation efficiency) and the headroom of the quad, the lower pair and the baseband
+pair over the window. The model runs at 150 GHz and 100 uA of IREF unless signoff sets flo or
+iref_ua.
 """
 
 import concurrent.futures
@@ -31,6 +36,7 @@ BENCHES = os.path.join(ROOT, "benches")
 CELLS = os.path.join(ROOT, "cells")
 
 FLO = 150e9
+IREF_UA = 100.0
 FBB = 1.25e9
 SETTLE_S = 0.5e-9
 WINDOW_S = 0.8e-9
@@ -178,7 +184,8 @@ def head(env, title):
 def whole_circuit(env, name, a_i, a_q, vcc, save, tstop, inject=None):
     lines = head(env, f"thrquad model: {name}")
     lines += [
-        f".param flo={FLO:g} fbb={FBB:g} swap=0 iref_ua=100 dio=0 dqo=0 tw={SETTLE_S:g}",
+        f".param flo={env['flo']:g} fbb={FBB:g} swap=0 iref_ua={env['iref_ua']:g} dio=0 dqo=0 "
+        f"tw={SETTLE_S:g}",
         f".include {os.path.join(BENCHES, 'whole_circuit.inc')}",
         f".param a_i={a_i:g} a_q={a_q:g}",
     ]
@@ -204,16 +211,36 @@ MIXER_SAVE = ["v(sip)", "v(sin)", "v(xdut.bbi_op)", "v(xdut.bbi_on)", "v(xdut.mi
 LOWER_PAIR = [f"@q.xdut.xmixi.xlow.xql{side}{k}.qnpn13g2[ic]" for side in "pn" for k in range(1, 7)]
 MIXER_SAVE = MIXER_SAVE + LOWER_PAIR
 
+# headroom of the I mixer and its baseband pair, read from the run with the Q tone off: each
+# figure is the extreme, over the window, of the differences between the nodes under xdut
+HEADROOM = [
+    ("quad_vce_max_v", max, [("xmixi.oq_p", "xmixi.cq_p"), ("xmixi.oq_n", "xmixi.cq_p"),
+                             ("xmixi.oq_p", "xmixi.cq_n"), ("xmixi.oq_n", "xmixi.cq_n")]),
+    ("quad_vbc_max_v", max, [("xmixi.qq_p", "xmixi.oq_p"), ("xmixi.qq_n", "xmixi.oq_n"),
+                             ("xmixi.qq_p", "xmixi.oq_n"), ("xmixi.qq_n", "xmixi.oq_p")]),
+    ("lp_vbc_max_v", max, [("bbi_op", "xmixi.ct_p"), ("bbi_on", "xmixi.ct_n")]),
+    ("bb_vbc_max_v", max, [("xbbi.pbp", "bbi_on"), ("xbbi.pbn", "bbi_op")]),
+    ("lp_tail_vds_min_v", min, [("xmixi.xlow.lep", "xmixi.xlow.gndi"),
+                                ("xmixi.xlow.len", "xmixi.xlow.gndi")]),
+    ("bb_tail_vds_min_v", min, [("xbbi.ep", "xbbi.gndi"), ("xbbi.en", "xbbi.gndi")]),
+]
+# the quad's instances carry the numbers of its extraction
+QUAD = [f"@q.xdut.xmixi.xquad.x{k}.qnpn13g2[ic]" for k in range(8)]
+HEADROOM_NODES = sorted({n for _, _, pairs in HEADROOM for pair in pairs for n in pair})
+LOW_SAVE = MIXER_SAVE + [f"v(xdut.{n})" for n in HEADROOM_NODES
+                         if f"v(xdut.{n})" not in MIXER_SAVE] + QUAD
+
 
 def rf_path_deck(env, vcc, name):
     """Interstage, RF buffer and balun, driven at the mixer node; the bias cell as in the IP."""
-    freqs = [FLO - FBB, FLO, FLO + FBB]
+    flo = env["flo"]
+    freqs = [flo - FBB, flo, flo + FBB]
     lines = head(env, f"thrquad model: {name}")
     lines += [
         f".include {os.path.join(CELLS, 'passive', 'inter.sp')}",
         f".include {os.path.join(CELLS, 'passive', 'balun_rf.sp')}",
         f"vcc vcc 0 {vcc:.6f}",
-        "iref vcc iref dc 100u",
+        f"iref vcc iref dc {env['iref_ua']:g}u",
         "xb iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias",
         ".nodeset v(iref)=1.06 v(vbn_hv)=1.06 v(vbn_lv)=0.44 v(vcas)=2.05 v(vlocm)=2.39",
         "+ v(vb_rf)=1.11 v(vb_lo)=1.02",
@@ -259,7 +286,7 @@ def ripple_deck(env, name):
         "vrip src mid dc 0 ac 1",
         "rs mid vcc 1",
         "lbypass mid vcc 1",
-        "iref vcc iref 100u",
+        f"iref vcc iref {env['iref_ua']:g}u",
         "rlo lo 0 50",
         "vbip bip 0 2.4",
         "vbin bin 0 2.4",
@@ -320,7 +347,7 @@ def noise_deck(env, name):
     lines += [
         f".include {os.path.join(CELLS, 'mixer.sp')}",
         "vcc vcc 0 {vdd}",
-        "iref vcc iref 100u",
+        f"iref vcc iref {env['iref_ua']:g}u",
         "xbias iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias",
         "vcm cm 0 2.4",
         "vsd sp cm dc 0 ac 1",
@@ -368,7 +395,7 @@ def wave(data, name, path):
     raise ModelError(f"{path}: no {name}")
 
 
-def mixer_phasors(path):
+def mixer_phasors(path, flo):
     names, data = raw.read(path)
     t = data["time"]
     ph = lambda x, f: sideband.phasor(t, x, f, SETTLE_S, WINDOW_S)
@@ -382,10 +409,51 @@ def mixer_phasors(path):
            - sum(wave(data, n, path) for n in LOWER_PAIR[6:]))
     return {
         "vs": ph(vs, FBB), "vbb": ph(vbb, FBB), "ilp": ph(ilp, FBB),
-        "vm_usb": ph(vm, FLO + FBB), "vm_lo": ph(vm, FLO), "iod_usb": ph(iod, FLO + FBB),
-        "rf_usb": ph(wave(data, "v(rf)", path), FLO + FBB),
-        "rf_lo": ph(wave(data, "v(rf)", path), FLO),
-        "lo_i": ph(loi, FLO), "lo_q": ph(loq, FLO),
+        "vm_usb": ph(vm, flo + FBB), "vm_lo": ph(vm, flo), "iod_usb": ph(iod, flo + FBB),
+        "rf_usb": ph(wave(data, "v(rf)", path), flo + FBB),
+        "rf_lo": ph(wave(data, "v(rf)", path), flo),
+        "lo_i": ph(loi, flo), "lo_q": ph(loq, flo),
+    }
+
+
+def window_extreme(t, v, t0, length, pick):
+    """Largest (pick=max) or least (pick=min) value of the piecewise-linear v over
+    [t0, t0 + length]."""
+    tt, vv = sideband.clip(t, v, t0, t0 + length)
+    return float(pick(vv))
+
+
+def headroom(data, path):
+    """The quad's largest instance current and the terminal extremes of HEADROOM over the
+    window."""
+    t = data["time"]
+    extreme = lambda v, pick: window_extreme(t, v, SETTLE_S, WINDOW_S, pick)
+    out = {"iq_peak_ma": 1e3 * max(extreme(wave(data, n, path), max) for n in QUAD)}
+    for figure, pick, pairs in HEADROOM:
+        out[figure] = pick(extreme(wave(data, f"v(xdut.{a})", path)
+                                   - wave(data, f"v(xdut.{b})", path), pick)
+                           for a, b in pairs)
+    return out
+
+
+def mixer_levels(ph):
+    """The I mixer's levels from the phasors of the run with the Q tone off: LO at the quad
+    bases, tone at the lower-pair bases, lower-pair signal current, wanted-sideband current at
+    the quad's port, commutation efficiency and conversion transconductance."""
+    keys = ("lo_i", "vbb", "ilp", "iod_usb")
+    missing = [k for k in keys if k not in ph]
+    if missing:
+        raise ModelError(f"no {', '.join(missing)} for the I mixer's levels")
+    vlo, vbb, idbb, iwant = (abs(ph[k]) for k in keys)
+    if vbb == 0 or idbb == 0:
+        raise ModelError("the I mixer has no tone at its lower pair")
+    return {
+        "vlo_pk_mv": 1e3 * vlo,
+        "vbb_pk_mv": 1e3 * vbb,
+        "id_bb_ma": 1e3 * idbb,
+        "ia_wanted_ma": 1e3 * iwant,
+        "eta": iwant / (2 / math.pi * idbb),
+        "gm_mix_ms": 1e3 * iwant / vbb,
     }
 
 
@@ -412,7 +480,7 @@ def run(d, env):
     span = SETTLE_S + WINDOW_S
     decks = {
         "upconv": upconv_deck(env, "upconv"),
-        "mix_low": whole_circuit(env, "mix_low", 1, 0, vdd, MIXER_SAVE, span),
+        "mix_low": whole_circuit(env, "mix_low", 1, 0, vdd, LOW_SAVE, span),
         "mix_fit": whole_circuit(env, "mix_fit", A_FIT, 0, vdd, MIXER_SAVE, span),
         "rfbuf_gain": rfbuf_gain_deck(env, "rfbuf_gain"),
         "rf_path": rf_path_deck(env, vdd, "rf_path"),
@@ -435,9 +503,10 @@ def figures(d, env, logs, rip):
     temp_k = env["temp"] + 273.15
 
     # front: bbbuf, I mixer with the LO chain's level, mixer node
-    low = mixer_phasors(os.path.join(d, "mix_low.raw"))
-    fit = mixer_phasors(os.path.join(d, "mix_fit.raw"))
-    runs = {part: mixer_phasors(os.path.join(d, f"mix_{part}.raw")) for part in ("re", "im")}
+    flo = env["flo"]
+    low = mixer_phasors(os.path.join(d, "mix_low.raw"), flo)
+    fit = mixer_phasors(os.path.join(d, "mix_fit.raw"), flo)
+    runs = {part: mixer_phasors(os.path.join(d, f"mix_{part}.raw"), flo) for part in ("re", "im")}
     g_bb = abs(low["vbb"]) / abs(low["vs"])
     g_mix = abs(low["iod_usb"]) / abs(low["vbb"])
     z_m = abs(low["vm_usb"]) / abs(low["iod_usb"])
@@ -454,7 +523,7 @@ def figures(d, env, logs, rip):
 
     # transistors, for agreement
     names, data = raw.read(os.path.join(d, "upconv.raw"))
-    up = sideband.split(data["time"], wave(data, "v(rf)", "upconv.raw"), FLO, FBB, 0, SETTLE_S)
+    up = sideband.split(data["time"], wave(data, "v(rf)", "upconv.raw"), flo, FBB, 0, SETTLE_S)
     cg_tr = up["gain_db"]
 
     # image rejection from the LO's quadrature at the quads
@@ -497,6 +566,12 @@ def figures(d, env, logs, rip):
     f_bb = en ** 2 / (4 * K_BOLTZMANN * temp_k * 100.0)
     noise = noise_floor_dbm_hz(f_bb, cg_model)
 
+    # the I mixer's levels and headroom
+    path = os.path.join(d, "mix_low.raw")
+    names, data = raw.read(path)
+    mixer = mixer_levels(low)
+    mixer.update(headroom(data, path))
+
     return [
         ("gain_error_db", abs(cg_model - cg_tr)),
         ("oip3_dbm", oip3),
@@ -524,7 +599,7 @@ def figures(d, env, logs, rip):
         ("ripple_pin_ratio", h_pin),
         ("noise_factor_bb_db", 10 * math.log10(f_bb)),
         ("noise_floor_estimate_dbm_hz", noise),
-    ]
+    ] + list(mixer.items())
 
 
 def environment():
@@ -538,6 +613,8 @@ def environment():
         env[key] = os.path.abspath(env[key])
     env["vdd"] = float(env["vdd"])
     env["temp"] = float(env["temp"])
+    env["flo"] = float(os.environ.get("SIGNOFF_FLO") or FLO)
+    env["iref_ua"] = float(os.environ.get("SIGNOFF_IREF_UA") or IREF_UA)
     return env
 
 

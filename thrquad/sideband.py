@@ -39,7 +39,7 @@ class SplitError(Exception):
     """The waveform cannot give the figures asked for (window, coherence, data)."""
 
 
-def _clip(t, v, t0, t1):
+def clip(t, v, t0, t1):
     """The piecewise-linear waveform restricted to [t0, t1], with exact end points."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -64,7 +64,7 @@ def phasor(t, v, f, t0, length):
     cycles = f * length
     if f <= 0 or abs(cycles - round(cycles)) > CYCLE_TOL * max(1.0, cycles) or round(cycles) < 1:
         raise SplitError(f"{f:.6g} Hz makes {cycles:.6f} cycles in {length:.4g} s: not coherent")
-    tt, vv = _clip(t, v, t0, t0 + length)
+    tt, vv = clip(t, v, t0, t0 + length)
     w = 2 * np.pi * f
     a = 1j * w
     ta, h = tt[:-1], np.diff(tt)
