@@ -310,3 +310,14 @@ schematic unless a line says otherwise; the bench that showed each is named.
   The rest would need fewer whole-circuit runs than the locked rows ask, or fewer devices
   (bbbuf's 48 HBTs trade against its offset, which is already open). The CI time with trap is in
   the README (Run time).
+- **One circuit state simulated twice, and a planted fault run at five corners.** The mixer bench
+  ran the whole circuit with the Q tone off at every corner, the state of the model's own mix_low
+  run, and the planted fault q_mixer_lo_from_i_port failed model_agreement, so signoff reran the
+  whole model at the five corners. Fix: the model prints the mixer bench's figures from mix_low
+  and benches/mixer.sp is gone, and the fault fails model_image_rejection (model.ir_model_db,
+  tt only), which reads 44.0 dB nominal and 0.01 dB with the fault (model bench at tt, signoff
+  sim, nominal and on a patched copy). At tt the mixer bench took 142 s of CPU and the model
+  806 s, and the model's figures agree with the bench's within 0.6 % (ia_wanted_ma 1.782 against
+  1.793 mA, its 0.2 ps step against the bench's 0.1 ps) and the headroom within 1.1 mV. From
+  those tt runs the two cuts save about 12 CPU minutes (the mixer bench at five corners) and
+  about 54 (four model runs of the fault), an estimate that a CI run has not yet confirmed.
