@@ -55,3 +55,20 @@ def test_figures_refuse_a_run_without_numbers():
 def test_rms_of_signed_terms():
     assert leakterms.rms([0.03, -0.03, 0.03, -0.03]) == pytest.approx(0.03)
     assert leakterms.rms([0.0, 0.04]) == pytest.approx(0.04 / math.sqrt(2))
+
+
+def test_command_figures_read_the_whole_log(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt_flo_140000000000.0"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("gain_error_db = 0.0281\nbb_tail_vds_min_v = 0.5533\n")
+    got = gains.command_figures(str(tmp_path), "model")
+    assert got == {"gain_error_db": 0.0281, "bb_tail_vds_min_v": 0.5533}
+    assert gains.command_figures(str(tmp_path), "rfbuf_gain") == {}
+    (run / "command.log").write_text("model: ngspice exited 1 on mix_low.sp\n")
+    with pytest.raises(gains.GainsError):
+        gains.command_figures(str(tmp_path), "model")
+
+
+def test_shares_refuse_a_model_without_the_mixer_figures():
+    with pytest.raises(gains.GainsError):
+        gains.shares({"vlo_pk_mv": 160}, {"zt150_ohm": 50.0}, 150e9)

@@ -19,6 +19,7 @@ rfbuf_gain drives into, so it is a share table, not the whole circuit's figure (
 """
 
 import concurrent.futures
+import glob
 import math
 import os
 import re
@@ -54,6 +55,21 @@ def figures(text, bench, corner):
     return found
 
 
+def command_figures(out, bench):
+    """Every figure of a command bench's one run under OUT, from its own log, or {} for a deck.
+    The line that `signoff sim` prints stops after the first few figures of the model."""
+    logs = glob.glob(os.path.join(out, "spec", bench, "*", "command.log"))
+    if not logs:
+        return {}
+    if len(logs) > 1:
+        raise GainsError(f"{bench}: {len(logs)} runs under {out}")
+    with open(logs[0]) as f:
+        pairs = re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", f.read(), re.M)
+    if not pairs:
+        raise GainsError(f"{bench}: no figures in {logs[0]}")
+    return {k: float(v) for k, v in pairs}
+
+
 def sim(bench, corner, at=None):
     """One run of BENCH at CORNER, in its own output folder so that runs can go side by side."""
     out = os.path.join("build", "signoff", "gains", f"{bench}-{corner}" + (f"-{at}" if at else ""))
@@ -61,7 +77,9 @@ def sim(bench, corner, at=None):
     if at:
         cmd += ["--at", at]
     r = subprocess.run(cmd, capture_output=True, text=True)
-    return figures(r.stdout, bench, corner)
+    found = figures(r.stdout, bench, corner)
+    found.update(command_figures(out, bench))
+    return found
 
 
 def shares(mix, rf, flo):
@@ -69,6 +87,9 @@ def shares(mix, rf, flo):
     tag = f"zt{round(flo / 1e9)}_ohm"
     if tag not in rf:
         raise GainsError(f"rfbuf_gain printed no {tag}")
+    missing = [k for k in ("vbb_pk_mv", "ia_wanted_ma") if k not in mix]
+    if missing:
+        raise GainsError(f"the model printed no {', '.join(missing)}")
     v_bb = mix["vbb_pk_mv"] * 1e-3
     i_w = mix["ia_wanted_ma"] * 1e-3
     g_bb = 20 * math.log10(v_bb / V_SRC)

@@ -5,9 +5,12 @@ V_bc and tail V_ds over the tone cycle, from its run with the Q tone off) throug
 and prints one line a run.
 """
 
+import os
 import re
 import subprocess
 import sys
+
+from thrquad import gains
 
 CONFIG = "signoff/thrquad.toml"
 CASES = [(c, i) for c in ("slow_cold", "fast_cold") for i in (80, 120)]
@@ -17,7 +20,8 @@ MIXER = ["quad_vbc_max_v", "lp_vbc_max_v", "bb_vbc_max_v", "lp_tail_vds_min_v",
 
 
 def run(bench, corner, *at):
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    folder = os.path.join("build", "signoff", "iref", "-".join((bench, corner) + at))
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", folder]
     for a in at:
         cmd += ["--at", a]
     out = subprocess.run(cmd, capture_output=True, text=True).stdout
@@ -26,7 +30,9 @@ def run(bench, corner, *at):
         if head.startswith(f"{bench} {corner}") and "swap=1" not in head and ":" in line:
             figs = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line.split(":", 1)[1]))
             if figs:
-                return {k: float(v) for k, v in figs.items()}
+                found = {k: float(v) for k, v in figs.items()}
+                found.update(gains.command_figures(folder, bench))
+                return found
     raise RuntimeError(f"{bench} at {corner} {' '.join(at)}: no figures\n{out}")
 
 
@@ -42,6 +48,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, KeyError) as e:
+    except (RuntimeError, KeyError, gains.GainsError) as e:
         print(f"thrquad.irefsweep: {e}", file=sys.stderr)
         sys.exit(1)
