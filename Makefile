@@ -1,6 +1,8 @@
 # thrquad: D-band I/Q upconverter on IHP SG13G2.
 #   make demo    the whole circuit at the typical corner and 150 GHz: gain, image rejection, LO leakage
-#   make check   the tests, then `signoff run` on each configuration in signoff/ (what CI runs)
+#   make demo-fresh  make demo in a clone of the committed HEAD under build/, with an empty HOME
+#   make check   the tests, then `signoff run` on each configuration in signoff/ (what CI runs), with
+#                demo-fresh beside them; it ends with the open list, signoff/pending
 #   make tables  remake tables/ (gm, f_T, C_be, C_bc, V_be of one npn13G2 at each corner)
 #   make gains   each block's share of the conversion gain, five corners, 140 to 160 GHz
 #   make iref    headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
@@ -19,14 +21,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 REPORT ?= build/signoff/thrquad
 
-.PHONY: deps demo check test probes probes-check tables gains iref leakterms crossings twotone layout layout-png plots regs regs-flow signoff clean
+.PHONY: deps demo demo-fresh check test probes probes-check tables gains iref leakterms crossings twotone layout layout-png plots regs regs-flow signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-demo: deps
-	signoff sim signoff/thrquad.toml upconv --corner tt --samples 0 --at flo=150e9 \
+demo: deps layout
+	signoff sim signoff/thrquad.toml upconv --corner tt --samples 0 --at flo=150e9 --at swap=0 \
 	  | $(PYTHON) -m thrquad.demo
+
+# the clone has no build/, so a demo that needs something unbuilt or uncommitted fails here
+FRESH := build/demo-fresh
+demo-fresh:
+	rm -rf $(FRESH) $(FRESH)-home
+	mkdir -p $(FRESH)-home
+	git clone --quiet --no-checkout . $(FRESH)
+	git -C $(FRESH) checkout --quiet --detach $$(git rev-parse HEAD)
+	env HOME=$(CURDIR)/$(FRESH)-home $(MAKE) --no-print-directory -C $(FRESH) demo
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -74,7 +85,19 @@ regs-flow:
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-check: deps probes-check test layout signoff
+# demo-fresh runs in the background beside the rest, and its failure fails check
+check: deps
+	@mkdir -p build
+	@$(MAKE) --no-print-directory demo-fresh > build/demo-fresh.log 2>&1 & fresh=$$!; \
+	$(MAKE) --no-print-directory probes-check test layout signoff; status=$$?; \
+	if wait $$fresh; then \
+	  echo "== make demo on a fresh clone (build/demo-fresh.log)"; tail -n 5 build/demo-fresh.log; \
+	else \
+	  echo "== make demo on a fresh clone FAILED (build/demo-fresh.log)"; tail -n 30 build/demo-fresh.log; \
+	  status=1; \
+	fi; \
+	echo "== open list (signoff/pending)"; cat signoff/pending || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -18,8 +18,10 @@ def main():
             except KeyError as e:
                 print(f"demo: the run printed no {e.args[0]}", file=sys.stderr)
                 return 1
-            print("\nthrquad, whole circuit on transistors (schematic), tt, 2.5 V, 27 C, "
-                  "LO 150 GHz at 0 dBm, 1.25 GHz I/Q tones:")
+            print("\nthrquad, whole circuit on transistors, tt, 2.5 V, 27 C, "
+                  "LO 150 GHz at 0 dBm, 1.25 GHz I/Q tones")
+            print("(mixer quads and LO driver core extracted from their drawn layout, "
+                  "every other block schematic):")
             print(f"  conversion gain  {g:7.2f} dB    (limit >= -12 dB)")
             print(f"  image rejection  {ir:7.2f} dB    (limit >= 20 dB)")
             print(f"  LO leakage       {lo:7.2f} dBc   (limit <= -20 dBc)")
