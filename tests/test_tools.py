@@ -1,10 +1,11 @@
-"""Tests of the probe generator, the gain-share arithmetic and the leakage-term statistics."""
+"""Tests of the probe generator, the gain-share arithmetic, the leakage-term statistics and the
+demo's reader."""
 
 import math
 
 import pytest
 
-from thrquad import gains, leakterms, probes
+from thrquad import demo, gains, leakterms, probes
 
 
 def test_tree_max_keeps_every_term_once():
@@ -55,3 +56,13 @@ def test_figures_refuse_a_run_without_numbers():
 def test_rms_of_signed_terms():
     assert leakterms.rms([0.03, -0.03, 0.03, -0.03]) == pytest.approx(0.03)
     assert leakterms.rms([0.0, 0.04]) == pytest.approx(0.04 / math.sqrt(2))
+
+
+def test_demo_takes_only_the_swap0_run_at_150_ghz():
+    assert demo.is_demo_run("upconv tt flo=150000000000.0 swap=0.0")
+    assert demo.is_demo_run("upconv tt flo=1.5e+11")
+    assert not demo.is_demo_run("upconv tt flo=150000000000.0 swap=1.0")
+    assert not demo.is_demo_run("upconv tt flo=160000000000.0 swap=0.0")
+    assert not demo.is_demo_run("upconv fast_cold flo=150000000000.0")
+    assert not demo.is_demo_run("upconv tt flo=150000000000.0 seed=3")
+    assert not demo.is_demo_run("row function_typical, met on the schematic")
