@@ -1,8 +1,9 @@
 * thrquad with the specification's sources and 50 ohm load, for the whole-circuit decks and the
 * trim bench. The deck sets flo, fbb, swap, dio, dqo, iref_ua and tw. These sources at the IP's
-* edge are the only ideal ones. A deck may add a second tone at fbb2 on both I and Q (a2, its
-* amplitude relative to the first); with a2 = 0 its term adds an exact zero, so the other decks'
-* sources are unchanged to the bit.
+* edge are the only ideal ones. A deck may add a second and a third tone at fbb2 and fbb3 on both
+* I and Q (a2, a3, their amplitudes relative to the first; ph2, ph3, their phase offsets in
+* degrees). With a2 = a3 = 0 their terms add an exact zero, so the other decks' sources are
+* unchanged to the bit.
 
 .include ../cells/passive/match_lo.sp
 .include ../cells/passive/balun_lo.sp
@@ -14,7 +15,7 @@
 .include ../cells/thrquad.sp
 
 * alo: LO open-circuit peak; a_i, a_q: tone amplitudes relative to the specification's
-.param alo=0.6325 a_i=1 a_q=1 fbb2=1e9 a2=0
+.param alo=0.6325 a_i=1 a_q=1 fbb2=1e9 a2=0 ph2=0 fbb3=2e9 a3=0 ph3=0
 
 vcc vcc 0 {vdd}
 iref vcc iref {iref_ua*1u}
@@ -29,13 +30,17 @@ rlo los lo 50
 .param ph_i_deg={90*(1-swap)} ph_q_deg={90*swap} t_rise=0.3n
 benv env 0 v = time < {t_rise} ? 0.5*(1 - cos(pi*time/{t_rise})) : 1
 bip sip 0 v = {2.4+dio/2} + {70.71m*a_i}*v(env)*sin(2*pi*{fbb}*time + ({ph_i_deg})*pi/180)
-+ + {70.71m*a_i*a2}*v(env)*sin(2*pi*{fbb2}*time + ({ph_i_deg})*pi/180)
++ + {70.71m*a_i*a2}*v(env)*sin(2*pi*{fbb2}*time + ({ph_i_deg+ph2})*pi/180)
++ + {70.71m*a_i*a3}*v(env)*sin(2*pi*{fbb3}*time + ({ph_i_deg+ph3})*pi/180)
 bin sin 0 v = {2.4-dio/2} - {70.71m*a_i}*v(env)*sin(2*pi*{fbb}*time + ({ph_i_deg})*pi/180)
-+ - {70.71m*a_i*a2}*v(env)*sin(2*pi*{fbb2}*time + ({ph_i_deg})*pi/180)
++ - {70.71m*a_i*a2}*v(env)*sin(2*pi*{fbb2}*time + ({ph_i_deg+ph2})*pi/180)
++ - {70.71m*a_i*a3}*v(env)*sin(2*pi*{fbb3}*time + ({ph_i_deg+ph3})*pi/180)
 bqp sqp 0 v = {2.4+dqo/2} + {70.71m*a_q}*v(env)*sin(2*pi*{fbb}*time + ({ph_q_deg})*pi/180)
-+ + {70.71m*a_q*a2}*v(env)*sin(2*pi*{fbb2}*time + ({ph_q_deg})*pi/180)
++ + {70.71m*a_q*a2}*v(env)*sin(2*pi*{fbb2}*time + ({ph_q_deg+ph2})*pi/180)
++ + {70.71m*a_q*a3}*v(env)*sin(2*pi*{fbb3}*time + ({ph_q_deg+ph3})*pi/180)
 bqn sqn 0 v = {2.4-dqo/2} - {70.71m*a_q}*v(env)*sin(2*pi*{fbb}*time + ({ph_q_deg})*pi/180)
-+ - {70.71m*a_q*a2}*v(env)*sin(2*pi*{fbb2}*time + ({ph_q_deg})*pi/180)
++ - {70.71m*a_q*a2}*v(env)*sin(2*pi*{fbb2}*time + ({ph_q_deg+ph2})*pi/180)
++ - {70.71m*a_q*a3}*v(env)*sin(2*pi*{fbb3}*time + ({ph_q_deg+ph3})*pi/180)
 rip sip bbi_p 50
 rin sin bbi_n 50
 rqp sqp bbq_p 50

@@ -185,20 +185,94 @@ def test_post_upconv_prints_figures_and_fails_without_its_files(tmp_path):
     assert run_post(tmp_path, "upconv").returncode == 1
 
 
-def test_post_flatness_spread(tmp_path):
+BINS = 0.25e9
+COMPOSITE = {1: 0.040, 2: 0.050, 5: 0.045}
+
+
+def composite(t):
+    """Three wanted sidebands on bins 1, 2 and 5 of 250 MHz, each with an image 25 dB down, the LO
+    leak, and third-order products on the bins beside them (3, 4, 6, 8 and image bins 1, 2, 5)."""
+    v = 0.3 + 0.01 * np.cos(2 * np.pi * FLO * t + 0.2)
+    for n, a in COMPOSITE.items():
+        f = n * BINS
+        v = v + a * np.cos(2 * np.pi * (FLO + f) * t + 0.3 * n)
+        v = v + a * 10 ** (-25 / 20) * np.cos(2 * np.pi * (FLO - f) * t - 0.5 * n)
+    for n in (3, 4, 6, 8):
+        v = v + 0.004 * np.cos(2 * np.pi * (FLO + n * BINS) * t + n)
+    for n in (1, 2, 5):
+        v = v + 0.004 * np.cos(2 * np.pi * (FLO - n * BINS) * t + 2 * n)
+    return v
+
+
+def test_tone_gains_of_a_known_composite():
     t = grid()
-    lines = [f"flo {FLO}", f"tw {TW}"]
-    amps = {"1": 0.040, "2": 0.050, "3": 0.045}
-    tones = {"1": 0.25e9, "2": 0.5e9, "3": 1.25e9}
-    for k, f in tones.items():
-        v = amps[k] * np.cos(2 * np.pi * (FLO + f) * t)
-        raw.write_binary(tmp_path / f"rf_{k}.raw", ["time", "v(rf)"], [t, v])
-        lines.append(f"fbb_{k} {f}")
-    (tmp_path / "flatness.par").write_text("\n".join(lines) + "\n")
+    level = 1 / 3
+    gains = sideband.tone_gains(t, composite(t), FLO, [n * BINS for n in COMPOSITE], TW, level)
+    for g, a in zip(gains, COMPOSITE.values()):
+        want = 10 * np.log10(a ** 2 / 2 / 50 / (50e-6 / 9))
+        assert g == pytest.approx(want, abs=0.02)
+    # a third of the amplitude is 9.54 dB less available power
+    full = sideband.tone_gains(t, composite(t), FLO, [n * BINS for n in COMPOSITE], TW, 1.0)
+    assert gains[0] - full[0] == pytest.approx(9.54, abs=0.01)
+
+
+def test_tone_gains_refuses_bad_tones_and_levels():
+    t = grid()
+    v = composite(t)
+    with pytest.raises(sideband.SplitError, match="not coherent"):
+        sideband.tone_gains(t, v, FLO, [BINS, 0.3e9], TW, 1 / 3)
+    with pytest.raises(sideband.SplitError, match="not distinct"):
+        sideband.tone_gains(t, v, FLO, [BINS, BINS], TW, 1 / 3)
+    for level in (0, -0.3, 1.5):
+        with pytest.raises(sideband.SplitError, match="level"):
+            sideband.tone_gains(t, v, FLO, [BINS, 2 * BINS], TW, level)
+    with pytest.raises(sideband.SplitError, match="zero"):
+        sideband.tone_gains(t, 0 * v, FLO, [BINS, 2 * BINS], TW, 1 / 3)
+
+
+def write_composite(d, par):
+    t = grid()
+    raw.write_binary(d / "rf.raw", ["time", "v(rf)"], [t, composite(t)])
+    (d / "flatness.par").write_text(par)
+
+
+PAR = f"flo {FLO}\ntw {TW}\nlevel 0.3333333333\nfbb_1 0.25e9\nfbb_2 0.5e9\nfbb_3 1.25e9\n"
+
+
+def test_post_flatness_composite(tmp_path):
+    write_composite(tmp_path, PAR)
     r = run_post(tmp_path, "flatness")
     assert r.returncode == 0, r.stderr
-    flat = float(r.stdout.split("flat_db = ")[1])
-    assert flat == pytest.approx(20 * np.log10(0.05 / 0.04), abs=0.01)
+    figures = {k: float(v) for k, v in (line.split(" = ") for line in r.stdout.splitlines())}
+    assert set(figures) == {"gain_1_db", "gain_2_db", "gain_3_db", "flat_db"}
+    assert figures["flat_db"] == pytest.approx(20 * np.log10(0.05 / 0.04), abs=0.01)
+    assert figures["gain_2_db"] == pytest.approx(
+        10 * np.log10(0.05 ** 2 / 2 / 50 / (50e-6 / 9)), abs=0.02)
+
+
+@pytest.mark.parametrize("par", [
+    PAR.replace("level 0.3333333333", "level one-third"),
+    PAR.replace("tw ", "tw"),
+    PAR.replace("fbb_2 0.5e9\nfbb_3 1.25e9\n", ""),
+    PAR.replace("flo ", "f_lo "),
+    PAR.replace("fbb_3 1.25e9", "fbb_3 1.2e9"),
+    PAR.replace("level 0.3333333333", "level 0"),
+    PAR.replace("level 0.3333333333\n", ""),
+])
+def test_post_flatness_composite_fails_on_a_garbled_par(tmp_path, par):
+    write_composite(tmp_path, par)
+    r = run_post(tmp_path, "flatness")
+    assert r.returncode == 1 and "flat_db" not in r.stdout, r.stdout
+
+
+def test_post_flatness_composite_fails_without_its_raw(tmp_path):
+    write_composite(tmp_path, PAR)
+    os.remove(tmp_path / "rf.raw")
+    r = run_post(tmp_path, "flatness")
+    assert r.returncode == 1 and r.stdout == "" and "no such raw file" in r.stderr
+    os.remove(tmp_path / "flatness.par")
+    r = run_post(tmp_path, "flatness")
+    assert r.returncode == 1 and r.stdout == ""
 
 
 def test_post_lodrive_reads_the_level_steps(tmp_path):

@@ -2,13 +2,14 @@
 figures as `name = number`.
 
     python3 -m thrquad.post upconv     upconv.par + rf.raw          -> gain_db ir_db lo_dbc drift_db lo_drift_db
-    python3 -m thrquad.post flatness   flatness.par + rf_<k>.raw    -> gain_<k>_db ... flat_db
+    python3 -m thrquad.post flatness   flatness.par + rf.raw        -> gain_<k>_db ... flat_db
     python3 -m thrquad.post lodrive    lodrive.par + rf_<level>.raw -> gain_<level>_db, low_db, high_db
     python3 -m thrquad.post twotone    twotone.par + rf.raw         -> tone, IM3 and OIP3 figures
 
 The .par files are written by the decks' .control blocks, one `key value` pair a line: the window
-start tw (s), flo, swap and, for upconv, fbb; for flatness the tone list fbb_<k>; for twotone the
-tones f1 and f2. Any missing file, key or unparsed line is an error (exit 1), never a figure.
+start tw (s), flo, swap and, for upconv, fbb; for flatness the tone list fbb_<k> and the tones'
+level; for twotone the tones f1 and f2. Any missing file, key or unparsed line is an error
+(exit 1), never a figure.
 """
 
 import os
@@ -71,13 +72,11 @@ def flatness(d):
     tones = sorted(k for k in par if k.startswith("fbb_"))
     if len(tones) < 2:
         raise sideband.SplitError(f"{ppath}: fewer than two tones")
-    gains = []
-    for k in tones:
-        t, v = rf_wave(os.path.join(d, f"rf_{k[4:]}.raw"))
-        out = sideband.split(t, v, need(par, "flo", ppath), par[k], 0, need(par, "tw", ppath),
-                             drift=False)
-        gains.append(out["gain_db"])
-        print(f"gain_{k[4:]}_db = {out['gain_db']:.4f}")
+    t, v = rf_wave(os.path.join(d, "rf.raw"))
+    gains = sideband.tone_gains(t, v, need(par, "flo", ppath), [par[k] for k in tones],
+                                need(par, "tw", ppath), need(par, "level", ppath))
+    for k, g in zip(tones, gains):
+        print(f"gain_{k[4:]}_db = {g:.4f}")
     print(f"flat_db = {spread(gains):.4f}")
 
 

@@ -107,3 +107,24 @@ def split(t, v, flo, fbb, swap, t0, length=WINDOW_S, drift=True):
         lo_last = phasor(t, v, flo, t0 + length - DRIFT_S, DRIFT_S)
         out["lo_drift_db"] = 20 * np.log10(max(abs(lo_last), 1e-30) / max(abs(lo_first), 1e-30))
     return out
+
+
+def tone_gains(t, v, flo, tones, t0, level, length=WINDOW_S):
+    """Gain in dB of each upper sideband flo + f of a composite whose tones, on I and Q in
+    quadrature, are each `level` times the specification's amplitude: every tone is referred to
+    its own available power, P_AVAIL_W * level^2. Every tone must be coherent in the window, and
+    no two may share a bin."""
+    if not 0 < level <= 1:
+        raise SplitError(f"tone level must be in (0, 1], not {level!r}")
+    if len(set(tones)) != len(tones):
+        raise SplitError(f"tones {tones} are not distinct")
+    gains = []
+    for f in tones:
+        if not 0 < f < flo:
+            raise SplitError(f"need 0 < fbb < flo, got fbb={f} flo={flo}")
+        wanted = abs(phasor(t, v, flo + f, t0, length))
+        if wanted == 0:
+            raise SplitError(f"the wanted sideband of the {f:.6g} Hz tone is exactly zero")
+        p_w = wanted ** 2 / (2 * R_LOAD)
+        gains.append(10 * np.log10(p_w / (P_AVAIL_W * level ** 2)))
+    return gains

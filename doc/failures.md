@@ -310,3 +310,52 @@ schematic unless a line says otherwise; the bench that showed each is named.
   The rest would need fewer whole-circuit runs than the locked rows ask, or fewer devices
   (bbbuf's 48 HBTs trade against its offset, which is already open). The CI time with trap is in
   the README (Run time).
+- **Flatness in three transients a corner.** The flatness bench ran one whole-circuit transient
+  for each tone (250 MHz, 500 MHz, 1.25 GHz), 780 to 1240 s of CPU a corner. Fix: the three
+  tones are driven together, each on I and Q in quadrature, in one transient whose 4 ns window is
+  coherent for all three (bins 1, 2 and 5 of 250 MHz), and each sideband is referred to its own
+  tone's available power. The composite was checked against the three-run bench side by side,
+  with the acceptance bars of 0.05 dB on flat_db and 0.1 dB on each gain:
+  1. Each tone at a third of the specification's amplitude, so that the composite's peak is one
+     tone's: within 0.013 dB at tt and fast_cold, but every gain 0.10 dB low at slow_hot (-0.097,
+     -0.101 and -0.107 dB). The three gains move together, so the cause is the tone level, not an
+     intermodulation product. The gain there rises with level, and the third-order change of a
+     tone's gain goes with its own power plus twice each other tone's, 5/9 of a single tone's at
+     a third. Dropped.
+  2. Third-order products on tone bins (5 - 2 - 2 = 1, 2 + 2 + 1 = 5, 5 - 2 - 1 = 2): turning the
+     500 MHz tone by 90 degrees reverses each of them against its tone, and moved the gains by at
+     most 0.004 dB (slow_hot, a third of the level). In quadrature these products fall on the
+     image side, and only the quadrature error brings them to the wanted bins. Products on the
+     free bins stood 41 to 51 dB under the tones (tt and slow_hot, a third of the level).
+  3. Each tone at 1/sqrt(5) of the amplitude, so that its third-order gain change is a single
+     tone's (1 + 2 + 2 times 1/5): within 0.016 dB on each gain and 0.008 dB on flat_db at every
+     corner. Taken.
+
+  The 1.25 GHz point needs no run of its own, since its gain in the composite is within 0.013 dB
+  of its own run at every corner. The table gives the gains in dB
+  (three-run bench, then the composite at 1/sqrt(5)), schematic with the mixer quads and the LO
+  driver core extracted. CPU is that of each corner's ngspice process, sampled every 10 s, with
+  three runs side by side and other work on the machine.
+
+  | corner | bench | 250 MHz | 500 MHz | 1.25 GHz | flat_db | CPU (s) |
+  |---|---|---|---|---|---|---|
+  | tt | three runs | 4.3346 | 4.3479 | 4.5152 | 0.1807 | 793 |
+  | tt | composite | 4.3297 | 4.3387 | 4.5105 | 0.1808 | 260 |
+  | fast_cold | three runs | 10.1614 | 10.1900 | 10.4341 | 0.2728 | 1239 |
+  | fast_cold | composite | 10.1530 | 10.1870 | 10.4246 | 0.2716 | 370 |
+  | slow_hot | three runs | -4.8803 | -4.8703 | -4.7726 | 0.1077 | 782 |
+  | slow_hot | composite | -4.8859 | -4.8792 | -4.7855 | 0.1004 | 248 |
+  | slow_cold | three runs | 2.6574 | 2.6763 | 2.8731 | 0.2156 | 891 |
+  | slow_cold | composite | 2.6459 | 2.6611 | 2.8622 | 0.2163 | 281 |
+  | fast_hot | three runs | 6.2583 | 6.2697 | 6.4208 | 0.1624 | 1031 |
+  | fast_hot | composite | 6.2532 | 6.2613 | 6.4146 | 0.1614 | 351 |
+
+  At a third of the level the composite read 4.3413, 4.3498 and 4.5189 dB at tt (flat_db
+  0.1776), 10.1693, 10.2022 and 10.4424 dB at fast_cold (0.2731), and -4.9771, -4.9711 and
+  -4.8800 dB at slow_hot (0.0971), with 265 to 367 s of CPU. The runs were `signoff sim
+  signoff/thrquad.toml flatness --corner C --samples 0`, with the three-run deck of commit 647688d
+  and with the composite deck at --at level=0.3333333333, level=0.4472135955 and ph2=90. The
+  sources gained a third tone (a3, fbb3) and phase offsets (ph2, ph3) in
+  benches/whole_circuit.inc. A 40 ps whole-circuit transient wrote the same data to the bit
+  (all 1780 vectors) with the old and the new file, with a2 = a3 = 0 as in upconv, lodrive, trim
+  and the model, and with a2 = 1 as in twotone.
