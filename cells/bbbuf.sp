@@ -83,9 +83,9 @@ xqpn12 out_p pbn en gnd npn13G2 Nx=1
 xre ep en gnd rppd w=4u l=3.07u b=0
 xce ep en cap_cmim w=6.3u l=6.3u
 
-* tails 1.8 mA each, 18 x the vbn_lv reference
-xmtp ep vbn_lv gndi gnd sg13_lv_nmos w=360u l=2u ng=36 ad=108p as=108p pd=742u ps=742u
-xmtn en vbn_lv gndi gnd sg13_lv_nmos w=360u l=2u ng=36 ad=108p as=108p pd=742u ps=742u
+* tails 1.75 mA each, 17.4 x the vbn_lv reference: w=347u with the return's 0.7 mV
+xmtp ep vbn_lv gndi gnd sg13_lv_nmos w=347u l=2u ng=36 ad=104.1p as=104.1p pd=715.6u ps=715.6u
+xmtn en vbn_lv gndi gnd sg13_lv_nmos w=347u l=2u ng=36 ad=104.1p as=104.1p pd=715.6u ps=715.6u
 
 * loads 579 ohm
 * 220 um^2 each: their mismatch times the 1.05 V drop is an output offset. The output node's
@@ -93,9 +93,10 @@ xmtn en vbn_lv gndi gnd sg13_lv_nmos w=360u l=2u ng=36 ad=108p as=108p pd=742u p
 xrlp vcc out_p gnd rppd w=10u l=22u b=0
 xrln vcc out_n gnd rppd w=10u l=22u b=0
 
-* ground return, 20 pH
+* ground return, 20 pH: TopMetal1 30 x 10 um and a 10 um stack to Metal1
 lgnd gndi gndr 20p
-rgnd gndr gnd 1.26
+rqgnd gndi gndr 322.2
+rgnd gndr gnd 0.1538
 
 * wire loads
 cw_in_p in_p gnd 6f

@@ -7,6 +7,8 @@
 *   vcas    vcc/2 + V_be, so the cascode nodes sit near vcc/2
 *   vb_lo   beta-helper line of the LO driver, a 1:1 replica of one driver instance
 *   vb_rf   beta-helper line of the RF buffer
+* Each decap's plate reaches ground (vcc for vlocm) through a 10 um stack from Metal5 to Metal1
+* and 10 um of TopMetal1, 10 pH as L in parallel with R_p and in series with that R_dc.
 
 * beta-helper reference
 * A reference npn13G2 (R_E to gnd, R_B from the line) is fed from the PMOS line; the helper's
@@ -47,7 +49,8 @@ xmn0 vbn_hv vbn_hv gnd gnd sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=
 xrg0 iref vbn_hv gnd rppd w=10u l=0.5u b=0
 xcd0 vbn_hv d0 cap_cmim w=26u l=26u
 ld0 d0 d0r 10p
-rd0 d0r gnd 0.63
+rqd0 d0 d0r 173.9
+rd0 d0r gnd 0.1176
 
 * PMOS source line, 100 uA per w=40u
 xmn1 pg vbn_hv gnd gnd sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
@@ -67,7 +70,8 @@ xmp5 vbn_lv pv vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=41.2u ps=41.2
 xmnl vbn_lv vbn_lv gnd gnd sg13_lv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u
 xcd1 vbn_lv d1c cap_cmim w=26u l=26u
 ld1 d1c d1r 10p
-rd1 d1r gnd 0.63
+rqd1 d1c d1r 173.9
+rd1 d1r gnd 0.1176
 
 * vlocm, 250 uA through 400 ohm
 * decoupled to vcc, so the quad bases follow the supply as their collectors do
@@ -75,7 +79,8 @@ xmnlo vlocm vbn_hv gnd gnd sg13_hv_nmos w=25u l=1u ng=1 ad=7.5p as=7.5p pd=50.6u
 xrlo vcc vlocm gnd rppd w=4u l=5.9u b=0
 xcd2 vlocm d2c cap_cmim w=36u l=36u
 ld2 d2c d2r 10p
-rd2 d2r vcc 0.63
+rqd2 d2c d2r 173.9
+rd2 d2r vcc 0.1176
 
 * vcas = vcc/2 + V_be
 * equal halves around two diodes; unbuffered, because a follower would need its base above vcc
@@ -86,7 +91,8 @@ xqc2 c1 c1 c2 gnd npn13G2 Nx=1 selft=0
 xrc2 c2 gnd gnd rppd w=2u l=9u b=0
 xcd3 vcas d3c cap_cmim w=36u l=36u
 ld3 d3c d3r 10p
-rd3 d3r gnd 0.63
+rqd3 d3c d3r 173.9
+rd3 d3r gnd 0.1176
 
 * vb_lo, replica of one LO driver instance
 * the same npn13G2 at the same 1.25 mA with R_E 100 ohm and R_B 1 kohm, so each of the six driver
@@ -94,8 +100,10 @@ rd3 d3r gnd 0.63
 xreflo vcc gnd pg vbn_hv vb_lo vb_lo betaref pw=500u png=50 rcl=3.73u rew=8u rel=2.81u rbw=1u rbl=3.58u
 
 * vb_rf, one npn13G2 at 1.0 mA for an RF buffer instance at 2.0 mA
-* R_E 233 ohm carries the instance's 86 ohm of emitter resistance twice plus the 44 mV between
+* R_E 233 ohm carries the instance's 92 ohm of emitter resistance twice plus the 44 mV between
 * V_be at 2 and 1 mA at tt; the step moves 33 to 55 mV over the corners, about 4 % of current.
+* The 92 ohm are the 15 ohm ballast and three times the return's 24.8 ohm of rppd, the choke's
+* 0.62 ohm and twice the shared return's 0.12 ohm (R_dc of their planned tracks).
 * R_B 1.2 kohm drops the same base-current voltage as six instances through theirs.
 xrefrf vcc gnd pg vbn_hv vb_rf vb_rf betaref pw=400u png=40 rcl=3.2u rew=8u rel=6.9u rbw=2u rbl=8.96u
 

@@ -8,7 +8,7 @@
 
 * lower pair with its tails and bleeds
 .subckt mixlow bb_p bb_n tail_p tail_n vcc gnd vbn_lv
-* six a side at 0.58 mA: at 0.9 mA each the emitter resistance (28 ohm a device) doubled the
+* six a side at 0.56 mA: at 0.9 mA each the emitter resistance (28 ohm a device) doubled the
 * V_be mismatch of the area draw, 3.6 mV sigma across the pair
 xqlp1 tail_p bb_p lep gnd npn13G2 Nx=1
 xqlp2 tail_p bb_p lep gnd npn13G2 Nx=1
@@ -23,16 +23,17 @@ xqln4 tail_n bb_n len gnd npn13G2 Nx=1
 xqln5 tail_n bb_n len gnd npn13G2 Nx=1
 xqln6 tail_n bb_n len gnd npn13G2 Nx=1
 
-* R_E 200 ohm between the emitters: 3.5 mA tails hold IIP3, I R_E = 0.7 V
+* R_E 200 ohm between the emitters: 3.36 mA tails hold IIP3, I R_E = 0.67 V
 xre lep len gnd rppd w=4u l=2.8u b=0
 
-* tails 3.5 mA each, 35 x the vbn_lv reference
-xmtp lep vbn_lv gndi gnd sg13_lv_nmos w=700u l=2u ng=70 ad=210p as=210p pd=1442u ps=1442u
-xmtn len vbn_lv gndi gnd sg13_lv_nmos w=700u l=2u ng=70 ad=210p as=210p pd=1442u ps=1442u
+* tails 3.36 mA each, 33 x the vbn_lv reference: w=661u with the return's 1 mV
+xmtp lep vbn_lv gndi gnd sg13_lv_nmos w=661u l=2u ng=70 ad=198.3p as=198.3p pd=1364u ps=1364u
+xmtn len vbn_lv gndi gnd sg13_lv_nmos w=661u l=2u ng=70 ad=198.3p as=198.3p pd=1364u ps=1364u
 lgnd gndi gndr 20p
-rgnd gndr gnd 1.26
+rqgnd gndi gndr 322.2
+rgnd gndr gnd 0.1538
 
-* bleeds: 1.5 mA of each tail comes from vcc, so the quads carry 2.0 mA. The quads' LO
+* bleeds: 1.5 mA of each tail comes from vcc, so the quads carry 1.9 mA. The quads' LO
 * feed-through with mismatch scales with their DC current and its density (0.074 to 0.025 rms
 * at 130 mV of LO, quad_leak). The drop 0.1 V + V_be tracks the tails' V_be/R.
 xrblp vcc tail_p gnd rppd w=6u l=14.8u b=0
@@ -48,31 +49,42 @@ cw_gndi gndi gnd 2f
 .subckt mixer bb_p bb_n lo_p lo_n out_p out_n vcc gnd vbn_lv vlocm
 xlow bb_p bb_n ct_p ct_n vcc gnd vbn_lv mixlow
 xquad qq_p qq_n cq_p cq_n oq_p oq_n gnd mixquad
-* routes to the drawn quad's ports (10 pH a via stack, 0.5 pH/um, Q = 15)
+* routes to the drawn quad's ports, TopMetal1 4 um wide with a 4 um stack to the port's metal
+* (Metal3 for the LO, Metal5 for tails and outputs); 10 pH a stack, 0.5 pH/um
 lqp qb_p qq1p 17.5p
-rqp qq1p qq_p 1.1
+rqqp qb_p qq1p 443.5
+rqp qq1p qq_p 0.4863
 lqn qb_n qq1n 17.5p
-rqn qq1n qq_n 1.1
+rqqn qb_n qq1n 443.5
+rqn qq1n qq_n 0.4863
 ltp ct_p cq1p 17.5p
-rtp cq1p cq_p 1.1
+rqtp ct_p cq1p 304.1
+rtp cq1p cq_p 0.205
 ltn ct_n cq1n 17.5p
-rtn cq1n cq_n 1.1
+rqtn ct_n cq1n 304.1
+rtn cq1n cq_n 0.205
 lop oq_p oq1p 25p
-rop oq1p out_p 1.57
+rqop oq_p oq1p 427.6
+rop oq1p out_p 0.2725
 lon oq_n oq1n 25p
-ron oq1n out_n 1.57
+rqon oq_n oq1n 427.6
+ron oq1n out_n 0.2725
 * lo port match
 * the route and the quads' 17 fF step the port down to about 10 ohm a side at qb; 34 fF in
 * series and 43.2 pH across the port bring it back to the hybrid's 115 ohm a side. Centred at
-* 145 GHz, so that the port takes off some of the LO stage's rise toward 160 GHz.
+* 145 GHz, so that the port takes off some of the LO stage's rise toward 160 GHz. The shunt
+* is TopMetal2 86 x 5 um a side, its centre tap a 10 um stack to Metal1.
 xcbp lo_p qb_p cap_cmim w=4.76u l=4.76u
 xcbn lo_n qb_n cap_cmim w=4.76u l=4.76u
 lshp lo_p lsp 43.2p
-rshp lsp lpc 2.71
+rqshp lo_p lsp 656.5
+rshp lsp lpc 0.1892
 lshn lo_n lsn 43.2p
-rshn lsn lpc 2.71
+rqshn lo_n lsn 656.5
+rshn lsn lpc 0.1892
 llpc lpc lpr 10p
-rlpc lpr gnd 0.63
+rqlpc lpc lpr 183.3
+rlpc lpr gnd 0.1438
 
 * quad base feed
 * 120 ohm from each quad base to vlocm, placed at the quad's port pins. The quads' own input
@@ -83,13 +95,15 @@ xrfp qq_p vlm gnd rppd w=2u l=0.654u b=0
 xrfn qq_n vlm gnd rppd w=2u l=0.654u b=0
 
 * local vlocm decoupling
-* 0.5 pF, one via stack and 10 um (15 pH)
+* 0.5 pF, a 10 um stack to Metal1 and 10 um of TopMetal1 (15 pH)
 xcdl vlm dlc cap_cmim w=18u l=18u
 ldl dlc dlr 15p
-rdl dlr gnd 0.94
-* vlocm enters the cell from the bias line: 20 um of route, 10 pH
+rqdl dlc dlr 242.3
+rdl dlr gnd 0.1176
+* vlocm enters the cell from the bias line: 20 um of 5 um TopMetal1, 10 pH
 lvl vlocm vlr 10p
-rvl vlr vlm 0.63
+rqvl vlocm vlr 159.7
+rvl vlr vlm 0.072
 cw_lo_p lo_p gnd 3f       ; wire load estimate, 30 um (port to the DC block)
 cw_lo_n lo_n gnd 3f       ; wire load estimate, 30 um
 cw_qb_p qb_p gnd 3f       ; wire load estimate, 30 um (DC block to the quad route)

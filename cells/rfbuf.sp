@@ -8,8 +8,9 @@
 *
 * Bias is current-defined: vb_rf copies one lower instance's V_be, ballast and emitter-return
 * drop (cells/bias.sp), so the current follows the reference over corners and drive.
-* Every decoupling branch carries ldec and the ground return lgnd, each with R for Q = 15 at
-* 150 GHz (62.8 mohm per pH). Inductors are ideal L with that series R, as the kit has none.
+* Every decoupling branch carries ldec and the ground return lgnd. The kit has no inductor: each
+* is L in parallel with R_p, in series with its planned track's R_dc, with Q = 15 at 150 GHz
+* (thrquad/passives.py). Swept ones scale R_dc and R_p with their value.
 
 .subckt rfbuf in_p in_n out_p out_n vcc gnd vb_rf vcas ldec=15p lgnd=15p
 
@@ -36,21 +37,24 @@ xrbn2 e1n2 e_n gnd rppd w=8u l=0.2u b=0
 xrbn3 e1n3 e_n gnd rppd w=8u l=0.2u b=0
 
 * emitter returns
-* 300 pH chokes (283 ohm at 150 GHz against an emitter input near 15 ohm) and 5 ohm of rppd
-* (w=40u l=0.5u). The emitters sit near 0.14 V. Any more drop raises vb_rf, which forward-biases
-* the lower base-collector junctions (0.21 V at slow_cold with 0.22 V of drop) and starves the
-* bias cell's PMOS source. The bias reference counts the chokes' 18.8 ohm, which is the Q = 15
-* model's R. A drawn spiral has less DC resistance, so the current must be checked again on the
-* extracted chokes.
+* 300 pH chokes (283 ohm at 150 GHz against an emitter input near 15 ohm) and 24.8 ohm of rppd
+* (w=40u l=3.551u), which sets the drop: 0.15 V at 6 mA, the emitters near 0.16 V. Any more drop
+* raises vb_rf, which forward-biases the lower base-collector junctions (0.21 V at slow_cold with
+* 0.22 V of drop) and starves the bias cell's PMOS source.
+* choke: TopMetal2 spiral, 300 um of 10 um track, 10 um stacks to Metal1 at both ends
 lep e_p lep1 300p
-rlep lep1 lep2 18.8
-xrep lep2 ge gnd rppd w=40u l=0.5u b=0
+rqep e_p lep1 4385
+rlep lep1 lep2 0.6176
+xrep lep2 ge gnd rppd w=40u l=3.551u b=0
 len e_n len1 300p
-rlen len1 len2 18.8
-xren len2 ge gnd rppd w=40u l=0.5u b=0
+rqen e_n len1 4385
+rlen len1 len2 0.6176
+xren len2 ge gnd rppd w=40u l=3.551u b=0
 * one return for both sides, so differential current does not cross it
+* 15 pH: TopMetal1 10 x 10 um, 10 um stack to Metal1
 lg ge ger {max(lgnd,1f)}
-rg ger gnd {max(6.283e10*lgnd,1m)}
+rqg ge ger {max(lgnd,1f)*1.616e+13}
+rg ger gnd {max(lgnd,1f)*7.854e+09}
 
 * lower bases
 * R_B = 100 ohm (w=2u l=0.5u): 12 mA / beta drops at most 4 mV, and common mode sees a resistive
@@ -69,29 +73,38 @@ xq2n3 out_n cb m_n gnd npn13G2 Nx=1
 * rather than a capacitor: a decap with 20 to 60 pH of via and route made the cascode a Colpitts
 * stage in common mode (mu 0.3 to 0.5 at 80 to 200 GHz).
 xrcb vcas cb gnd rppd w=1u l=1.27u b=0
-* damped vcas decoupling, 1 pF with 8.7 ohm (w=20u l=0.4u)
+* damped vcas decoupling, 1 pF with 8.7 ohm (w=20u l=0.4u); plate to ground by a 10 um stack
+* from Metal5 to Metal1 and 10 um of TopMetal1 at ldec = 15 pH
 xccb vcas ccb1 cap_cmim w=26u l=26u
 xrdcb ccb1 ccb2 gnd rppd w=20u l=0.4u b=0
 lcb ccb2 ccb3 {max(ldec,1f)}
-rcb ccb3 gnd {max(6.283e10*ldec,1m)}
+rqcb ccb2 ccb3 {max(ldec,1f)*1.615e+13}
+rcb ccb3 gnd {max(ldec,1f)*7.842e+09}
 
 * collector feed
 * balun_rf has no vcc pin, so the collectors are fed here. 200 pH a side resonates the
 * collectors' 18 fF together with the balun's balanced windings.
+* TopMetal2, 200 um of 10 um track, 10 um stack to Metal1 at the collectors
 lop vccl lop1 200p
-rop lop1 out_p 12.6
+rqop vccl lop1 2912
+rop lop1 out_p 0.3638
 lon vccl lon1 200p
-ron lon1 out_n 12.6
-* 10 ohm (w=40u l=1.27u) and no local decap: the collectors' common mode sees a resistive load,
-* which keeps common-mode mu above 1 at fast_cold (0.97 at 68 GHz with a 1 pF decap at vccl)
-xrf vccl vcc1 gnd rppd w=40u l=1.27u b=0
+rqon vccl lon1 2912
+ron lon1 out_n 0.3638
+* 16.7 ohm (w=40u l=2.305u) and no local decap: the collectors' common mode sees a resistive
+* load, which keeps common-mode mu above 1 at fast_cold (0.97 at 68 GHz with a 1 pF decap at
+* vccl). Its 0.2 V drop puts the collectors at vcc - 0.2 V.
+xrf vccl vcc1 gnd rppd w=40u l=2.305u b=0
+* 20 um of TopMetal2 from the rail, 10 um wide
 lvcc vcc1 vcc2 10p
-rvcc vcc2 vcc 0.63
+rqvcc vcc1 vcc2 146.5
+rvcc vcc2 vcc 0.022
 
-* vb_rf decoupling
+* vb_rf decoupling, stack and route as the vcas decap
 xcvbr vb_rf cvb1 cap_cmim w=14u l=14u
 lvb cvb1 cvb2 {max(ldec,1f)}
-rvb cvb2 gnd {max(6.283e10*ldec,1m)}
+rqvb cvb1 cvb2 {max(ldec,1f)*1.615e+13}
+rvb cvb2 gnd {max(ldec,1f)*7.842e+09}
 
 * wire loads, 1 fF per 10 um of planned route, 2 fF least
 cw_in_p in_p gnd 3f

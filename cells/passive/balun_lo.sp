@@ -5,16 +5,23 @@
 * The secondaries ground both outputs for DC and their inductance resonates the LO stage's
 * input capacitance (about 26 fF a side).
 * Balance: amplitude < 0.1 dB and phase < 1 degree from 180 at 140 to 160 GHz (model).
+* Each winding is L in parallel with R_p, in series with its track's R_dc, Q = 15 at 150 GHz.
 .subckt balun_lo in out_p out_n gnd
+* primary, TopMetal2 66 x 6 um a section
 lp1 in p1 33.0p
-rp1 p1 m 2.07                ; Q = 15 for 33.0 pH
+rqp1 in p1 495.4
+rp1 p1 m 0.121
 lp2 m p2 33.0p
-rp2 p2 e 2.07                ; Q = 15 for 33.0 pH
+rqp2 m p2 495.4
+rp2 p2 e 0.121
 ce e gnd 65.2f
+* secondary, TopMetal1 64 x 6 um a section, 6 um stack to Metal1 at the grounded end
 ls1 gnd s1 31.75p
-rs1 s1 out_p 1.99            ; Q = 15 for 31.75 pH
+rqs1 gnd s1 600.2
+rs1 s1 out_p 0.5031
 ls2 out_n s2 31.75p
-rs2 s2 gnd 1.99              ; Q = 15 for 31.75 pH
+rqs2 out_n s2 600.2
+rs2 s2 gnd 0.5031
 k1 lp1 ls1 0.891
 k2 lp2 ls2 0.891
 cw_m m gnd 2f                ; wire load estimate, 20 um (the sections' junction)
