@@ -12,6 +12,7 @@
 #   make probes  rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 #   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
 #   make plots   the datasheet's plots in doc/ from a signoff report (REPORT=build/signoff/thrquad)
+#   make runtimes  run-minutes by bench from a signoff output folder (REPORT=build/signoff/thrquad)
 #   make regs    the register logic's Icarus bench and reset test, into build/regs
 #   make regs-flow  the register logic through the kit's ORFS flow, into build/regs_flow
 # Both demo and check first install the Python packages that the project imports (make deps).
@@ -21,7 +22,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 REPORT ?= build/signoff/thrquad
 
-.PHONY: deps demo demo-fresh check test probes probes-check tables gains iref leakterms crossings twotone layout layout-png plots regs regs-flow signoff clean
+.PHONY: deps demo demo-fresh check test probes probes-check tables gains iref leakterms crossings twotone layout layout-png plots runtimes regs regs-flow signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -74,6 +75,9 @@ layout-png: layout
 
 plots: deps
 	$(PYTHON) -m thrquad.plots $(REPORT)
+
+runtimes:
+	$(PYTHON) -m thrquad.runtimes $(REPORT)
 
 regs:
 	benches/regs.sh bench build/regs

@@ -5,6 +5,10 @@
 * degrees). With a2 = a3 = 0 their terms add an exact zero, so the other decks' sources are
 * unchanged to the bit.
 
+* KLU gives the whole circuit the same figures as the default solver with about 20 % less CPU.
+* Block benches keep the default, because KLU's operating point failed in two of them.
+.options klu
+
 .include ../cells/passive/match_lo.sp
 .include ../cells/passive/balun_lo.sp
 .include ../cells/passive/balun_rf.sp

@@ -83,9 +83,9 @@ xqpn12 out_p pbn en gnd npn13G2 Nx=1
 xre ep en gnd rppd w=4u l=3.07u b=0
 xce ep en cap_cmim w=6.3u l=6.3u
 
-* tails 1.75 mA each, 17.4 x the vbn_lv reference: w=347u with the return's 0.7 mV
-xmtp ep vbn_lv gndi gnd sg13_lv_nmos w=347u l=2u ng=36 ad=104.1p as=104.1p pd=715.6u ps=715.6u
-xmtn en vbn_lv gndi gnd sg13_lv_nmos w=347u l=2u ng=36 ad=104.1p as=104.1p pd=715.6u ps=715.6u
+* tails 1.75 mA each, 18 x the vbn_lv reference less the return's 5.6 mV
+xmtp ep vbn_lv gndi gnd sg13_lv_nmos w=360u l=2u ng=36 ad=108p as=108p pd=742u ps=742u
+xmtn en vbn_lv gndi gnd sg13_lv_nmos w=360u l=2u ng=36 ad=108p as=108p pd=742u ps=742u
 
 * loads 579 ohm
 * 220 um^2 each: their mismatch times the 1.05 V drop is an output offset. The output node's
@@ -94,9 +94,12 @@ xrlp vcc out_p gnd rppd w=10u l=22u b=0
 xrln vcc out_n gnd rppd w=10u l=22u b=0
 
 * ground return, 20 pH: TopMetal1 30 x 10 um and a 10 um stack to Metal1
+* 1.1 ohm of rppd (w=160u l=0.4u) damps the return against the tails' gate capacitance: with the
+* track's 0.15 ohm alone the tails' common mode oscillated at 12 GHz at fast_cold
 lgnd gndi gndr 20p
 rqgnd gndi gndr 322.2
-rgnd gndr gnd 0.1538
+rgnd gndr gnds 0.1538
+xrgnd gnds gnd gnd rppd w=160u l=0.4u b=0
 
 * wire loads
 cw_in_p in_p gnd 6f

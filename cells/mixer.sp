@@ -26,12 +26,15 @@ xqln6 tail_n bb_n len gnd npn13G2 Nx=1
 * R_E 200 ohm between the emitters: 3.36 mA tails hold IIP3, I R_E = 0.67 V
 xre lep len gnd rppd w=4u l=2.8u b=0
 
-* tails 3.36 mA each, 33 x the vbn_lv reference: w=661u with the return's 1 mV
-xmtp lep vbn_lv gndi gnd sg13_lv_nmos w=661u l=2u ng=70 ad=198.3p as=198.3p pd=1364u ps=1364u
-xmtn len vbn_lv gndi gnd sg13_lv_nmos w=661u l=2u ng=70 ad=198.3p as=198.3p pd=1364u ps=1364u
+* tails 3.36 mA each, 35 x the vbn_lv reference less the return's 8.4 mV
+xmtp lep vbn_lv gndi gnd sg13_lv_nmos w=700u l=2u ng=70 ad=210p as=210p pd=1442u ps=1442u
+xmtn len vbn_lv gndi gnd sg13_lv_nmos w=700u l=2u ng=70 ad=210p as=210p pd=1442u ps=1442u
+* ground return, 20 pH: TopMetal1 30 x 10 um and a 10 um stack to Metal1. 1.1 ohm of rppd
+* (w=160u l=0.4u) damps it against the tails' gate capacitance, as in bbbuf
 lgnd gndi gndr 20p
 rqgnd gndi gndr 322.2
-rgnd gndr gnd 0.1538
+rgnd gndr gnds 0.1538
+xrgnd gnds gnd gnd rppd w=160u l=0.4u b=0
 
 * bleeds: 1.5 mA of each tail comes from vcc, so the quads carry 1.9 mA. The quads' LO
 * feed-through with mismatch scales with their DC current and its density (0.074 to 0.025 rms

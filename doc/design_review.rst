@@ -5,7 +5,9 @@ The plan (architecture and budgets) was reviewed against the specification befor
 twelve findings R1 to R12 and six minor ones. A second reading of the plan found four more cases
 (S1 to S4). Building the first cut found five more (B1 to B5). The second review, after the first
 cut, found nine (C1 to C9), and closing the corners and drawing the core found ten more (D1 to
-D10). Building the model and the register logic found three more (E1 to E3). Each row names the failing case, the fix in the design, and the test or run that covers it,
+D10). Building the model and the register logic found three more (E1 to E3). The third review, on
+the landed model, logic and drawn core, found eleven (F1 to F11), and honest passive models found
+two more (G1, G2). Each row names the failing case, the fix in the design, and the test or run that covers it,
 with its status: which runs exist now, which figure they gave, and where the figure comes from.
 
 Unless a row says otherwise, a figure comes from the CI run of ``signoff run
@@ -646,6 +648,87 @@ Findings from building the model and the register logic
      - Four attempts on the quads' DC current (doc/failures.md, Output IP3 at slow_hot), best
        -1.00 dBm with 2.0 mA bleeds, not taken.
      - **open**: ``oip3`` -3.44 dBm at slow_hot (the two-tone check agrees, R2).
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Case
+     - What was run, and the fix
+     - Status
+   * - F1
+     - The RF buffer's 12 mA rested on the 18.8 ohm series R of its 300 pH emitter chokes'
+       Q = 15 model, which vb_rf's replica counted (20.3 mA at tt with a drawn spiral's 1 ohm).
+     - Every inductor is L in parallel with R_p, in series with R_dc from its planned track and
+       via stacks (``thrquad/passives.py``, ``tests/test_passives.py``). The emitter returns'
+       drop is 24.8 ohm of rppd a side, the chokes' R_dc 0.62 ohm. rfbuf_bias with every choke's
+       R_dc doubled and halved: -1.4 and +0.7 % at tt, -1.6 and +0.8 % at fast_cold, -1.2 and
+       +0.6 % at slow_cold. The LO driver's current moved under 0.02 % with its feed's R_dc doubled
+       and halved (lodrv_bias, same corners).
+     - **covered**: ``rfbuf_current`` RFBUF_RANGE, ``rfbuf_current_driven`` RFBUF_DRV_RANGE.
+   * - F2
+     - The series R of the same model left every small inductance undamped in the THz range.
+     - R_p gives each inductor Q = 15 at 150 GHz and 2.3 to 4.8 at 1 THz. One upconv transient
+       before and after, side by side (doc/failures.md, Run time): the step stays pinned at
+       TMAX = 0.2 ps with the same Newton iterations, so the damping bought no CPU time.
+     - **covered** for the model; the run time is F6.
+   * - F3
+     - The quads' current is not the lever for OIP3 at slow_hot.
+     - The LO level held and gain added where the devices are slow (next issues).
+     - **open**: ``oip3`` OIP3_SH at slow_hot (model).
+   * - F4
+     - IREF +20 % takes the LO output pair past BVceo (vce_max 1.712 V at slow_cold).
+     - The held LO level sets that tail (next issue).
+     - **open**: ``iref-headroom`` in ``signoff/pending``.
+   * - F5
+     - The quads clip 3.7 dB above the specification's tone; no bench drives more.
+     - A compression curve as a make target (later issue).
+     - **later**: ``peak-handling`` in ``signoff/pending``.
+   * - F6
+     - CI ran 73 minutes and 528 CPU minutes on 8 cores.
+     - The mixer bench's rows come from the model's own run with the Q tone off; the model's
+       planted fault fails ``model_image_rejection`` at tt alone; flatness drives its three
+       tones in one transient; KLU in the whole-circuit decks; ``make demo`` from a fresh clone
+       runs beside the check. TMAX chosen against a reference at 0.1 ps and reltol 1e-4 (stays
+       0.2 ps). Table by bench in the README.
+     - CI_STATUS
+   * - F7
+     - The OIP3 plan could not close within its own gain ceiling: the gain spread over the
+       corners must shrink.
+     - Next issue.
+     - **open**: ``gain-spread-best`` in ``signoff/pending``.
+   * - F8
+     - A level loop's range and start-up.
+     - Next issue (the LO level).
+     - **open**: the LO level rows in ``signoff/pending``.
+   * - F9
+     - A level loop's stability cannot be shown by .ac.
+     - Next issue, if a loop is chosen.
+     - **later**: ``lo-level-mechanism`` in ``signoff/pending``.
+   * - F10
+     - CI cannot fit a 2-core machine.
+     - CI is budgeted for the 8-core machine; each transient's CPU time is recorded.
+     - CI_2CORE
+   * - F11
+     - Peak handling as a gate would break LO leakage with mismatch.
+     - Recorded, not gated, once built (F5).
+     - **later**: ``peak-handling``.
+   * - G1
+     - With the damping R gone from the 20 pH ground returns of bbbuf and the mixers, the tails'
+       common mode oscillated at 12 GHz at fast_cold (the return against the tails' gate
+       capacitance): 290 mV pk-pk on bbbuf's outputs, vce_max 1.864 V, LO leakage -35 dBc.
+       None of the stability benches loads the tails' return.
+     - 1.1 ohm of rppd in each return (doc/failures.md, Passive models). The whole circuit at
+       every corner (upconv) shows it.
+     - **covered**: ``vce_max`` and ``lo_leakage`` at every corner.
+   * - G2
+     - The parallel loss turned the hybrid's quadrature by 10 to 17 degrees.
+     - Couplers refitted with K unchanged.
+     - **covered**: ``lo_quadrature_phase`` LOQ_PH, ``image_rejection`` IR_RANGE.
 
 Crossed corners
 ---------------

@@ -82,3 +82,24 @@ def test_demo_takes_only_the_swap0_run_at_150_ghz():
     assert not demo.is_demo_run("upconv fast_cold flo=150000000000.0")
     assert not demo.is_demo_run("upconv tt flo=150000000000.0 seed=3")
     assert not demo.is_demo_run("row function_typical, met on the schematic")
+
+
+def test_runtimes_sum_each_bench_from_its_command_file(tmp_path):
+    import os
+    from thrquad import runtimes
+    for bench, run, start, end in (("upconv", "a", 100, 400), ("upconv", "b", 100, 220),
+                                   ("model", "tt", 50, 110)):
+        d = tmp_path / "spec" / bench / run
+        d.mkdir(parents=True)
+        (d / "run.log.cmd").write_text("x")
+        (d / "run.log").write_text("y")
+        os.utime(d / "run.log.cmd", (start, start))
+        os.utime(d / "run.log", (end, end))
+    (tmp_path / "spec" / "notes").mkdir()
+    totals, counts = runtimes.by_bench(str(tmp_path))
+    assert totals == {"upconv": 420.0, "model": 60.0}
+    assert counts["upconv"] == 2
+    with pytest.raises(runtimes.RunError):
+        runtimes.by_bench(str(tmp_path / "missing"))
+    with pytest.raises(runtimes.RunError):
+        runtimes.by_bench(str(tmp_path / "spec" / "notes"))

@@ -6,7 +6,10 @@ double-balanced Gilbert mixers. The mixers' LO is made in quadrature at the carr
 differential quadrature hybrid, fed by a quasi-differential LO driver, with no multiplier or
 divider. A cascode buffer drives the 50 ohm RF port through a Marchand balun. A bias cell mirrors
 a 100 uA reference current into every block. The whole circuit is hand-written SPICE. The
-baluns, the hybrid and the matching lines are lumped models with a Q of 15.
+baluns, the hybrid and the matching lines are lumped models with a Q of 15. Each inductor, in
+the passives and in the cells, is L in parallel with R_p and in series with the DC resistance of
+its planned track and via stacks (`thrquad/passives.py`), so no bias point rests on the loss
+model.
 
 The design follows the I/Q upconverter of the DREAM project, deliverable D2.3, "Final report on
 D-band transceiver front end functional stage tests" (2020), section 2.
@@ -45,7 +48,7 @@ The datasheet is `doc/datasheet.rst`.
 | mixer x2 | cells/mixer.sp, cells/mixquad.sp (drawn) | 7 mA each | lower pair of 6 a side at 3.5 mA, R_E 200 ohm, 1.5 mA a side bled from vcc; quad of two instances per transistor at 2.0 mA, common-centroid cross-quad; LO port matched to the hybrid |
 | LO driver | cells/lostage.sp, cells/lodrv.sp (drawn) | 10.3 mA with its output pair's 2 mA tail (lodrv_bias) | quasi-differential degenerated cascode, damped chokes, and a current-steering output pair on a 2 mA tail, switched from cutoff |
 | RF buffer | cells/rfbuf.sp | 12 mA | differential common-base cascode, fed by the interstage from the shared mixer collectors |
-| passives | cells/passive/*.sp | - | match_lo, balun_lo, inter, hybrid (two lumped couplers), balun_rf: ideal L, C, K with series R for Q = 15 at 150 GHz |
+| passives | cells/passive/*.sp | - | match_lo, balun_lo, inter, hybrid (two lumped couplers), balun_rf: L in parallel with R_p, in series with the track's R_dc, Q = 15 at 150 GHz; K as fitted |
 
 ## Results
 
@@ -121,9 +124,10 @@ let CI land within its 120 minutes on a 2-core machine; on 2 cores this run woul
 ## Tools
 
 - `signoff`, the project's sign-off command, which is on the machine's PATH and is not part of
-  this repository. `make check` ends with `signoff run` on each configuration in `signoff/`. The
-  last line of its output is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
-  that every failure is in `signoff/pending`.
+  this repository. `make check` runs `signoff run` on each configuration in `signoff/`, and the
+  last line of each run's output is its verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
+  OPEN means that every failure is in `signoff/pending`. `make check` then prints the whole of
+  `signoff/pending`, so that every unmet figure and unbuilt part stands in CI's log.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`).
 - Python 3.11 with the packages in `requirements.txt`, which `make deps` installs.
 - Icarus Verilog (`iverilog`, `vvp`) for the register logic's benches, and Yosys, OpenROAD and
@@ -134,7 +138,8 @@ let CI land within its 120 minutes on a 2-core machine; on 2 cores this run woul
 ```
 make demo       # the whole circuit at tt, 150 GHz: conversion gain, image rejection, LO leakage
 make check      # tests, probe blocks up to date, the drawn core, then signoff run on each
-                # configuration in signoff/ (what CI runs)
+                # configuration in signoff/ (what CI runs), with make demo on a fresh clone of
+                # HEAD beside them (make demo-fresh); it ends with signoff/pending
 make layout     # draw mixquad and lodrv into build/gds (gdstk); make layout-png redraws doc/*.png
 make gains      # each block's share of the conversion gain, five corners, 140 to 160 GHz
 make leakterms  # each mismatch term of the LO leakage alone, tt, 10 samples
@@ -144,6 +149,7 @@ make twotone    # whole-circuit two-tone OIP3 at slow_hot, 150 GHz, against the 
 make regs       # the register logic's Icarus bench and reset test, into build/regs
 make regs-flow  # the register logic through ORFS, into build/regs_flow
 make plots      # doc/conv_gain.png and the mismatch plots from a signoff report (REPORT=...)
+make runtimes   # run-minutes by bench from a signoff output folder (REPORT=...)
 make tables     # remake tables/ (npn13G2 gm, f_T, C_be, C_bc, V_be against I_c, five corners)
 make probes     # rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
 ```
@@ -159,7 +165,7 @@ then calls `make check`.
   `signoff/thrquad.toml` lists them; mixquad and lodrv are drawn. The parents (mixer, lostage,
   thrquad) and the lumped passives in `cells/passive/` are included by the decks.
 - `benches/`: plain ngspice decks. `whole_circuit.inc` holds the specification's sources and
-  load, and the upconv, flatness, lodrive, mixer and trim benches all use it.
+  load, and the upconv, flatness, lodrive, twotone and trim benches and the model all use it.
   `upconv_probes.inc` is generated by `thrquad/probes.py` (`make probes`).
 - `layout/`: `core.py` draws the core with gdstk from the kit's npn13G2 cell and its rppd PCells
   (`pcell.py`); `plot.py` makes the PNGs in `doc/`. No GDS is committed; CI builds it.
@@ -167,7 +173,9 @@ then calls `make check`.
   splits the sidebands from a coherent window, `post.py` holds the whole-circuit post scripts,
   `mu.py` and `mupost.py` compute stability, `trim.py` runs the LO trim bench, `probes.py`
   writes the HBT probes, `twotone.py` reads the two-tone intercept, `plots.py` draws the
-  datasheet's plots, and gains, leakterms, irefsweep and crossings are the make targets above.
+  datasheet's plots, `passives.py` holds the inductors' planned tracks and their loss model,
+  `runtimes.py` sums run-minutes by bench, and gains, leakterms, irefsweep and crossings are the
+  make targets above.
 - `rtl/`: the register logic in SystemVerilog, one module a file (SPI slave, register file,
   synchroniser, top `thrquad_regs`); `benches/regs_tb.sv` and `benches/regs_reset_tb.sv` are its
   Icarus benches, run by `benches/regs.sh`. `flow/` holds the ORFS configuration and the one
@@ -177,7 +185,7 @@ then calls `make check`.
   limits (unchanged copies), and `pending`.
 - `tests/`: pytest tests of the model and the measurement code. `tests/faults/` holds the planted
   faults: the hybrid's outputs swapped (caught by function_typical), the Q mixer's LO taken from
-  the hybrid's I port (caught by model_agreement), a crossed base strap in the drawn quad (caught
+  the hybrid's I port (caught by model_image_rejection, at tt), a crossed base strap in the drawn quad (caught
   by LVS), and an address decoded one bit short in the register logic (caught by logic_bench).
 - `doc/`: `datasheet.rst`, `design_review.rst` (the review's cases, block shares, leakage terms,
   the model at each corner, crossed corners), `failures.md` (design failures, with their causes

@@ -295,6 +295,42 @@ schematic unless a line says otherwise; the bench that showed each is named.
   routing: one violation stayed through the stubborn-tile iterations for over 12 minutes, so the
   die stays at 40 % (302 x 302 um, 1,343 cells, about 10 minutes of CPU).
 
+## Passive models
+
+- **Bias currents set by the inductor model's loss resistor.** Every lumped inductor carried a
+  series R for Q = 15 at 150 GHz, which DC saw too. The RF buffer's 300 pH emitter chokes put
+  18.8 ohm into its emitter returns, and vb_rf's replica counted it, so the buffer's 12 mA rested
+  on a model artefact (20.3 mA at tt with a drawn spiral's 1 ohm). The ground returns of bbbuf and
+  the mixers (20 pH, 1.26 ohm) dropped 5.7 and 8.5 mV under the lv-NMOS tails' sources, which set
+  the tails 4 % under their mirror ratio. Fix: each inductor is L in parallel with R_p, in series
+  with R_dc from its planned track and via stacks (thrquad/passives.py, held to the netlists by
+  tests/test_passives.py); the emitter returns' drop moved into rppd (24.8 ohm a side, so the
+  replica is unchanged), the collector feed's into the 16.7 ohm feed resistor, the LO stage's
+  supply route's into 1.2 ohm of rppd, and the ground returns' into 1.1 ohm of rppd each (next
+  item). An operating point of the whole circuit at tt before and after moved no device current
+  by more than 0.3 %; the mixer node rose 11 mV, which lowers the quads' V_bc.
+  With each choke's R_dc doubled and halved the buffer's current moved -1.6 to +0.8 % (rfbuf_bias
+  at tt, slow_cold and fast_cold); the LO driver's current moved under 0.02 % with its feed's
+  R_dc doubled and halved (lodrv_bias, same corners).
+- **Tails' common mode oscillating at 12 GHz.** With the ground returns of bbbuf and the mixers
+  at their tracks' 0.15 ohm, and the tails resized to keep their currents, the whole circuit
+  oscillated at fast_cold: 290 mV pk-pk of common mode at 12 GHz on bbbuf's outputs, growing
+  from the start of the run, vce_max 1.864 V, LO leakage -35 dBc and 3.4 dB less gain (upconv,
+  160 GHz). The 20 pH return resonates with the large tails' gate capacitance, and the old model's
+  1.26 ohm had damped it. Restoring 1.26 ohm in either return alone stopped it (1.5 ns runs,
+  2 mV pk-pk); the routes, vlocm and the interstage made no difference. Fix: 1.1 ohm of rppd
+  (w=160u l=0.4u) in each return, the tails back at w=700u and 360u. No stability bench loads
+  the tails' return; the whole circuit at every corner (upconv) is what shows it.
+- **Quadrature of the hybrid lost with the parallel loss.** With R_p across each coupled
+  winding, only part of a winding's current flows in its inductance, so the coupled wave turns by
+  about atan(w L / R_p) in each line. The hybrid refitted for the old model read 10 to 17 degrees
+  of phase error and up to 0.87 dB of amplitude error at the quads (lo_swing, tt and slow_cold),
+  and the whole circuit's image rejection fell to 15.2 dB at slow_cold, 160 GHz. Fix: the
+  couplers refitted by .ac into resistive and reactive loads (90 - j16 to 147 + j35 ohm a side)
+  for quadrature, balance and the old input impedance, with K unchanged: 181 pH lines, end
+  couplings of 9.54 and 6.97 fF and new capacitances to ground. The LO at the quads then reads
+  -0.56 to +1.26 degrees and -0.18 to +0.13 dB at five corners and three frequencies (lo_swing).
+
 ## Run time
 
 - **CI over its CPU budget (open).** The locked rows need about 50 whole-circuit transients of
