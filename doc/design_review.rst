@@ -7,7 +7,7 @@ twelve findings R1 to R12 and six minor ones. A second reading of the plan found
 cut, found nine (C1 to C9), and closing the corners and drawing the core found ten more (D1 to
 D10). Building the model and the register logic found three more (E1 to E3). The third review, on
 the landed model, logic and drawn core, found eleven (F1 to F11), and honest passive models found
-two more (G1, G2). Each row names the failing case, the fix in the design, and the test or run that covers it,
+three more (G1 to G3). Each row names the failing case, the fix in the design, and the test or run that covers it,
 with its status: which runs exist now, which figure they gave, and where the figure comes from.
 
 Unless a row says otherwise, a figure comes from the CI run of ``signoff run
@@ -44,7 +44,7 @@ Findings of the first review
      - Locked row ``lo_leakage_mismatch`` (upconv, 10 samples, 3 LO frequencies); rows
        ``bbbuf_offset`` (sigma of 10 samples) and ``quad_leak_mismatch`` (quad_leak, balanced
        tails, 10 samples); ``make leakterms``.
-     - ``lo_leakage_mismatch`` **covered**: -20.54 dBc worst (tt, 160 GHz, sample 8), 30 of 30 samples under -20 dBc. ``quad_leak_mismatch`` **covered**: 0.0220 mean of 10 samples (row 0.025).
+     - ``lo_leakage_mismatch`` **open**: -17.39 dBc worst (tt, 160 GHz, sample 8), 26 of 30 samples under -20 dBc on the draw since the passive models (G3); -20.54 dBc on the earlier draw. ``quad_leak_mismatch`` **covered**: 0.0220 mean of 10 samples (row 0.025).
        ``bbbuf_offset`` **open**: 2.05 mV sigma against the 1.7 mV allocation.
    * - R2
      - OIP3 below 0 dBm at the lowest-gain corner.
@@ -63,9 +63,9 @@ Findings of the first review
        after the followers.
      - Locked rows ``vbc_max`` and ``vce_max`` (every HBT, upconv, over the window). Rows
        ``bbbuf_vbc``, ``lower_pair_vbc``, ``bbbuf_tail_vds``, ``lower_pair_tail_vds`` and
-       ``quad_vbc`` over the tone cycle (mixer bench). ``make iref``.
-     - Locked rows **covered**: ``vce_max`` 1.588 V worst (slow_cold, 160 GHz), ``vbc_max`` 0.294 V worst (fast_cold, 160 GHz). The project's 0.2 V
-       targets: ``lower_pair_vbc`` 0.156 V, tails 0.308 V (lower pair, slow_cold) and 0.424 V (bbbuf) met; ``bbbuf_vbc`` 0.2085 V (slow_hot) and ``quad_vbc`` 0.238 V (fast_cold) **open**. ``make iref``: see D9.
+       ``quad_vbc`` over the tone cycle (read by the model from its run with the Q tone off). ``make iref``.
+     - Locked rows **covered**: ``vce_max`` 1.570 V worst (fast_hot, 160 GHz), ``vbc_max`` 0.290 V worst (fast_cold, 160 GHz). The project's 0.2 V
+       targets: ``lower_pair_vbc`` 0.156 V, tails 0.311 V (lower pair, slow_cold) and 0.424 V (bbbuf) met, ``quad_vbc`` 0.192 V (fast_cold) met since the passive models; ``bbbuf_vbc`` 0.208 V (slow_hot) **open**. ``make iref``: see D9.
    * - R4
      - The LO cannot reach 250 mV pk diff at the quads.
      - A shunt inductor to vlocm at each quad base; target 150 mV (120 to 200).
@@ -104,7 +104,7 @@ Findings of the first review
      - Trim in one session per sample with two short runs; faults on short rows; only the RF
        port, the supply and the probes saved; trap integration (C5).
      - The CPU time of one upconv run and of the clean-clone CI run (README, Run time).
-     - **open**: 528 CPU minutes and 72 min 49 s on 8 cores with the model and the logic (351 to 389 and 49 to 53 minutes before them), against 180 and 30 (C5).
+     - **open**: 433 CPU minutes and 58 min 23 s on 8 cores (commit 36c2f2d; 528 and 72 min 49 s before the cuts of F6), against the target of 330 and 45 (C5).
    * - R10
      - The window sits on thermal and bias transients.
      - Upconv prints drift_db and lo_drift_db; the tones start on an envelope (C9).
@@ -249,7 +249,7 @@ Cases of the second review
      - Each term alone at tt, 10 samples (``make leakterms``, table below). The quads' DC
        current, not their C_bc, led (D1): bleeds carry 1.5 mA of each lower-pair tail. The lower
        pair's R_E doubled its V_be mismatch (D2): six devices a side. No quad instances added.
-     - ``lo_leakage_mismatch`` **covered**: -20.54 dBc worst (tt, 160 GHz, sample 8), 30 of 30 samples under -20 dBc; ``image_rejection_mismatch`` **covered**:
+     - ``lo_leakage_mismatch`` **open**: -17.39 dBc worst (tt, 160 GHz, sample 8), 26 of 30 under -20 dBc (G3); ``image_rejection_mismatch`` **covered**:
        25.4 dB worst (tt, 150 GHz, sample 5). ``bbbuf_offset`` **open** (R1).
    * - C4
      - The beta-helper loops had no stability shown.
@@ -262,7 +262,7 @@ Cases of the second review
        0.06 dB with 45 % less CPU (tt 150 GHz and fast_cold 160 GHz, ``signoff sim``, extracted
        core); KLU dropped (D5); a shorter settle (C9). The CPU time of one transient is in the
        README.
-     - **open**: 528 CPU minutes and 72 min 49 s on 8 cores with the model and the logic (351 to 389 and 49 to 53 minutes before them), against 180 and 30. The locked rows need about 50 whole-circuit transients of 4.5 ns and
+     - **open**: 433 CPU minutes and 58 min 23 s on 8 cores (commit 36c2f2d; 528 and 72 min 49 s before the cuts of F6), against the target of 330 and 45. The locked rows need about 50 whole-circuit transients of 4.5 ns and
        15 for flatness.
    * - C6
      - The register read-back select is undefined for most values.
@@ -280,10 +280,11 @@ Cases of the second review
      - **covered**: SIGNOFF PASS for both; quad_commutation 0.521 worst (slow_hot), lodrv_output_current 1.194 mA worst (slow_hot).
    * - C8
      - The lower pair's tails were judged at the operating point only.
-     - The mixer bench (the whole circuit with the Q tone off) takes tail V_ds and V_bc of the
-       buffers and the lower pair over the tone cycle; it reads ``mixer_wanted_current`` from the
-       route inductor currents at the level the LO chain gives at each corner.
-     - Tails **covered**: lower pair 0.308 V, bbbuf 0.424 V (slow_cold), V_bc as R3. ``mixer_wanted_current`` **open**: 0.868 mA at slow_hot (row 0.9 mA), where the quads see 127 mV of LO.
+     - The model's run of the whole circuit with the Q tone off (the mixer bench's setup until the
+       third review) takes tail V_ds and V_bc of the buffers and the lower pair over the tone
+       cycle; it reads ``mixer_wanted_current`` from the route inductor currents at the level the
+       LO chain gives at each corner.
+     - Tails **covered**: lower pair 0.311 V, bbbuf 0.424 V (slow_cold), V_bc as R3. ``mixer_wanted_current`` **open**: 0.872 mA at slow_hot (row 0.9 mA), where the quads see 125 mV of LO.
    * - C9
      - The LO leakage figure was not settled (-33.6 to -44.3 dBc after 1 to 4 ns).
      - The tones rise on a 0.3 ns raised-cosine envelope; bbbuf's speed-up capacitor is 0.94 pF
@@ -524,7 +525,7 @@ fraction of the wanted sideband per axis, beside the budget of the plan:
      - 0.0138
      - 0.020
 
-The whole circuit still meets ``lo_leakage_mismatch`` (-20.54 dBc worst (tt, 160 GHz, sample 8), 30 of 30 samples under -20 dBc), because the terms add with random
+The whole circuit met ``lo_leakage_mismatch`` on the earlier draw (-20.54 dBc worst, tt, 160 GHz, sample 8) and misses it on the draw since the passive models (-17.39 dBc, G3), because the terms add with random
 phases; the buffer term is the largest and is open (``bbbuf_offset``).
 
 The model at each corner
@@ -669,7 +670,8 @@ Findings of the third review
        R_dc doubled and halved: -1.4 and +0.7 % at tt, -1.6 and +0.8 % at fast_cold, -1.2 and
        +0.6 % at slow_cold. The LO driver's current moved under 0.02 % with its feed's R_dc doubled
        and halved (lodrv_bias, same corners).
-     - **covered**: ``rfbuf_current`` RFBUF_RANGE, ``rfbuf_current_driven`` RFBUF_DRV_RANGE.
+     - **covered**: ``rfbuf_current`` 11.53 to 12.46 mA, ``rfbuf_current_driven`` 11.54 to 12.46 mA
+       (five corners); 11.07 and 13.10 mA at the crossed passive corners (``make crossings``).
    * - F2
      - The series R of the same model left every small inductance undamped in the THz range.
      - R_p gives each inductor Q = 15 at 150 GHz and 2.3 to 4.8 at 1 THz. One upconv transient
@@ -679,7 +681,7 @@ Findings of the third review
    * - F3
      - The quads' current is not the lever for OIP3 at slow_hot.
      - The LO level held and gain added where the devices are slow (next issues).
-     - **open**: ``oip3`` OIP3_SH at slow_hot (model).
+     - **open**: ``oip3`` -3.11 dBm at slow_hot (model).
    * - F4
      - IREF +20 % takes the LO output pair past BVceo (vce_max 1.712 V at slow_cold).
      - The held LO level sets that tail (next issue).
@@ -695,7 +697,8 @@ Findings of the third review
        tones in one transient; KLU in the whole-circuit decks; ``make demo`` from a fresh clone
        runs beside the check. TMAX chosen against a reference at 0.1 ps and reltol 1e-4 (stays
        0.2 ps). Table by bench in the README.
-     - CI_STATUS
+     - **open**: 58 min 23 s and 433 CPU minutes (commit 36c2f2d) against 45 minutes and 330;
+       upconv 198.5, trim 65, model 51.5, flatness 30.2 run-minutes (``ci-time``).
    * - F7
      - The OIP3 plan could not close within its own gain ceiling: the gain spread over the
        corners must shrink.
@@ -712,7 +715,7 @@ Findings of the third review
    * - F10
      - CI cannot fit a 2-core machine.
      - CI is budgeted for the 8-core machine; each transient's CPU time is recorded.
-     - CI_2CORE
+     - **open**: about 3.6 hours on 2 cores (``ci-time``).
    * - F11
      - Peak handling as a gate would break LO leakage with mismatch.
      - Recorded, not gated, once built (F5).
@@ -728,24 +731,37 @@ Findings of the third review
    * - G2
      - The parallel loss turned the hybrid's quadrature by 10 to 17 degrees.
      - Couplers refitted with K unchanged.
-     - **covered**: ``lo_quadrature_phase`` LOQ_PH, ``image_rejection`` IR_RANGE.
+     - **covered**: ``lo_quadrature_phase`` -0.58 to +1.27 degrees, ``lo_quadrature_amplitude``
+       -0.18 to +0.14 dB, ``image_rejection`` 37.2 to 61.4 dB.
+   * - G3
+     - The passive models' new rppd instances shift ngspice's mismatch draws of the devices after
+       them, so the whole circuit's 10 samples are a new draw: LO leakage -17.39 dBc at sample 8
+       (4 of 30 over -20 dBc), met at -20.54 dBc on the earlier draw.
+     - The same deck with the three new resistors ideal reads -20.45 dBc at sample 8, 160 GHz:
+       the design moved it by 0.09 dB, the draw by 3 dB. The margin belonged to one draw; the
+       leakage budget (bbbuf's offset first) is the next work.
+     - **open**: ``lo_leakage_mismatch`` -17.39 dBc (tt, 160 GHz, sample 8).
 
 Crossed corners
 ---------------
 
-``make crossings`` (signoff/crossings/crossings.toml, outside CI, gear at reltol 1e-4) runs each
-block's shortest bench at four corners the specification's ranges allow but the locked corners do
-not hold: slow process cold at high supply, fast process hot at low supply, and fast passives with
-slow HBTs and the other way round. Bias, biasloop, bbbuf_ac, rfbuf_gain, rfmu and lomu met every
-row there. Misses:
+``make crossings`` (signoff/crossings/crossings.toml, outside CI, under the configuration's trap
+integration at reltol 4e-4, with the passive models of L, R_p and R_dc) runs each block's shortest
+bench at four corners the specification's ranges allow but the locked corners do not hold: slow
+process cold at high supply, fast process hot at low supply, and fast passives with slow HBTs and
+the other way round. The mixer's levels and headroom come from the model there. The RF buffer's
+current now holds 11.07 mA with fast passives and slow HBTs and 13.10 mA the other way (12 mA
++-10 %; it was 10.66 and 13.66 mA when its reference counted the choke model's 18.8 ohm), and
+``quad_vbc`` meets its 0.2 V at all four. Bias, biasloop, bbbuf_ac, rfbuf_bias, rfmu and lomu
+met every row. Misses:
 
-* slow, cold, 2.625 V: ``lodrv_cascode_vce`` 1.578 V; the low-drive LO rows as at tt.
-* fast, hot, 2.375 V: ``lo_level_low_drive`` -1.76 dB.
-* fast passives, slow HBTs: ``mixer_wanted_current`` 0.75 mA, LO 105 to 118 mV, quadrature
-  amplitude 0.306 dB, ``rfbuf_current`` 10.66 mA (its reference counts 18.8 ohm of choke model
-  resistance that is not rppd).
-* slow passives, fast HBTs: ``quad_vbc`` 0.229 V, LO 219 mV, driver V_ce 1.521 V and V_bc
-  0.297 V, ``rfbuf_current`` 13.66 mA.
+* slow, cold, 2.625 V: ``lodrv_cascode_vce`` 1.542 V; the low-drive LO rows (-2.38 dB, 107 mV).
+* fast, hot, 2.375 V: ``lo_level_low_drive`` -1.70 dB.
+* fast passives, slow HBTs: ``mixer_wanted_current`` 0.746 mA, LO 106 to 118 mV, quadrature
+  amplitude 0.338 dB, ``rfbuf_oip3`` 12.69 dBm, the model's ``oip3`` -4.75 dBm, the low- and
+  high-drive LO rows.
+* slow passives, fast HBTs: LO up to 213 mV, ``lodrv_cascode_vce`` 1.518 V, ``lodrv_vbc``
+  0.291 V, ``lo_level_low_drive`` -1.30 dB.
 
 None is mended; they stand in ``signoff/pending`` (``crossed-corners``).
 

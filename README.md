@@ -19,8 +19,9 @@ transistors at the five corners of the specification, with the mixer quads and t
 drawn (`layout/core.py`) and extracted. The model (`thrquad/model.py`) takes its parameters from
 block runs at each corner and carries the spur and OIP3 rows; the register logic (`rtl/`) passes
 its bench and reset test and goes through the kit's OpenROAD flow. Every locked row is met except
-the model's OIP3 at slow_hot (-3.44 dBm against 0 dBm; the whole-circuit two-tone check of
-`make twotone` reads -3.47 to -3.60 dBm there). Also open: several of the project's own tighter
+the model's OIP3 at slow_hot (-3.11 dBm against 0 dBm) and, since the passive models' new
+resistors changed the mismatch draw, the LO leakage with mismatch (-17.39 dBc on one sample of 10
+against -20 dBc; Results, below). Also open: several of the project's own tighter
 rows (the LO level window, the chain's intercept, the buffer offset, the I mixer's current at
 slow_hot, the 0.2 V and 1.5 V headroom targets), and the CI time, which is over its budget (Run
 time, below). `signoff/pending` lists everything that is open, with its reason, and CI prints it.
@@ -61,23 +62,23 @@ project's own row of that name; the block rows and the review's cases are in
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | +4.52 dB | upconv, tt | met |
-| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -7.93 to +10.43 dB | upconv, slow_hot 160 GHz to fast_cold 150 GHz | met |
-| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 36.7 to 47.6 dB | upconv swap=1, five corners | met |
-| image_rejection | >= 20 dB | 35.0 to 48.9 dB | upconv, five corners | met |
-| image_rejection_mismatch (10 samples) | >= 20 dB | 25.4 dB worst | upconv, tt, 150 GHz, sample 5 | met |
-| lo_leakage | <= -20 dBc | -57.5 dBc worst | upconv, fast_hot 160 GHz | met |
-| lo_leakage_mismatch (10 samples) | <= -20 dBc | -20.54 dBc worst | upconv, tt, 160 GHz, sample 8 | met |
-| gain_flatness: 250 MHz, 500 MHz, 1.25 GHz | <= 1 dB | 0.27 dB worst | flatness, fast_cold | met |
+| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | +4.17 dB | upconv, tt | met |
+| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -7.57 to +9.94 dB | upconv, slow_hot 160 GHz to fast_cold 150 GHz | met |
+| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 37.0 to 49.8 dB | upconv swap=1, five corners | met |
+| image_rejection | >= 20 dB | 37.2 to 61.4 dB | upconv, five corners | met |
+| image_rejection_mismatch (10 samples) | >= 20 dB | 29.2 dB worst | upconv, tt, 140 GHz, sample 5 | met |
+| lo_leakage | <= -20 dBc | -57.4 dBc worst | upconv, fast_hot 160 GHz | met |
+| lo_leakage_mismatch (10 samples) | <= -20 dBc | -17.39 dBc worst, 4 of 30 over | upconv, tt, 160 GHz, sample 8 | **missed** (a new mismatch draw, below) |
+| gain_flatness: 250 MHz, 500 MHz, 1.25 GHz | <= 1 dB | 0.26 dB worst | flatness, fast_cold | met |
 | supply_current | <= 80 mA | 48.8 mA | upconv, tt | met |
-| vce_max, every HBT over the window | <= 1.6 V | 1.588 V | upconv, slow_cold 160 GHz | met |
-| vbc_max, every HBT over the window | <= 0.3 V | 0.294 V | upconv, fast_cold 160 GHz | met |
-| rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.067 | rfmu, fast_cold | met |
-| bias_loop_stability | >= 45 deg | 64.4 deg | biasloop, fast_hot | met |
-| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -45.8 dBc worst | trim, tt, sample 6 | met |
-| model_agreement: model against upconv, 150 GHz | <= 1 dB | 0.15 dB worst | model, five corners | met |
-| oip3 (model), 150 GHz | >= 0 dBm | -3.44 dBm at slow_hot, +4.15 dBm at slow_cold | model, five corners | missed at slow_hot |
-| oip3_stretch (model) | >= +5 dBm | +6.55 dBm at tt | model | stretch, missed at slow_hot and slow_cold |
+| vce_max, every HBT over the window | <= 1.6 V | 1.570 V | upconv, fast_hot 160 GHz | met |
+| vbc_max, every HBT over the window | <= 0.3 V | 0.290 V | upconv, fast_cold 160 GHz | met |
+| rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.015 | rfmu, fast_cold | met |
+| bias_loop_stability | >= 45 deg | 64.3 deg | biasloop, fast_hot | met |
+| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -44.8 dBc worst | trim, tt, sample 8 | met |
+| model_agreement: model against upconv, 150 GHz | <= 1 dB | 0.11 dB worst | model, five corners | met |
+| oip3 (model), 150 GHz | >= 0 dBm | -3.11 dBm at slow_hot, +3.93 dBm at slow_cold | model, five corners | missed at slow_hot |
+| oip3_stretch (model) | >= +5 dBm | +6.24 dBm at tt | model | stretch, missed at slow_hot and slow_cold |
 | spur_sideband: 20 mVpp at 70 MHz through 1 ohm | <= -45 dBc | -51.1 dBc worst | model, slow_hot | met |
 | spur_lo | <= -45 dBc | -70.8 dBc worst | model, slow_hot | met |
 | logic_bench: failures against the register model | 0 | 0 | regs (Icarus) | met |
@@ -87,39 +88,70 @@ project's own row of that name; the block rows and the review's cases are in
 | logic_hold_slack | >= 0 ns | +0.057 ns | regs_flow (ORFS) | met |
 | logic_route_violations | 0 | 0 | regs_flow (ORFS) | met |
 
+lo_leakage_mismatch was met before this change at -20.54 dBc (the same sample). The new rppd
+instances of the passive models (bbbuf's and the mixers' ground returns, the LO stage's feed)
+shift ngspice's mismatch draws of every device after them, so the bleeds and quads of the 10
+samples are a new draw. The same deck with those three resistors ideal reads -20.45 dBc at sample
+8, 160 GHz: the passive models moved it by 0.09 dB and the draw by 3 dB, so the earlier 0.54 dB of
+margin was that of one draw. It stands in `signoff/pending` for the work on the leakage budget.
+
 The project's own rows that miss (each with its figure in `signoff/pending`): the LO level at the
-quads, 110 to 210 mV against 120 to 200 (lo_swing_i/q), and its fall with -6 dBm of LO
-(lo_level_low_drive, lo_swing_low_drive, lo_drive_low); the chain's IIP3, +8.7 dBm at slow_hot
-against +12; bbbuf's offset, 2.05 mV sigma against 1.7; the I mixer's wanted current at slow_hot,
-0.868 mA against 0.9; and the project's tighter headroom targets (V_ce 1.5 V in the LO driver,
-V_bc 0.2 V in the LO driver, the quads and bbbuf), where the locked 1.6 V and 0.3 V rows hold.
-The RF buffer's own OIP3 is +13.5 dBm at slow_hot (row +13; rfbuf_gain with two tones at the
-wanted current). The mismatch samples' LO phasor drifts -0.07 to +0.08 dB over the window.
+quads, 113 to 199 mV against 120 to 200 (lo_swing_i/q), and its fall with -6 dBm of LO
+(lo_level_low_drive -1.98 dB, lo_swing_low_drive, lo_drive_low -1.66 dB); the chain's IIP3,
++8.69 dBm at slow_hot against +12; bbbuf's offset, 2.05 mV sigma against 1.7; the I mixer's
+wanted current at slow_hot, 0.872 mA against 0.9; and the project's tighter headroom targets (V_ce
+1.5 V and V_bc 0.2 V in the LO driver, V_bc 0.2 V in bbbuf), where the locked 1.6 V and 0.3 V rows
+hold. The quads' V_bc now meets its 0.2 V target (0.192 V at fast_cold). The RF buffer draws 11.53
+to 12.46 mA over the corners on kit resistors alone (rfbuf_current, 12 mA +-10 %), and its own
+OIP3 is +13.7 dBm at slow_hot (row +13). The project's row model_image_rejection reads 44.5 dB
+(tt, row 30 dB).
 
 The drawn cells are signed off on their own by `signoff run signoff/mixquad.toml` and
 `signoff/lodrv.toml` (DRC, LVS, and one row each on the extracted netlist at five corners):
 SIGNOFF PASS for both in the same CI run. mixquad: 8 devices, 26.4 fF of wiring,
 quad_commutation 0.521 worst (slow_hot, row 0.45), and the planted crossed base strap caught by
-LVS. lodrv: 35 devices, 151.6 fF of wiring, lodrv_output_current 1.194 mA worst (slow_hot, row
-0.85 mA). The planted swap of the hybrid's outputs is caught by function_typical (-42.9 dB), the
-Q mixer's LO taken from the hybrid's I port by model_agreement (2.95 to 3.07 dB at the five
-corners), and the register address decoded one bit short by logic_bench (147 failures).
+LVS. lodrv: 35 devices, 151.6 fF of wiring, lodrv_output_current 1.196 mA worst (row 0.85 mA).
+The planted swap of the hybrid's outputs is caught by function_typical (-45.5 dB), the Q mixer's
+LO taken from the hybrid's I port by model_image_rejection (0.01 dB at tt), and the register
+address decoded one bit short by logic_bench (147 failures).
 
 ## Run time
 
-The locked rows need about 50 whole-circuit transients of 4.5 ns (15 nominal, 5 with I and Q
-swapped, 30 with mismatch) and 15 more for flatness, besides the block benches and the trim
-search. One upconv transient with the extracted core, trap integration at reltol 4e-4, takes
-about 250 s of CPU at tt, 150 GHz and 420 s at fast_cold, 160 GHz (`signoff sim`, six to eight
-runs side by side on the 8 cores); gear at reltol 1e-4, as before, took 504 and 765 s with eight
-side by side. The model bench adds one more upconv transient and four short whole-circuit runs
-at each corner, 9.5 to 11 minutes of CPU (tt, slow_hot), and its planted fault runs it again at
-the five corners; the register logic's flow takes about 10 minutes of CPU on one thread. The
-whole CI run (`.ci/run` on a clean clone of commit dc4fefd, 8 cores, empty HOME) took 72 min 49 s
-wall and 528 CPU minutes (user and system, `time`). Before the model and the logic it took
-48 min 43 s and 351 CPU minutes. That is over the 180 CPU minutes of the budget, which would
-let CI land within its 120 minutes on a 2-core machine; on 2 cores this run would take about
-4.4 hours. The overrun stands in `signoff/pending` (ci-time).
+The locked rows need 50 whole-circuit transients of 4.5 ns (15 nominal, 5 with I and Q swapped,
+30 with mismatch) and 5 for flatness, which drives its three tones in one transient, besides the
+model, the trim search and the block benches. The whole-circuit decks run trap integration at
+reltol 4e-4 with a 0.2 ps step limit and the KLU solver. One upconv transient with the extracted
+core took 406 s of CPU at tt, 150 GHz, and 536 s at fast_cold, 160 GHz, with nine runs side by
+side and other work on the machine (`rusage all`; doc/failures.md, Run time, has the table before
+and after the passive models, the step-limit choice and the solver).
+
+The CI run of commit 36c2f2d (`.ci/run` on a clean clone, 8 cores, empty HOME) took 58 min 23 s
+wall and 433 CPU minutes (user and system, `time`); two ngspice runs of other work overlapped its
+first minutes. By bench
+(`make runtimes`, the wall time of each run, which is close to its CPU time since every run is one
+ngspice process on a core of its own, except the model's four side by side):
+
+| bench | runs | run-minutes | in the review's run of 647688d |
+|---|---|---|---|
+| upconv | 50 | 198.5 | 259 |
+| trim | 10 | 65.0 | 62 |
+| model | 5 | 51.5 | about 45 |
+| flatness | 5 | 30.2 | 112 |
+| lo_swing | 20 | 28.6 | 29 |
+| faults (hybrid swap, model at tt, logic) | 10 | 14.5 | about 50 |
+| regs_flow | 1 | 12.0 | |
+| lodrv_bias | 5 | 9.1 | |
+| rfbuf_gain | 2 | 5.8 | |
+| the other block benches | 67 | 17.1 | |
+| mixer | 0 | 0 | 12 |
+| total, thrquad | 175 | 432.3 | |
+
+`make demo` on a fresh clone (about 5 CPU minutes) runs beside the check, and mixquad and lodrv
+take 2 run-minutes. That is over the target of 45 minutes and 330 CPU minutes: the upconv
+transients alone are 200 run-minutes, and the step limit can not rise without missing the
+accuracy bars (doc/failures.md, Run time). On a 2-core machine this run would take about
+3.6 hours, over CI's 120 minutes; CI is budgeted for the 8-core machine. The overrun stands in
+`signoff/pending` (ci-time).
 
 ## Tools
 

@@ -131,6 +131,16 @@ schematic unless a line says otherwise; the bench that showed each is named.
   No single term moves the sigma outside the spread of a 10-sample estimate (about 22 %), so
   several comparable terms add, and no change was taken.
 
+- **Margin that belonged to one mismatch draw.** lo_leakage_mismatch read -20.54 dBc worst (tt,
+  160 GHz, sample 8) until the passive models added three rppd instances (the ground returns of
+  bbbuf and the mixers, the LO stage's feed). ngspice draws mismatch in netlist order, so every
+  device after them (the bleeds, the quads) got new values: the CI run of commit 36c2f2d read
+  -17.39 dBc at sample 8 and 4 of 30 samples over -20 dBc. leak_dc at tt kept bbbuf's term to
+  four digits per sample and moved the lower pair's. The same upconv deck with those three
+  resistors ideal, so that the draw does not move, read -20.45 dBc. Cause: the design's leakage
+  margin was that of one draw, not a yield; bbbuf's offset, the largest term, is open. Not fixed
+  here; lo_leakage_mismatch stands in signoff/pending.
+
 ## Bias loops
 
 - **LO line's phase margin 41 degrees at fast_hot.** The first loop-gain run (biasloop) gave 46
@@ -406,3 +416,34 @@ schematic unless a line says otherwise; the bench that showed each is named.
   benches/whole_circuit.inc. A 40 ps whole-circuit transient wrote the same data to the bit
   (all 1780 vectors) with the old and the new file, with a2 = a3 = 0 as in upconv, lodrive, trim
   and the model, and with a2 = 1 as in twotone.
+- **Damped passives bought no CPU time; TMAX stays 0.2 ps; KLU taken in the whole circuit.**
+  One upconv transient before the passive change (b) and after it (a, default solver; k, KLU),
+  with `rusage all`, nine runs side by side on the same load (the extracted core, trap):
+
+  | point | run | CPU (s) | time points | rejected | Newton iterations | gain (dB) | IR (dB) | LO (dBc) | vce_max (V) | vbc_max (V) |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt, 150 GHz | b, TMAX 0.2 ps, reltol 4e-4 | 432 | 22,509 | 0 | 78,884 | 4.515 | 48.86 | -58.79 | 1.4605 | 0.1363 |
+  | tt, 150 GHz | a, TMAX 0.2 ps, reltol 4e-4 | 477 | 22,509 | 0 | 78,777 | 4.173 | 52.15 | -58.62 | 1.4271 | 0.1412 |
+  | tt, 150 GHz | k, TMAX 0.2 ps, reltol 4e-4 | 406 | 22,509 | 0 | 78,775 | 4.173 | 52.15 | -58.62 | 1.4271 | 0.1412 |
+  | tt, 150 GHz | reference, TMAX 0.1 ps, reltol 1e-4 | 639 | 45,008 | 0 | 139,265 | 4.214 | 51.91 | -58.60 | 1.4262 | 0.1399 |
+  | fast_cold, 160 GHz | b, TMAX 0.2 ps, reltol 4e-4 | 605 | 25,096 | 2,049 | 126,814 | 10.072 | 44.66 | -59.51 | 1.5454 | 0.2942 |
+  | fast_cold, 160 GHz | a, TMAX 0.2 ps, reltol 4e-4 | 590 | 22,634 | 66 | 118,143 | 9.452 | 44.43 | -59.91 | 1.5445 | 0.2904 |
+  | fast_cold, 160 GHz | k, TMAX 0.2 ps, reltol 4e-4 | 536 | 22,634 | 66 | 118,143 | 9.452 | 44.43 | -59.91 | 1.5445 | 0.2904 |
+  | fast_cold, 160 GHz | TMAX 0.3 ps, reltol 4e-4 | 577 | 24,758 | 6,252 | 119,087 | 9.407 | 48.92 | -58.33 | 1.5454 | 0.2911 |
+  | fast_cold, 160 GHz | reference, TMAX 0.1 ps, reltol 1e-4 | 693 | 45,008 | 0 | 172,267 | 9.511 | 43.26 | -59.94 | 1.5436 | 0.2903 |
+
+  The damping took the rejected points at fast_cold from 2,049 to 66 and the iterations by 7 %,
+  but the step stays pinned at TMAX at both points and the extra resistors cost load time: 10 %
+  more CPU at tt, 2.5 % less at fast_cold. The machine was loaded by other work beside the nine
+  runs; an earlier batch of eight, on the circuit before the ground-return fix, took 283, 309 and
+  241 s at tt for b, a and k. KLU gives the same figures to the last printed digit with 11 to 15 %
+  less CPU than the default solver; it is set in benches/whole_circuit.inc only, because its
+  operating point failed in biasloop and rfbuf_bias before.
+  TMAX against the reference: 0.2 ps meets the bars at tt (gain -0.042 dB, IR +0.24 dB, LO
+  -0.02 dB, V_ce +0.9 mV, V_bc +1.3 mV) and misses two at fast_cold, 160 GHz (gain -0.059 dB
+  against 0.05, IR +1.16 dB against 0.5; LO, V_ce and V_bc within theirs). 0.3 ps misses more
+  (fast_cold: gain -0.10 dB, IR +5.7 dB, LO +1.6 dB) and runs no faster there, where the error
+  control rejects 6,252 points. On the circuit before the ground-return fix, against its own
+  reference at tt, 0.3 ps read the gain 0.11 dB low and IR 1.3 dB high with 24 % less CPU, and
+  0.4 ps ran 6,244 rejected points, no faster, with the gain 0.14 dB low and IR 5.3 dB low. TMAX stays 0.2 ps; its miss at fast_cold is in
+  signoff/pending (tmax-accuracy).
