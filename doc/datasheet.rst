@@ -6,11 +6,13 @@ backhaul radio, built on IHP SG13G2 npn13G2 HBTs at 2.5 V. It takes two differen
 channels and delivers the wanted sideband into a 50 ohm single-ended RF port.
 
 Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit
-dc4fefd (``.ci/run`` on a clean clone, ``signoff run signoff/thrquad.toml``). In that run the
+36c2f2d (``.ci/run`` on a clean clone, ``signoff run signoff/thrquad.toml``). In that run the
 whole circuit is on transistors, with the mixer quads (mixquad) and the LO driver core (lodrv)
 taken from their extracted layout and every other block from its schematic. The tables call this
 source *extracted core*. A bench that contains no drawn cell is marked *schematic*. The model's
 rows are marked *model*, and the register logic's come from its RTL bench and routed block.
+Figures from runs outside CI name the run where they are quoted, and say so where it was made
+before the inductor models were changed (Design).
 
 Mixer-stack headroom
 --------------------
@@ -19,8 +21,8 @@ npn13G2 has a BVceo of about 1.6 V, so every HBT must stay under 1.6 V of V_ce a
 and the stacked mixer, buffer and tail devices must keep their headroom at the low supply and
 -40 C. The whole-circuit figures (upconv) are the highest V_ce and the highest terminal V_bc of
 every HBT in thrquad over the 4 ns window, read by generated probes on each device, at 140, 150
-and 160 GHz. The block figures come from the mixer bench (the whole circuit with the Q tone off,
-150 GHz), lodrv_bias (the LO chain loaded as in thrquad, 150 GHz) and rfbuf_bias (the RF buffer
+and 160 GHz. The block figures come from the model's own whole-circuit run with the Q tone off
+(150 GHz), lodrv_bias (the LO chain loaded as in thrquad, 150 GHz) and rfbuf_bias (the RF buffer
 with a stand-in for the mixers, 0.9 mA pk of 150 GHz drive), each taken over the signal cycle.
 
 The locked limits are 1.6 V of V_ce and 0.3 V of V_bc. The block rows hold the project's tighter
@@ -40,53 +42,53 @@ targets (1.5 V of V_ce, 0.2 V of V_bc and 0.3 V of tail V_ds).
    * - Every HBT, V_ce (upconv, extracted core)
      - <= 1.6 V
      - 1.545 V (160)
-     - 1.569 V (160)
-     - 1.588 V (160)
-     - 1.588 V, slow_cold
+     - 1.570 V (160)
+     - 1.550 V (140)
+     - 1.570 V, fast_hot
      - met
    * - Every HBT, V_bc (upconv, extracted core)
      - <= 0.3 V
-     - 0.294 V (160)
-     - 0.152 V (150)
-     - 0.275 V (150)
-     - 0.294 V, fast_cold
+     - 0.290 V (160)
+     - 0.135 V (150)
+     - 0.279 V (150)
+     - 0.290 V, fast_cold
      - met
-   * - Quad V_ce (mixer, extracted core)
+   * - Quad V_ce (model, extracted core)
      - <= 1.5 V
-     - 1.147 V
-     - 0.980 V
-     - 1.080 V
-     - 1.147 V, fast_cold
+     - 1.138 V
+     - 0.982 V
+     - 1.089 V
+     - 1.138 V, fast_cold
      - met
-   * - Quad V_bc (mixer, extracted core)
+   * - Quad V_bc (model, extracted core)
      - <= 0.2 V
-     - 0.238 V
-     - 0.140 V
-     - 0.062 V
-     - 0.238 V, fast_cold
-     - missed
-   * - Lower pair V_bc (mixer, extracted core)
+     - 0.192 V
+     - 0.107 V
+     - 0.045 V
+     - 0.192 V, fast_cold
+     - met
+   * - Lower pair V_bc (model, extracted core)
      - <= 0.2 V
-     - 0.094 V
-     - 0.049 V
+     - 0.092 V
+     - 0.046 V
      - 0.156 V
      - 0.156 V, slow_cold
      - met
-   * - Baseband pair V_bc (mixer, extracted core)
+   * - Baseband pair V_bc (model, extracted core)
      - <= 0.2 V
-     - -0.103 V
-     - -0.064 V
-     - 0.150 V
-     - 0.209 V, slow_hot
+     - -0.099 V
+     - -0.061 V
+     - 0.147 V
+     - 0.208 V, slow_hot
      - missed
-   * - Lower-pair tails, least V_ds (mixer, extracted core)
+   * - Lower-pair tails, least V_ds (model, extracted core)
      - >= 0.3 V
-     - 0.570 V
-     - 0.753 V
-     - 0.308 V
-     - 0.308 V, slow_cold
+     - 0.567 V
+     - 0.750 V
+     - 0.311 V
+     - 0.311 V, slow_cold
      - met
-   * - Baseband tails, least V_ds (mixer, extracted core)
+   * - Baseband tails, least V_ds (model, extracted core)
      - >= 0.3 V
      - 0.441 V
      - 0.675 V
@@ -95,37 +97,40 @@ targets (1.5 V of V_ce, 0.2 V of V_bc and 0.3 V of tail V_ds).
      - met
    * - LO driver V_ce (lodrv_bias, extracted core)
      - <= 1.5 V
-     - 1.532 V
-     - 1.558 V
-     - 1.570 V
-     - 1.570 V, slow_cold
+     - 1.530 V
+     - 1.557 V
+     - 1.535 V
+     - 1.557 V, fast_hot
      - missed
    * - LO driver V_bc (lodrv_bias, extracted core)
      - <= 0.2 V
-     - 0.284 V
-     - 0.138 V
-     - 0.270 V
-     - 0.284 V, fast_cold
+     - 0.275 V
+     - 0.133 V
+     - 0.274 V
+     - 0.275 V, fast_cold
      - missed
    * - RF buffer V_ce (rfbuf_bias, schematic)
      - <= 1.5 V
-     - 1.284 V
-     - 1.297 V
+     - 1.271 V
+     - 1.285 V
      - not run
-     - 1.297 V, fast_hot
+     - 1.285 V, fast_hot
      - met
 
-Every HBT stays under the locked 1.6 V and 0.3 V at every corner. Note that the highest V_ce of
-the circuit is found at slow_cold and not at the high supply. In the block benches the LO driver
-comes nearest the limit there, at 1.570 V. The RF buffer's V_ce row is judged at
+Every HBT stays under the locked 1.6 V and 0.3 V at every corner. The highest V_ce of the circuit
+is found at fast_hot, 160 GHz, with slow_cold close behind at 1.550 V. In the block benches the
+LO driver comes nearest the limit, at 1.557 V (fast_hot). The RF buffer's V_ce row is judged at
 the two fast corners only. The project's own 1.5 V and 0.2 V targets are missed in the LO driver
-(V_ce at four of five corners, V_bc at slow_cold and fast_cold), in the quads at fast_cold and in
-the baseband pair at slow_hot. These rows stand open in ``signoff/pending``.
+(V_ce at slow_cold, fast_cold and fast_hot, V_bc at slow_cold and fast_cold) and in the baseband
+pair at slow_hot. These rows stand open in ``signoff/pending``. The quads' V_bc now meets its
+0.2 V target at every corner. It reads 0.192 V at fast_cold, where the CI run of commit dc4fefd
+read 0.238 V.
 
 The headroom holds with the nominal 100 uA of IREF. ``make iref`` (outside CI, gear integration at
-reltol 1e-4) found that 120 uA at slow_cold raises the LO output pair's tail with it, which gives
-1.712 V of V_ce and 0.345 V of V_bc (design review, case D9, not mended). With 80 uA the same run
-read 1.434 V and 0.195 V at slow_cold, and 1.544 V and 0.227 V at fast_cold.
+reltol 1e-4, run before the inductor models were changed) found that 120 uA at slow_cold raises
+the LO output pair's tail with it, which gives 1.712 V of V_ce and 0.345 V of V_bc (design
+review, case D9, not mended). With 80 uA the same run read 1.434 V and 0.195 V at slow_cold, and
+1.544 V and 0.227 V at fast_cold.
 
 Design
 ------
@@ -144,12 +149,22 @@ with no multiplier or divider. The I mixer takes the hybrid's lagging output and
 through output, so that with the I tone leading Q by 90 degrees the wanted upper sideband adds and
 the image cancels. Swapping I and Q selects the lower sideband.
 
-At the quads the LO runs from 110.0 to 210.4 mV pk differential over the corners and the band,
-with a phase error of -0.02 to +2.05 degrees and an amplitude error of -0.19 to +0.19 dB
+At the quads the LO runs from 112.8 to 199.4 mV pk differential over the corners and the band,
+with a phase error of -0.58 to +1.27 degrees and an amplitude error of -0.18 to +0.14 dB
 (lo_swing, extracted core).
 
-The baluns, the hybrid and the matching lines are lumped models (ideal L, C and K with a series R
-for a Q of 15 at 150 GHz) and sit outside the drawn core.
+The baluns, the hybrid and the matching lines are lumped models of L, C and K and sit outside the
+drawn core. Every inductor, in these models and in the cells, is L in parallel with R_p and in
+series with the DC resistance R_dc of its planned track and via stacks (TopMetal2 at
+0.011 ohm/sq, TopMetal1 at 0.018 ohm/sq). R_p is chosen so that the inductor's Q is 15 at
+150 GHz. Only R_dc carries DC, and every drop that sets a current or a headroom is in rppd, so no
+bias point rests on the loss model. The RF buffer's 12 mA, for example, is set by 24.8 ohm of
+rppd in each emitter return. It reads 11.53 to 12.46 mA over the five corners (rfbuf_bias) and
+moved by -1.6 to +0.8 % with each choke's R_dc doubled and halved (Design failures, Passive
+models). The hybrid was refitted for this model (181 pH lines, new end and ground capacitances,
+K unchanged), because the parallel loss had turned its quadrature by 10 to 17 degrees. The 20 pH
+ground returns of bbbuf and the mixers carry 1.1 ohm of rppd each to damp the tails' common mode,
+which oscillated at 12 GHz at fast_cold with the tracks' 0.15 ohm alone.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -168,7 +183,7 @@ for a Q of 15 at 150 GHz) and sit outside the drawn core.
        pair with rppd loads
    * - Mixer (2)
      - cells/mixer.sp, cells/mixquad.sp (drawn)
-     - lower pair of six a side at 3.5 mA tails (1.5 mA a side bled from vcc), quad of two
+     - lower pair of six a side at 3.36 mA tails (1.5 mA a side bled from vcc), quad of two
        instances per transistor as a common-centroid cross-quad
    * - LO driver
      - cells/lostage.sp, cells/lodrv.sp (drawn)
@@ -315,7 +330,9 @@ Results
 Conversion gain is the wanted-sideband power into the 50 ohm RF port over the power available
 from both 100 ohm baseband sources together (-13 dBm). Image rejection is the wanted sideband over
 the image, and LO leakage the LO over the wanted sideband. Sidebands are read from a coherent 4 ns
-window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt.
+window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt. The flatness
+bench drives its three tones together in one transient, each at 1/sqrt(5) of the specification's
+amplitude. The whole-circuit decks use the KLU solver.
 
 .. list-table:: The specification's rows
    :header-rows: 1
@@ -330,56 +347,56 @@ window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt.
      - Status
    * - function_typical
      - >= -12 dB
-     - +4.52 dB
+     - +4.17 dB
      - tt, 150 GHz
      - upconv
      - extracted core
      - met
    * - sideband_flip
      - >= 20 dB
-     - 36.7 dB
+     - 37.0 dB
      - fast_cold, 150 GHz, I and Q swapped
      - upconv
      - extracted core
      - met
    * - conv_gain
      - >= -12 dB
-     - -7.93 dB
+     - -7.57 dB
      - slow_hot, 160 GHz
      - upconv
      - extracted core
      - met
    * - image_rejection
      - >= 20 dB
-     - 35.0 dB
-     - slow_hot, 140 GHz
+     - 37.2 dB
+     - fast_cold, 150 GHz
      - upconv
      - extracted core
      - met
    * - image_rejection_mismatch
      - >= 20 dB
-     - 25.4 dB
-     - tt, 150 GHz, sample 5
+     - 29.2 dB
+     - tt, 140 GHz, sample 5
      - upconv
      - extracted core
      - met
    * - lo_leakage
      - <= -20 dBc
-     - -57.5 dBc
+     - -57.4 dBc
      - fast_hot, 160 GHz
      - upconv
      - extracted core
      - met
    * - lo_leakage_mismatch
      - <= -20 dBc
-     - -20.54 dBc
+     - -17.39 dBc
      - tt, 160 GHz, sample 8
      - upconv
      - extracted core
-     - met
+     - missed (4 of 30 values)
    * - gain_flatness
      - <= 1 dB
-     - 0.27 dB
+     - 0.26 dB
      - fast_cold
      - flatness
      - extracted core
@@ -400,8 +417,8 @@ window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt.
      - met
    * - oip3
      - >= 0 dBm
-     - -3.44 dBm
-     - slow_hot (+4.15 dBm at slow_cold)
+     - -3.11 dBm
+     - slow_hot (+3.93 dBm at slow_cold)
      - model
      - model
      - missed at slow_hot
@@ -414,50 +431,50 @@ window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt.
      - met
    * - vce_max
      - <= 1.6 V
-     - 1.588 V
-     - slow_cold, 160 GHz
+     - 1.570 V
+     - fast_hot, 160 GHz
      - upconv
      - extracted core
      - met
    * - vbc_max
      - <= 0.3 V
-     - 0.294 V
+     - 0.290 V
      - fast_cold, 160 GHz
      - upconv
      - extracted core
      - met
    * - rfbuf_mu
      - >= 1
-     - 1.067
-     - fast_cold
+     - 1.015
+     - every corner alike (differential, 1 GHz)
      - rfmu
      - schematic
      - met
    * - bias_loop_stability
      - >= 45 deg
-     - 64.4 deg
+     - 64.3 deg
      - fast_hot
      - biasloop
      - extracted core (lodrv)
      - met
    * - model_agreement
      - <= 1 dB
-     - 0.15 dB
+     - 0.11 dB
      - fast_cold
      - model
      - model against extracted core
      - met
    * - lo_leakage_trimmed (stretch)
      - <= -35 dBc
-     - -45.75 dBc
-     - tt, 150 GHz, sample 6
+     - -44.80 dBc
+     - tt, 150 GHz, sample 8
      - trim
      - extracted core
      - met
    * - oip3_stretch (stretch)
      - >= 5 dBm
-     - -3.44 dBm
-     - slow_hot (+6.55 dBm at tt)
+     - -3.11 dBm
+     - slow_hot (+6.24 dBm at tt)
      - model
      - model
      - missed at slow_hot and slow_cold
@@ -476,9 +493,15 @@ window after 0.5 ns of settling. Mismatch runs take 10 fixed-seed samples at tt.
      - routed block (ORFS)
      - met
 
-The LO leakage with mismatch meets its row by 0.54 dB. Three of the ten samples (4, 6 and 8) lie
-within 1.3 dB of -20 dBc at every LO frequency. The trim by DC offsets at the baseband inputs
-brings every sample to -45.75 dBc or less at 150 GHz.
+The LO leakage with mismatch misses its row. Sample 8 reads -17.97, -17.98 and -17.39 dBc at 140,
+150 and 160 GHz, and sample 6 reads -19.97 dBc at 160 GHz, so 4 of the 30 values lie over
+-20 dBc. The CI run of commit dc4fefd met the row with -20.54 dBc at the same sample and
+frequency. The rppd resistors added with the new inductor models shift ngspice's mismatch draws
+of the bleeds and the quads, so these ten samples are a new draw. With those resistors made ideal,
+so that no draw moves, the same sample reads -20.45 dBc (upconv at tt, 160 GHz, outside CI). The
+inductor models therefore moved it by 0.09 dB and the new draw by about 3 dB, and the margin of
+the earlier run was that of one draw. The row stands open in ``signoff/pending``. The trim by DC
+offsets at the baseband inputs brings every sample to -44.80 dBc or less at 150 GHz.
 
 .. list-table:: Conversion gain, dB (upconv, extracted core, 1.25 GHz tones)
    :header-rows: 1
@@ -488,44 +511,44 @@ brings every sample to -45.75 dBc or less at 150 GHz.
      - 150 GHz
      - 160 GHz
    * - tt
-     - +4.39
-     - +4.52
-     - +2.66
+     - +4.31
+     - +4.17
+     - +2.44
    * - slow_cold
-     - +3.56
-     - +2.87
-     - +0.50
+     - +3.64
+     - +2.78
+     - +0.61
    * - slow_hot
-     - -3.39
-     - -4.77
-     - -7.93
+     - -3.10
+     - -4.62
+     - -7.57
    * - fast_cold
-     - +8.98
-     - +10.43
-     - +10.07
+     - +8.80
+     - +9.94
+     - +9.45
    * - fast_hot
-     - +5.30
-     - +6.42
-     - +5.44
+     - +5.10
+     - +5.89
+     - +4.91
 
 .. figure:: conv_gain.png
    :alt: conversion gain against LO frequency at five corners
 
    Conversion gain against LO frequency at the five corners, 1.25 GHz tones, with the -12 dB
-   limit. upconv, extracted core, CI run of commit dc4fefd. Drawn by ``make plots`` from that
+   limit. upconv, extracted core, CI run of commit 36c2f2d. Drawn by ``make plots`` from that
    run's ``spec/values.csv``.
 
 .. figure:: lo_leakage_mismatch.png
    :alt: LO leakage of each mismatch sample at tt
 
    LO leakage before trim for each of the 10 mismatch samples at tt, at 140, 150 and 160 GHz, with
-   the -20 dBc limit. upconv, extracted core, CI run of commit dc4fefd. Drawn by ``make plots``.
+   the -20 dBc limit. upconv, extracted core, CI run of commit 36c2f2d. Drawn by ``make plots``.
 
 .. figure:: image_rejection_mismatch.png
    :alt: image rejection of each mismatch sample at tt
 
    Image rejection for each of the 10 mismatch samples at tt, at 140, 150 and 160 GHz, with the
-   20 dB limit. upconv, extracted core, CI run of commit dc4fefd. Drawn by ``make plots``.
+   20 dB limit. upconv, extracted core, CI run of commit 36c2f2d. Drawn by ``make plots``.
 
 Drawn core
 ----------
@@ -554,7 +577,7 @@ SIGNOFF PASS in the same CI run.
      - no violation
      - 35 devices, 13 ports match
      - 151.6 fF
-     - lodrv_output_current 1.194 mA worst (slow_hot), limit 0.85 mA
+     - lodrv_output_current 1.196 mA worst (slow_hot), limit 0.85 mA
 
 .. figure:: mixquad.png
    :alt: mixquad layout
@@ -571,7 +594,7 @@ SIGNOFF PASS in the same CI run.
 Supply current
 --------------
 
-thrquad draws 48.8 mA at tt (upconv, supply_current), and 45.4 to 52.7 mA over the five corners
+thrquad draws 48.8 mA at tt (upconv, supply_current), and 44.9 to 53.5 mA over the five corners
 and three LO frequencies (upconv run logs, no row). That is within the 80 mA row but above the
 specification's budget of about 40 mA.
 
@@ -585,15 +608,15 @@ specification's budget of about 40 mA.
      - Source
    * - Baseband buffers (2)
      - 8 mA
-     - 9.2 mA
-     - design value, 4.6 mA each (1.8 mA pair tails, twelve followers a side)
+     - 9.0 mA
+     - design value, 4.5 mA each (1.75 mA pair tails, twelve followers a side)
    * - Mixers (2)
      - 8 mA
-     - 14 mA
-     - design value, 7 mA each (two 3.5 mA lower-pair tails)
+     - 13.4 mA
+     - design value, 6.7 mA each (two 3.36 mA lower-pair tails)
    * - LO driver
      - 10 mA
-     - 10.34 mA
+     - 10.35 mA
      - lodrv_bias, row lodrv_current, with the LO applied, including the output pair's 2 mA tail
    * - RF buffer
      - 12 mA
@@ -609,13 +632,12 @@ specification's budget of about 40 mA.
      - upconv, row supply_current
 
 No bench measures a buffer or a mixer alone, so their figures are design values, and the block
-column adds to 49.5 mA rather than exactly to the 48.8 mA measured. The budget is exceeded in
-three places. The mixers run 3.5 mA tails to hold the lower pair's intercept. The buffers' pairs
-run 1.8 mA so that 580 ohm loads hold the output pole (Design failures, Baseband buffer and
-mixer). The bias cell's two
-beta-helper references run at the currents of the stage instances that they copy (1.25 mA for the
-LO driver, 1.0 mA for the RF buffer), because a 1:10 copy missed by V_T ln 10 (Design failures,
-Bias cell).
+column adds to 48.7 mA rather than exactly to the 48.8 mA measured. The budget is exceeded in
+three places. The mixers run 3.36 mA tails to hold the lower pair's intercept. The buffers' pairs
+run 1.75 mA so that 579 ohm loads hold the output pole (Design failures, Baseband buffer and
+mixer). The bias cell's two beta-helper references run at the currents of the stage instances
+that they copy (1.25 mA for the LO driver, 1.0 mA for the RF buffer), because a 1:10 copy missed
+by V_T ln 10 (Design failures, Bias cell).
 
 Model
 -----
@@ -638,7 +660,9 @@ bases), :math:`G_{mix}` (the I mixer's wanted current over that tone, at the LO 
 and :math:`Z_m` (the shared mixer node) come from the whole circuit with the Q tone off.
 :math:`G_{rf}` (the RF buffer's voltage gain) and :math:`L_p` (the interstage's and the balun's
 voltage ratio) come from an .ac run of the RF path driven at the mixer node. The I and Q mixers
-each give half of :math:`v_w`.
+each give half of :math:`v_w`. The run with the Q tone off also gives the I mixer's own rows
+(quad_peak_current, mixer_wanted_current and the headroom of the quads, the lower pair, the
+baseband pair and their tails), read over the LO and tone cycle.
 
 Image rejection follows from the I/Q gain ratio :math:`g` and the phase error :math:`\varphi`,
 which the model takes from the LO at the two quads:
@@ -646,6 +670,8 @@ which the model takes from the LO at the two quads:
 .. math::
 
    \mathrm{IRR} = \frac{1 + 2 g \cos\varphi + g^2}{1 - 2 g \cos\varphi + g^2}
+
+At tt, 150 GHz this gives 44.5 dB (model_image_rejection, the project's 30 dB row).
 
 LO feed-through is the leakage phasor :math:`L_0` with no offset, plus the DC offsets
 :math:`V_{os,I}` and :math:`V_{os,Q}` at the baseband inputs through their gains :math:`k_I` and
@@ -690,51 +716,53 @@ alone, because ngspice has no periodic noise analysis and its devices are silent
    :header-rows: 1
 
    * - corner
-     - CG, model / upconv, dB
+     - CG, model / transistors, dB
      - OIP3, dBm
      - spur_sb, dBc
      - spur_lo, dBc
      - abs(S), 1/V
      - noise floor estimate, dBm/Hz
    * - tt
-     - +4.56 / +4.52
-     - +6.55
-     - -53.7
-     - -73.5
-     - 0.42
-     - -153.2
+     - +4.20 / +4.17
+     - +6.24
+     - -53.9
+     - -73.7
+     - 0.41
+     - -153.5
    * - slow_cold
-     - +2.94 / +2.87
-     - +4.15
-     - -52.7
+     - +2.83 / +2.78
+     - +3.93
+     - -52.6
      - -72.5
-     - 0.47
+     - 0.48
      - -154.9
    * - slow_hot
-     - -4.71 / -4.77
-     - -3.44
+     - -4.58 / -4.62
+     - -3.11
      - -51.1
      - -70.8
      - 0.57
-     - -162.5
+     - -162.4
    * - fast_cold
-     - +10.58 / +10.43
-     - +12.73
-     - -57.6
-     - -77.0
-     - 0.27
-     - -146.9
+     - +10.05 / +9.94
+     - +12.76
+     - -58.0
+     - -77.7
+     - 0.26
+     - -147.4
    * - fast_hot
-     - +6.50 / +6.42
-     - +9.76
-     - -54.7
-     - -74.4
-     - 0.37
-     - -151.1
+     - +5.95 / +5.89
+     - +9.36
+     - -55.0
+     - -74.7
+     - 0.36
+     - -151.6
 
 The whole-circuit two-tone check (``make twotone``, slow_hot, 150 GHz, transistors with the
-extracted core) reads -3.60 and -3.47 dBm at 0.25 and 0.5 of the specification's tone, with an
-IM3 slope of 3.0, against the model's -3.44 dBm.
+extracted core) was run before the inductor models were changed. It read -3.60 and -3.47 dBm at
+0.25 and 0.5 of the specification's tone, with an IM3 slope of 3.0, against the model's
+-3.44 dBm on the same circuit. It has not been repeated against the model's -3.11 dBm of this
+run.
 
 Register map
 ------------
@@ -793,22 +821,32 @@ are later work.
 Limitations
 -----------
 
-* The LO level at the quads leaves its 120 to 200 mV window at 7 of 30 points (110.0 mV at
-  slow_hot, 160 GHz, to 210.4 mV at fast_cold, 160 GHz).
-* With -6 dBm of LO the gain at tt, 150 GHz falls 1.71 dB from its value at 0 dBm, against the
+* The LO leakage with mismatch misses the specification's -20 dBc on 4 of 30 values, with
+  -17.39 dBc worst (sample 8, 160 GHz). It was met by 0.54 dB before the inductor models were
+  changed, on a draw that the new rppd instances have replaced (Results). The trim meets its
+  stretch row on every sample.
+* The model's OIP3 at slow_hot is -3.11 dBm, under the specification's 0 dBm. The quads'
+  compression sets it. The whole-circuit two-tone check agreed with the model before the inductor
+  models were changed (Model).
+* The LO level at the quads leaves its 120 to 200 mV window at 2 of 30 points, both at slow_hot,
+  160 GHz (112.8 mV at the I quads and 113.0 mV at the Q quads). It reaches 199.4 mV at fast_cold,
+  160 GHz.
+* With -6 dBm of LO the gain at tt, 150 GHz falls 1.66 dB from its value at 0 dBm, against the
   project's 1 dB row. With +3 dBm it rises 0.42 dB.
-* The I mixer's wanted current at slow_hot is 0.868 mA, under the project's 0.9 mA row, where the
-  quads see 127 mV of LO.
-* The chain's IIP3 (baseband buffer and lower pair) is +8.70 dBm at slow_hot and +10.09 dBm at tt,
+* The I mixer's wanted current at slow_hot is 0.872 mA, under the project's 0.9 mA row, where the
+  quads see 127 mV of LO (model, run with the Q tone off).
+* The chain's IIP3 (baseband buffer and lower pair) is +8.69 dBm at slow_hot and +10.10 dBm at tt,
   against the project's +12 dBm.
 * The buffer's input offset is 2.05 mV sigma (10 samples at tt), against its 1.7 mV allocation in
   the leakage budget.
-* The conversion gain at fast_cold, 150 GHz is +10.43 dB, above the plan's +6 dB target for the
+* The conversion gain at fast_cold, 150 GHz is +9.94 dB, above the plan's +6 dB target for the
   best corner.
-* The model's OIP3 at slow_hot is -3.44 dBm, under the specification's 0 dBm, with the
-  whole-circuit two-tone check in agreement. The quads' compression sets it.
-* ``make crossings`` (outside CI, gear at reltol 1e-4) found misses at corners that combine fast
-  passives with slow HBTs and the other way round, such as 0.75 mA of wanted mixer current and
-  an LO driver V_bc of 0.297 V. None is mended.
+* At fast_cold, 160 GHz the CI time step (0.2 ps at reltol 4e-4) reads the gain 0.06 dB low and
+  the image rejection 1.2 dB high against a reference at 0.1 ps and reltol 1e-4 (upconv, outside
+  CI, Design failures, Run time). At tt, 150 GHz both lie within their 0.05 dB and 0.5 dB bars.
+* ``make crossings`` (outside CI, trap at reltol 4e-4, with the new inductor models) found misses
+  at corners that combine fast passives with slow HBTs and the other way round, such as 0.746 mA
+  of wanted mixer current and an LO driver V_bc of 0.291 V. The RF buffer's current stays within
+  its 10.8 to 13.2 mA there (11.07 and 13.10 mA). None is mended.
 
 Each stands in ``signoff/pending`` with its reason, and ``Design failures`` records the attempts.

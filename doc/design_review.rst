@@ -284,7 +284,7 @@ Cases of the second review
        third review) takes tail V_ds and V_bc of the buffers and the lower pair over the tone
        cycle; it reads ``mixer_wanted_current`` from the route inductor currents at the level the
        LO chain gives at each corner.
-     - Tails **covered**: lower pair 0.311 V, bbbuf 0.424 V (slow_cold), V_bc as R3. ``mixer_wanted_current`` **open**: 0.872 mA at slow_hot (row 0.9 mA), where the quads see 125 mV of LO.
+     - Tails **covered**: lower pair 0.311 V, bbbuf 0.424 V (slow_cold), V_bc as R3. ``mixer_wanted_current`` **open**: 0.872 mA at slow_hot (row 0.9 mA), where the quads see 127 mV of LO (model).
    * - C9
      - The LO leakage figure was not settled (-33.6 to -44.3 dBc after 1 to 4 ns).
      - The tones rise on a 0.3 ns raised-cosine envelope; bbbuf's speed-up capacitor is 0.94 pF
