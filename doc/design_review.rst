@@ -104,7 +104,7 @@ Findings of the first review
      - Trim in one session per sample with two short runs; faults on short rows; only the RF
        port, the supply and the probes saved; trap integration (C5).
      - The CPU time of one upconv run and of the clean-clone CI run (README, Run time).
-     - **open**: 433 CPU minutes and 58 min 23 s on 8 cores (commit 36c2f2d; 528 and 72 min 49 s before the cuts of F6), against the target of 330 and 45 (C5).
+     - **open**: 393 CPU minutes and 53 min 05 s on 8 cores (commit 325cb3f; 528 and 72 min 49 s before the cuts of F6), against the target of 330 and 45 (C5).
    * - R10
      - The window sits on thermal and bias transients.
      - Upconv prints drift_db and lo_drift_db; the tones start on an envelope (C9).
@@ -262,7 +262,7 @@ Cases of the second review
        0.06 dB with 45 % less CPU (tt 150 GHz and fast_cold 160 GHz, ``signoff sim``, extracted
        core); KLU dropped (D5); a shorter settle (C9). The CPU time of one transient is in the
        README.
-     - **open**: 433 CPU minutes and 58 min 23 s on 8 cores (commit 36c2f2d; 528 and 72 min 49 s before the cuts of F6), against the target of 330 and 45. The locked rows need about 50 whole-circuit transients of 4.5 ns and
+     - **open**: 393 CPU minutes and 53 min 05 s on 8 cores (commit 325cb3f; 528 and 72 min 49 s before the cuts of F6), against the target of 330 and 45. The locked rows need about 50 whole-circuit transients of 4.5 ns and
        15 for flatness.
    * - C6
      - The register read-back select is undefined for most values.
@@ -697,8 +697,8 @@ Findings of the third review
        tones in one transient; KLU in the whole-circuit decks; ``make demo`` from a fresh clone
        runs beside the check. TMAX chosen against a reference at 0.1 ps and reltol 1e-4 (stays
        0.2 ps). Table by bench in the README.
-     - **open**: 58 min 23 s and 433 CPU minutes (commit 36c2f2d) against 45 minutes and 330;
-       upconv 198.5, trim 65, model 51.5, flatness 30.2 run-minutes (``ci-time``).
+     - **open**: 53 min 05 s and 393 CPU minutes (commit 325cb3f) against 45 minutes and 330;
+       upconv 189.0, trim 52.3, model 42.8, flatness 24.7 run-minutes (``ci-time``).
    * - F7
      - The OIP3 plan could not close within its own gain ceiling: the gain spread over the
        corners must shrink.
@@ -715,7 +715,7 @@ Findings of the third review
    * - F10
      - CI cannot fit a 2-core machine.
      - CI is budgeted for the 8-core machine; each transient's CPU time is recorded.
-     - **open**: about 3.6 hours on 2 cores (``ci-time``).
+     - **open**: about 3.3 hours on 2 cores (``ci-time``).
    * - F11
      - Peak handling as a gate would break LO leakage with mismatch.
      - Recorded, not gated, once built (F5).

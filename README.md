@@ -53,8 +53,8 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone of this commit (report
-`build/signoff/thrquad/spec/table.md`): the whole circuit on transistors, with mixquad and lodrv
+Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone of commit 325cb3f,
+the same as those of 36c2f2d (report `build/signoff/thrquad/spec/table.md`): the whole circuit on transistors, with mixquad and lodrv
 **extracted** from their drawn layout and every other block from its **schematic**, and the
 model's rows from the model, fed by block runs of the same netlists at each corner. Each row is the locked row of the specification or the
 project's own row of that name; the block rows and the review's cases are in
@@ -125,32 +125,34 @@ core took 406 s of CPU at tt, 150 GHz, and 536 s at fast_cold, 160 GHz, with nin
 side and other work on the machine (`rusage all`; doc/failures.md, Run time, has the table before
 and after the passive models, the step-limit choice and the solver).
 
-The CI run of commit 36c2f2d (`.ci/run` on a clean clone, 8 cores, empty HOME) took 58 min 23 s
-wall and 433 CPU minutes (user and system, `time`); two ngspice runs of other work overlapped its
-first minutes. By bench
-(`make runtimes`, the wall time of each run, which is close to its CPU time since every run is one
-ngspice process on a core of its own, except the model's four side by side):
+The CI run of commit 325cb3f (`.ci/run` on a clean clone, 8 cores, empty HOME, nothing else on
+the machine) took 53 min 05 s wall and 393 CPU minutes (user and system, `time`); it ended SIGNOFF
+OPEN for thrquad and SIGNOFF PASS for mixquad and lodrv. The run of 36c2f2d before it, with the
+same circuits and benches, took 58 min 23 s and 433 CPU minutes with two ngspice runs of other
+work beside its first minutes, and gave the same figures. By bench (`make runtimes`, the wall
+time of each run, which is close to its CPU time since every run is one ngspice process on a core
+of its own, except the model's four side by side):
 
 | bench | runs | run-minutes | in the review's run of 647688d |
 |---|---|---|---|
-| upconv | 50 | 198.5 | 259 |
-| trim | 10 | 65.0 | 62 |
-| model | 5 | 51.5 | about 45 |
-| flatness | 5 | 30.2 | 112 |
-| lo_swing | 20 | 28.6 | 29 |
-| faults (hybrid swap, model at tt, logic) | 10 | 14.5 | about 50 |
-| regs_flow | 1 | 12.0 | |
-| lodrv_bias | 5 | 9.1 | |
-| rfbuf_gain | 2 | 5.8 | |
-| the other block benches | 67 | 17.1 | |
+| upconv | 50 | 189.0 | 259 |
+| trim | 10 | 52.3 | 62 |
+| model | 5 | 42.8 | about 45 |
+| lo_swing | 20 | 26.9 | 29 |
+| flatness | 5 | 24.7 | 112 |
+| faults (hybrid swap, model at tt, logic) | 10 | 14.6 | about 50 |
+| regs_flow | 1 | 10.7 | |
+| lodrv_bias | 5 | 8.0 | |
+| rfbuf_gain | 2 | 5.3 | |
+| the other block benches | 67 | 14.5 | |
 | mixer | 0 | 0 | 12 |
-| total, thrquad | 175 | 432.3 | |
+| total, thrquad | 175 | 388.8 | |
 
 `make demo` on a fresh clone (about 5 CPU minutes) runs beside the check, and mixquad and lodrv
 take 2 run-minutes. That is over the target of 45 minutes and 330 CPU minutes: the upconv
-transients alone are 200 run-minutes, and the step limit can not rise without missing the
+transients alone are 189 run-minutes, and the step limit can not rise without missing the
 accuracy bars (doc/failures.md, Run time). On a 2-core machine this run would take about
-3.6 hours, over CI's 120 minutes; CI is budgeted for the 8-core machine. The overrun stands in
+3.3 hours, over CI's 120 minutes; CI is budgeted for the 8-core machine. The overrun stands in
 `signoff/pending` (ci-time).
 
 ## Tools

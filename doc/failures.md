@@ -447,3 +447,12 @@ schematic unless a line says otherwise; the bench that showed each is named.
   reference at tt, 0.3 ps read the gain 0.11 dB low and IR 1.3 dB high with 24 % less CPU, and
   0.4 ps ran 6,244 rejected points, no faster, with the gain 0.14 dB low and IR 5.3 dB low. TMAX stays 0.2 ps; its miss at fast_cold is in
   signoff/pending (tmax-accuracy).
+- **CI still over its target after the cuts (open).** The clean-clone CI run of commit 325cb3f
+  took 53 min 05 s and 393 CPU minutes on 8 cores against 45 minutes and 330 (README, Run time),
+  from 72 min 49 s and 528 before the cuts above. The upconv transients alone are 189
+  run-minutes. Cuts found and not taken: the trim's verify run over one tone cycle instead of the
+  specification's 4 ns window (about 30 run-minutes, but its leakage figure would no longer come
+  from a 4 ns window; no side-by-side run made); the model's agreement transient over one tone
+  cycle (about 15 run-minutes, same reason; not run); a larger step limit (fails the accuracy
+  bars above); self-heating off in bbbuf's pair (1.7 K per device, over the 1 K where it is
+  switched off; not run).
