@@ -355,7 +355,9 @@ Block shares of the conversion gain
 -----------------------------------
 
 ``make gains`` (``thrquad/gains.py``; the mixer bench and rfbuf_gain through ``signoff sim``,
-schematic blocks with the extracted core, the configuration's trap integration). G_bb is bbbuf's
+schematic blocks with the extracted core, the configuration's trap integration), run before the
+passive models of the third review and not rerun since; the whole circuit's own figures are in the
+README. G_bb is bbbuf's
 tone at the lower-pair bases over the source's open-circuit tone; G_mix the I mixer's
 wanted-sideband current over that drive, with the LO chain's own level at the quads (LO, pk
 differential); Z_t the interstage, RF buffer and balun from the quads' output ports to the RF
@@ -503,7 +505,7 @@ LO leakage terms at tt
 ----------------------
 
 ``make leakterms`` (10 samples, schematic blocks with the extracted quad, gear at reltol 1e-4
-before the change to trap), each term alone as a
+before the change to trap and before the passive models; not rerun), each term alone as a
 fraction of the wanted sideband per axis, beside the budget of the plan:
 
 .. list-table::
@@ -532,7 +534,9 @@ The model at each corner
 ------------------------
 
 The model bench (``python3 -m thrquad.model``, ``signoff sim`` at each corner, the same netlists as
-the CI run: schematic blocks with the extracted core, trap integration at reltol 4e-4). Its
+the CI run: schematic blocks with the extracted core, trap integration at reltol 4e-4). The table
+below predates the passive models of the third review; the datasheet (Model) gives the model's
+figures from the CI run of commit 36c2f2d. Its
 conversion gain is built from the block runs and compared with the whole circuit's upconv
 transient, which the bench runs itself. The input intercepts are referred to both sources and
 read at each node of the front: bbbuf's output, the lower pair's collectors and the quads'
@@ -769,6 +773,6 @@ IREF at +-20 %
 --------------
 
 ``make iref`` (schematic blocks with the extracted core, gear at reltol 1e-4 before the change to
-trap): with 80 uA at slow_cold vce_max reads
+trap and before the passive models; not rerun): with 80 uA at slow_cold vce_max reads
 1.434 V and vbc_max 0.195 V; with 120 uA 1.712 V and 0.345 V (D9). At fast_cold with 80 uA,
 1.544 V and 0.227 V; the 120 uA run at fast_cold was not recorded.
