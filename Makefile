@@ -6,6 +6,7 @@
 #   make tables  remake tables/ (gm, f_T, C_be, C_bc, V_be of one npn13G2 at each corner)
 #   make gains   each block's share of the conversion gain (model, rfbuf_gain), five corners, 140 to 160 GHz
 #   make iref    headroom (upconv, model) with IREF at 80 and 120 uA, slow_cold and fast_cold
+#   make lolevel  the LO level at the quads against LO power, tt, slow_hot, fast_cold (doc/lo_level.png)
 #   make leakterms  each mismatch term of the LO leakage alone, tt, 10 samples
 #   make crossings  each block's shortest bench at the crossed corners (signoff/crossings)
 #   make twotone  whole-circuit two-tone OIP3 at slow_hot, 150 GHz, against the model's
@@ -22,7 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_PORTS := "vcc gnd=0 bbi_p bbi_n bbq_p bbq_n lo rf iref"
 REPORT ?= build/signoff/thrquad
 
-.PHONY: deps demo demo-fresh check test probes probes-check tables gains iref leakterms crossings twotone layout layout-png plots runtimes regs regs-flow signoff clean
+.PHONY: deps demo demo-fresh check test probes probes-check tables gains iref lolevel leakterms crossings twotone layout layout-png plots runtimes regs regs-flow signoff clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -57,6 +58,9 @@ gains: deps layout
 
 iref: deps layout
 	$(PYTHON) -m thrquad.irefsweep
+
+lolevel: deps layout
+	$(PYTHON) -m thrquad.lodrivecurve
 
 leakterms: deps layout
 	$(PYTHON) -m thrquad.leakterms

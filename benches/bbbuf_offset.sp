@@ -16,7 +16,7 @@ rsp sp in_p 50
 rsn sn in_n 50
 
 xdut in_p in_n bb_p bb_n vcc 0 vbn_lv bbbuf
-xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm mixer
+xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm det mixer
 rlop lo_p 0 100
 rlon lo_n 0 100
 lmp vcc mix_p 30p

@@ -25,7 +25,8 @@ iilo 0 lfb dc 0 ac {ilo}
 rlo lo 0 50
 xmatch lo lom 0 match_lo
 xbal lom lb_p lb_n 0 balun_lo
-xlos lb_p lb_n ld_p ld_n vcc 0 llo vcas vbn_hv lostage
+* the output pair's tail and base divider on the IREF line (2 mA), in place of the level loop
+xlos lb_p lb_n ld_p ld_n vcc 0 llo vcas vbn_hv vbn_hv lostage
 rhp ld_p 0 115
 rhn ld_n 0 115
 

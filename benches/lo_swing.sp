@@ -9,8 +9,9 @@ lo_swing: LO chain from the lo pin to the quad bases of both mixers, transient a
 * phase_err_deg: phase(I) - phase(Q) - 90 (Q lags I by 90 when 0); amp_err_db: 20 log(I/Q);
 * level_db: 20 log of vlo_i_mv over its value with 0 dBm of LO, from a second run when alo is not
 * 0.632 V (alo = 0.3170 and 0.8929 V are -6 and +3 dBm available).
-* Window: settle 0.4 ns, then 0.2 ns (28, 30, 32 whole cycles at 140, 150, 160 GHz); the
-* fundamental by projection on cos and sin over the window (linearized at 0.1 ps).
+* Window: settle 0.8 ns, which the level loop needs from its start at the tail's ceiling, then
+* 0.2 ns (28, 30, 32 whole cycles at 140, 150, 160 GHz); the fundamental by projection on cos
+* and sin over the window (linearized at 0.1 ps).
 
 .param flo=150e9 alo=0.632
 * Convergence aids: the operating point failed at fast_cold and slow_cold (NaN in the
@@ -39,7 +40,8 @@ vlo los 0 dc 0 sin(0 {alo} {flo})
 rlo los lo 50
 xmatch lo lom 0 match_lo
 xbal lom lb_p lb_n 0 balun_lo
-xlo lb_p lb_n ld_p ld_n vcc 0 vb_lo vcas vbn_hv lostage
+xlo lb_p lb_n ld_p ld_n vcc 0 vb_lo vcas vbpb vtail lostage
+xlvl det vtail vbpb vcc 0 vlocm vbn_lv vbn_hv lolevel
 xhyb ld_p ld_n li_p li_n lq_p lq_n 0 hybrid
 
 * ---- baseband pins at 2.4 V from 50 ohm a side, no tones -------------------------------
@@ -52,8 +54,8 @@ xbbi bip bin mi_p mi_n vcc 0 vbn_lv bbbuf
 xbbq bqp bqn mq_p mq_n vcc 0 vbn_lv bbbuf
 
 * ---- the two mixers, their shared collectors, inter, RF buffer and 50 ohm ------------------
-xmi mi_p mi_n li_p li_n mx_p mx_n vcc 0 vbn_lv vlocm mixer
-xmq mq_p mq_n lq_p lq_n mx_p mx_n vcc 0 vbn_lv vlocm mixer
+xmi mi_p mi_n li_p li_n mx_p mx_n vcc 0 vbn_lv vlocm det mixer
+xmq mq_p mq_n lq_p lq_n mx_p mx_n vcc 0 vbn_lv vlocm det mixer
 xint mx_p mx_n rb_p rb_n vcc 0 inter
 xrfb rb_p rb_n ro_p ro_n vcc 0 vb_rf vcas rfbuf
 xbrf ro_p ro_n rf 0 balun_rf
@@ -62,7 +64,7 @@ rrf rf 0 50
 .control
 set noaskquit
 save v(xmi.qq_p) v(xmi.qq_n) v(xmq.qq_p) v(xmq.qq_n)
-tran 0.1p 0.6n 0.4n 0.1p
+tran 0.1p 1.0n 0.8n 0.1p
 linearize v(xmi.qq_p) v(xmi.qq_n) v(xmq.qq_p) v(xmq.qq_n)
 let w = 2*pi*$&c_flo
 let vi = v(xmi.qq_p) - v(xmi.qq_n)
@@ -93,7 +95,7 @@ let level_db = 0
 if abs($&c_alo - 0.632) > 0.001
   alterparam alo=0.632
   reset
-  tran 0.1p 0.6n 0.4n 0.1p
+  tran 0.1p 1.0n 0.8n 0.1p
   linearize v(xmi.qq_p) v(xmi.qq_n)
   let w = 2*pi*$&c_flo
   let vr = v(xmi.qq_p) - v(xmi.qq_n)

@@ -8,10 +8,14 @@ lodrv_bias: the LO driver's DC current with and without the LO, and its devices'
 * The same chain as benches/lo_swing.sp (lo pin to the quads, loaded as in thrquad); the LO
 * stage's supply pin is fed through a 0 V probe (vpr), which carries both sides' collector current
 * (the chokes are all that lostage feeds from vcc).
-* Figures (schematic): idrv_lo_ma, idrv_nolo_ma: mean over 0.2 ns (linearized at 0.1 ps) after
-* a 0.4 ns settle, with the LO at 0 dBm and with it off; idrv_ratio = idrv_lo / idrv_nolo;
-* vce_max_v and vbc_max_v: the highest V_ce and terminal V_bc of any HBT of the core over that
-* window with the LO applied (driver, cascode, output pair; the clamp junctions have V_bc = 0).
+* Figures (schematic): idrv_lo_ma, idrv_nolo_ma: mean over 0.2 ns after the level loop's 0.8 ns
+* settle, with the LO at 0 dBm and with it off; idrv_ratio: the driver's own current with the LO
+* over without it, read as the mean drop across its feed resistor (vrr to vdl) in the two runs,
+* so that the output pair's tail, which the loop lowers from its ceiling once the LO is there,
+* stays out of it;
+* vce_max_v and vbc_max_v: the highest V_ce and terminal V_bc of any HBT of the core over the
+* whole run with the LO applied, the loop's settle included (driver, cascode, output pair; the
+* clamp junctions have V_bc = 0).
 
 .param flo=150e9 alo=0.632
 * Convergence aids: the operating point failed at fast_cold and slow_cold (NaN in the
@@ -40,7 +44,8 @@ rlo los lo 50
 xmatch lo lom 0 match_lo
 xbal lom lb_p lb_n 0 balun_lo
 vpr vcc vccl 0
-xlo lb_p lb_n ld_p ld_n vccl 0 vb_lo vcas vbn_hv lostage
+xlo lb_p lb_n ld_p ld_n vccl 0 vb_lo vcas vbpb vtail lostage
+xlvl det vtail vbpb vcc 0 vlocm vbn_lv vbn_hv lolevel
 xhyb ld_p ld_n li_p li_n lq_p lq_n 0 hybrid
 
 * ---- baseband pins at 2.4 V from 50 ohm a side, no tones -------------------------------
@@ -53,8 +58,8 @@ xbbi bip bin mi_p mi_n vcc 0 vbn_lv bbbuf
 xbbq bqp bqn mq_p mq_n vcc 0 vbn_lv bbbuf
 
 * ---- the two mixers, their shared collectors, inter, RF buffer and 50 ohm ------------------
-xmi mi_p mi_n li_p li_n mx_p mx_n vcc 0 vbn_lv vlocm mixer
-xmq mq_p mq_n lq_p lq_n mx_p mx_n vcc 0 vbn_lv vlocm mixer
+xmi mi_p mi_n li_p li_n mx_p mx_n vcc 0 vbn_lv vlocm det mixer
+xmq mq_p mq_n lq_p lq_n mx_p mx_n vcc 0 vbn_lv vlocm det mixer
 xint mx_p mx_n rb_p rb_n vcc 0 inter
 xrfb rb_p rb_n ro_p ro_n vcc 0 vb_rf vcas rfbuf
 xbrf ro_p ro_n rf 0 balun_rf
@@ -62,14 +67,13 @@ rrf rf 0 50
 
 .control
 set noaskquit
-save i(vpr) v(xlo.bp) v(xlo.bn) v(xlo.dp) v(xlo.dn) v(xlo.pp) v(xlo.pn) v(xlo.op) v(xlo.on)
+save i(vpr) v(xlo.vrr) v(xlo.vdl) v(xlo.bp) v(xlo.bn) v(xlo.dp) v(xlo.dn) v(xlo.pp) v(xlo.pn) v(xlo.op) v(xlo.on)
 + v(xlo.xcore.ca_p) v(xlo.xcore.ca_n) v(xlo.xcore.cb) v(xlo.xcore.ce)
 + v(xlo.xcore.ea1p) v(xlo.xcore.ea2p) v(xlo.xcore.ea3p) v(xlo.xcore.ea1n) v(xlo.xcore.ea2n) v(xlo.xcore.ea3n)
-tran 0.1p 0.6n 0.4n 0.1p
-linearize i(vpr) v(xlo.bp) v(xlo.bn) v(xlo.dp) v(xlo.dn) v(xlo.pp) v(xlo.pn) v(xlo.op) v(xlo.on)
-+ v(xlo.xcore.ca_p) v(xlo.xcore.ca_n) v(xlo.xcore.cb) v(xlo.xcore.ce)
-+ v(xlo.xcore.ea1p) v(xlo.xcore.ea2p) v(xlo.xcore.ea3p) v(xlo.xcore.ea1n) v(xlo.xcore.ea2n) v(xlo.xcore.ea3n)
-let ilo = mean(i(vpr))
+tran 0.1p 1.0n 0 0.1p
+meas tran ilo avg i(vpr) from=0.8n to=1.0n
+let vfeed = v(xlo.vrr) - v(xlo.vdl)
+meas tran flo_v avg vfeed from=0.8n to=1.0n
 
 * driver, cascode, output pair
 let vce_bot = vecmax(v(xlo.xcore.ca_p) - v(xlo.xcore.ea1p))
@@ -92,13 +96,15 @@ echo "vbc_max_v = $&vbc_max_v"
 echo "idrv_lo_ma = $&idrv_lo_ma"
 * values survive the next run as variables, not vectors
 set ilo_s = "$&idrv_lo_ma"
+set feed_s = "$&flo_v"
 alterparam alo=0
 reset
-tran 0.1p 0.6n 0.4n 0.1p
-linearize i(vpr)
-let inolo = mean(i(vpr))
+tran 0.1p 1.0n 0 0.1p
+meas tran inolo avg i(vpr) from=0.8n to=1.0n
+let vfeed = v(xlo.vrr) - v(xlo.vdl)
+meas tran fnolo_v avg vfeed from=0.8n to=1.0n
 let idrv_nolo_ma = inolo*1000
-let idrv_ratio = $ilo_s/idrv_nolo_ma
+let idrv_ratio = $feed_s/fnolo_v
 echo "idrv_nolo_ma = $&idrv_nolo_ma"
 echo "idrv_ratio = $&idrv_ratio"
 .endc

@@ -20,7 +20,8 @@ vlo los 0 dc 0 sin(0 {alo} {flo})
 rlo los lo 50
 xmatch lo lom 0 match_lo
 xbal lom lb_p lb_n 0 balun_lo
-xlo lb_p lb_n ld_p ld_n vcc 0 vb_lo vcas vbn_hv lostage
+* the tail on the IREF line, 2 mA, in place of the level loop
+xlo lb_p lb_n ld_p ld_n vcc 0 vb_lo vcas vbn_hv vbn_hv lostage
 
 * hybrid port impedance
 rhp ld_p 0 115

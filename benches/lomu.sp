@@ -12,7 +12,8 @@ iref vcc iref dc 100u
 xb iref vcc 0 vbn_lv vbn_hv vlocm vcas vb_lo vb_rf bias
 
 .param ld=15 lg=15
-xdut c1 c2 c3 c4 vcc 0 vb_lo vcas vbn_hv lostage ldec={ld*1e-12} lgnd={lg*1e-12}
+* the output pair's tail and base divider on the IREF line (2 mA), in place of the level loop
+xdut c1 c2 c3 c4 vcc 0 vb_lo vcas vbn_hv vbn_hv lostage ldec={ld*1e-12} lgnd={lg*1e-12}
 cf1 p1 c1 1n
 cf2 p2 c2 1n
 cf3 p3 c3 1n

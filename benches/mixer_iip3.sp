@@ -21,7 +21,7 @@ vs2n sn s1n sin(0 {-apk} 1.25g)
 rsp sp in_p 50
 rsn sn in_n 50
 xbb in_p in_n bb_p bb_n vcc 0 vbn_lv bbbuf
-xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm mixer
+xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm det mixer
 rlop lo_p 0 100
 rlon lo_n 0 100
 * stand-in interstage load

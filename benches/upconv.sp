@@ -10,8 +10,6 @@ upconv: thrquad, whole circuit, one transient with a coherent 4 ns window
 .csparam c_fbb={fbb}
 .csparam c_swap={swap}
 .csparam c_tw={tw}
-* data are kept from 10 ps before the window, so that its first point is inside them
-.csparam c_tsave={tw-10p}
 .csparam c_tstop={tw+4n}
 
 .include whole_circuit.inc
@@ -20,7 +18,8 @@ upconv: thrquad, whole circuit, one transient with a coherent 4 ns window
 .control
 set filetype=binary
 save v(rf) i(vcc) v(probe_vce_max) v(probe_vbc_max)
-tran 0.2p $&c_tstop $&c_tsave 0.2p
+* saved from 0, so that V_ce and V_bc are judged over the settle too
+tran 0.2p $&c_tstop 0 0.2p
 meas tran icc_avg avg i(vcc) from=$&c_tw to=$&c_tstop
 let icc_ma = -icc_avg*1000
 echo "icc_ma = $&icc_ma"

@@ -1,10 +1,10 @@
 * lodrv: LO driver core of thrquad, drawn as two mirrored halves by layout/core.py.
 * A quasi-differential cascode (no tail, the two sides share only their bias lines) drives a
-* current-steering output pair. The pair's tail is a fixed copy of IREF and the pair is switched
-* from cutoff, so that its output follows the tail current more than the drive. Chokes, DC blocks,
-* terminations and large decoupling are in lostage.sp.
+* current-steering output pair, switched from cutoff. The pair's tail gates (vtail) come from the
+* level loop (lolevel), which sets the tail so that the LO at the quads holds its level. Chokes,
+* DC blocks, terminations and large decoupling are in lostage.sp.
 
-.subckt lodrv in_p in_n dr_p dr_n pb_p pb_n out_p out_n vcc gnd vb_lo vcas vbn_hv
+.subckt lodrv in_p in_n dr_p dr_n pb_p pb_n out_p out_n vcc gnd vb_lo vcas vbpb vtail
 
 * driver, + side
 * 1.25 mA each with the vb_lo replica's own R_E and R_B, so each copies it 1:1
@@ -40,13 +40,14 @@ xrcb vcas cb gnd rppd w=8u l=0.65u b=0
 
 * output pair
 * ac-coupled from the driver (blocks in lostage) with its bases on pbias = vcc - 0.45 V, low
-* enough for V_bc with a 0.4 V base swing and high enough for V_ce at fast_cold
+* enough for V_bc with a 0.4 V base swing and high enough for V_ce at fast_cold. Its sink's gate
+* line vbpb carries a V_be/R current, so IREF does not move the pair's emitters.
 xqop out_p pb_p ce gnd npn13G2 Nx=1
 xqon out_n pb_n ce gnd npn13G2 Nx=1
 xrbp pbias pb_p gnd rppd w=1u l=3.58u b=0
 xrbn pbias pb_n gnd rppd w=1u l=3.58u b=0
 xrpb vcc pbias gnd rppd w=1u l=17.04u b=0
-xmpb pbias vbn_hv gnd gnd sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmpb pbias vbpb gnd gnd sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
 * base clamp
 * anti-parallel junctions hold the pair's base drive near one V_be differential at the fast
@@ -54,12 +55,11 @@ xmpb pbias vbn_hv gnd gnd sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=2
 xqdp pb_p pb_p pb_n gnd npn13G2 Nx=1
 xqdn pb_n pb_n pb_p gnd npn13G2 Nx=1
 
-* tail, 2 mA in two halves
-* on vbn_hv, a fixed IREF copy: vbn_lv (V_be/R) would fall about 12 % from cold to hot, on top
-* of the pair's own loss at slow_hot. 200 ohm keeps the drain capacitance off the common node,
-* which swings at twice the LO.
+* tail, two halves of ten fingers
+* on their own gate line, vtail, which lolevel drives from a diode of four fingers; 200 ohm keeps
+* the drain capacitance off the common node, which swings at twice the LO
 xrtp ce tp gnd rppd w=2u l=1.27u b=0
 xrtn ce tn gnd rppd w=2u l=1.27u b=0
-xmtp tp vbn_hv gnd gnd sg13_hv_nmos w=100u l=1u ng=10 ad=30p as=30p pd=206u ps=206u
-xmtn tn vbn_hv gnd gnd sg13_hv_nmos w=100u l=1u ng=10 ad=30p as=30p pd=206u ps=206u
+xmtp tp vtail gnd gnd sg13_hv_nmos w=100u l=1u ng=10 ad=30p as=30p pd=206u ps=206u
+xmtn tn vtail gnd gnd sg13_hv_nmos w=100u l=1u ng=10 ad=30p as=30p pd=206u ps=206u
 .ends lodrv

@@ -5,9 +5,9 @@
 * estimated series inductance ldec, and the core's ground return carries lgnd; their R_dc and R_p
 * scale with the swept value.
 
-.subckt lostage in_p in_n out_p out_n vcc gnd vb_lo vcas vbn_hv ldec=15p lgnd=15p
+.subckt lostage in_p in_n out_p out_n vcc gnd vb_lo vcas vbpb vtail ldec=15p lgnd=15p
 
-xcore bp bn dp dn pp pn op on vcr gc vbl vcs vbh lodrv
+xcore bp bn dp dn pp pn op on vcr gc vbl vcs vbh vtl lodrv
 
 * routes to the drawn core's ports
 * 10 um of TopMetal1 with a 4 um stack down to the core's Metal3 pins (RF), or a 6 um stack to
@@ -49,6 +49,10 @@ rvh vbhl vbh 0.3411
 lvc vrr vcrl 10p
 rqvc vrr vcrl 309.3
 rvc vcrl vcr 0.3411
+
+* tail gate line from the level loop, 20 um of Metal3
+rvt vtail vtl 1.8
+cw_vtl vtl gnd 2f
 
 * core ground return, TopMetal1 10 x 10 um and a 10 um stack at lgnd = 15 pH
 lgc gc gcr {max(lgnd,1f)}
@@ -140,8 +144,8 @@ ldb db dbr {max(ldec,1f)}
 rqdb db dbr {max(ldec,1f)*1.615e+13}
 rdbr dbr gnd {max(ldec,1f)*7.842e+09}
 
-* tail gate decoupling
-xrvh vbn_hv vbhx gnd rppd w=1u l=0.5u b=0
+* pbias sink gate decoupling
+xrvh vbpb vbhx gnd rppd w=1u l=0.5u b=0
 xcdh vbhx dh cap_cmim w=12u l=12u
 ldh dh dhr {max(ldec,1f)}
 rqdh dh dhr {max(ldec,1f)*1.615e+13}

@@ -49,7 +49,7 @@ cw_len len gnd 6f
 cw_gndi gndi gnd 2f
 .ends mixlow
 
-.subckt mixer bb_p bb_n lo_p lo_n out_p out_n vcc gnd vbn_lv vlocm
+.subckt mixer bb_p bb_n lo_p lo_n out_p out_n vcc gnd vbn_lv vlocm det
 xlow bb_p bb_n ct_p ct_n vcc gnd vbn_lv mixlow
 xquad qq_p qq_n cq_p cq_n oq_p oq_n gnd mixquad
 * routes to the drawn quad's ports, TopMetal1 4 um wide with a 4 um stack to the port's metal
@@ -96,6 +96,12 @@ rlpc lpr gnd 0.1438
 * carries the base current, about 1 mV of drop.
 xrfp qq_p vlm gnd rppd w=2u l=0.654u b=0
 xrfn qq_n vlm gnd rppd w=2u l=0.654u b=0
+
+* level detector
+* followers on the quad bases, their emitters joined with the other mixer's on det, where the
+* level loop holds the envelope; 25 uA each keeps their base loading near 5 fF
+xqdp vcc qq_p det gnd npn13G2 Nx=1
+xqdn vcc qq_n det gnd npn13G2 Nx=1
 
 * local vlocm decoupling
 * 0.5 pF, a 10 um stack to Metal1 and 10 um of TopMetal1 (15 pH)

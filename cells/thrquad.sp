@@ -16,12 +16,13 @@ xbbq bbq_p bbq_n bbq_op bbq_on vcc gnd vbn_lv bbbuf
 * LO chain
 xmlo lo lo_m gnd match_lo
 xblo lo_m lod_p lod_n gnd balun_lo
-xlos lod_p lod_n loh_p loh_n vcc gnd vb_lo vcas vbn_hv lostage
+xlos lod_p lod_n loh_p loh_n vcc gnd vb_lo vcas vbpb vtail lostage
+xlvl lodet vtail vbpb vcc gnd vlocm vbn_lv vbn_hv lolevel
 xhyb loh_p loh_n lo0_p lo0_n lo90_p lo90_n gnd hybrid
 
 * mixers
-xmixi bbi_op bbi_on lo90_p lo90_n mix_p mix_n vcc gnd vbn_lv vlocm mixer
-xmixq bbq_op bbq_on lo0_p lo0_n mix_p mix_n vcc gnd vbn_lv vlocm mixer
+xmixi bbi_op bbi_on lo90_p lo90_n mix_p mix_n vcc gnd vbn_lv vlocm lodet mixer
+xmixq bbq_op bbq_on lo0_p lo0_n mix_p mix_n vcc gnd vbn_lv vlocm lodet mixer
 
 * RF output
 xint mix_p mix_n rfi_p rfi_n vcc gnd inter
@@ -38,4 +39,5 @@ cw_bbi_n bbi_n gnd 3f
 cw_bbq_p bbq_p gnd 3f
 cw_bbq_n bbq_n gnd 3f
 cw_iref iref gnd 3f
+cw_lodet lodet gnd 10f
 .ends thrquad

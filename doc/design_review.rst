@@ -7,7 +7,8 @@ twelve findings R1 to R12 and six minor ones. A second reading of the plan found
 cut, found nine (C1 to C9), and closing the corners and drawing the core found ten more (D1 to
 D10). Building the model and the register logic found three more (E1 to E3). The third review, on
 the landed model, logic and drawn core, found eleven (F1 to F11), and honest passive models found
-three more (G1 to G3). Each row names the failing case, the fix in the design, and the test or run that covers it,
+three more (G1 to G3). The fourth review, on the design with honest passive models, found nine
+(H1 to H9), and the LO level loop added two (J1, J2). Each row names the failing case, the fix in the design, and the test or run that covers it,
 with its status: which runs exist now, which figure they gave, and where the figure comes from.
 
 Unless a row says otherwise, a figure comes from the CI run of ``signoff run
@@ -745,6 +746,123 @@ Findings of the third review
        the design moved it by 0.09 dB, the draw by 3 dB. The margin belonged to one draw; the
        leakage budget (bbbuf's offset first) is the next work.
      - **open**: ``lo_leakage_mismatch`` -17.39 dBc (tt, 160 GHz, sample 8).
+
+LO level: a loop, not an open-loop tail
+---------------------------------------
+
+The choice was made on lo_swing runs of the LO chain before the loop (the previous drawing's
+extracted core, 150 GHz unless named), with the output pair's tail set from 1 to 4 mA by the
+width of its fingers in the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Case
+     - 1 mA
+     - 2 mA
+     - 3 mA
+     - 4 mA
+   * - tt, 0 dBm
+     - 98.8 mV
+     - 164.6
+     - 224.3
+     - 274.2
+   * - fast_cold, 160 GHz, 0 dBm
+     - 119.8
+     - 199.4
+     - 277.4
+     - 344.3
+   * - slow_hot, 160 GHz, 0 dBm
+     - 75.1
+     - 112.8
+     - 135.5
+     - 147.3
+   * - slow_hot, -6 dBm
+     - 57.1
+     - 79.1
+     - 89.8
+     - 95.5
+
+Holding 165 mV asks about 1.6 mA at fast_cold and 1.9 mA at fast_hot, but 3.4 mA or more at
+slow_hot: the same temperature asks twice the current at the slow process, which no reference
+that ignores IREF (V_be/R, PTAT, or a mix) gives, since both fall or rise with temperature
+alone. The drive adds its own spread (-2.0 dB at tt and -3.9 dB at slow_hot with -6 dBm at
+2 mA), which only more tail at low drive can take back. An open-loop tail would therefore have to
+be set by the corner and by the drive at once; a loop on the quads' level reads both. The same
+runs showed the limits that any mechanism meets: at slow_hot the pair's level saturates near
+150 mV (0 dBm, 160 GHz) and 95 mV (-6 dBm), and the pair's V_ce with 3 mA reached 1.64 V at
+slow_cold and its V_bc with 4 mA 0.34 V at fast_cold (lodrv_bias), which set the loop's ceiling.
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Case
+     - What was run, and the fix
+     - Status
+   * - H1
+     - LO leakage with mismatch is decided by the draw: CI's -17.39 dBc worst against -23.1 dBc
+       rms, where a fresh draw of 10 samples fails -20 dBc about half the time.
+     - Budget as an rms (at most -28 dBc, aim -30), bbbuf's term first; a statistics target
+       on three seeds other than CI's (next issue).
+     - **open**: ``lo_leakage_mismatch`` in ``signoff/pending``.
+   * - H2
+     - Image rejection with mismatch has less margin than CI's draw shows (22.6 dB on one other
+       draw at 160 GHz).
+     - The leading term found one at a time and lowered; I/Q error rms at most 0.05 (next issue).
+     - **later**: the statistics target; ``image_rejection_mismatch`` met in CI.
+   * - H3
+     - The input termination halves the tone against bbbuf's own offset.
+     - A lever for H1, weighed against the input match (next issue).
+     - **open**: ``bbbuf_offset`` in ``signoff/pending``.
+   * - H4
+     - Records quoted runs they did not come from.
+     - Each figure in this file and the README names its run (next issue rewrites the long
+       tables into one row a finding).
+     - **open**: read at the next review.
+   * - H5
+     - The termination alone cannot bring bbbuf's term to its budget.
+     - bbbuf's offset split by group at 200 samples, the part after the gain lowered by area
+       (next issue).
+     - **later**: with H1.
+   * - H6
+     - The quads' allocation needed more LO than the held window allows.
+     - Quads budgeted at 0.021 at the held 140 to 190 mV.
+     - **later**: ``quad_leak`` at the held level, with H1.
+   * - H7
+     - Gates on the worst of 30 samples are decided by the draw again.
+     - The rms judged with its 90 % bound, the worst printed, paired draws, term benches at 200
+       samples (next issue).
+     - **later**: the statistics target.
+   * - H8
+     - A higher input resistance breaks bbbuf's V_bc target at slow_hot.
+     - The level shift raised about 45 mV with it (next issue).
+     - **later**: ``bbbuf_vbc`` (open, 0.2 V target).
+   * - H9
+     - A lower pair gain upsets bbbuf's two compensations.
+     - C_s and C_E refitted with it (next issue).
+     - **later**: ``bbbuf_ac`` and ``gain_flatness`` at five corners.
+   * - J1
+     - The LO level loop rests at its ceiling with no LO, so the first LO cycles drive the output
+       pair from it; with a PTAT ceiling of 3.9 mA at tt the pair's V_ce reached 1.64 V in the
+       first 0.1 ns, and the loop's own HBTs with a collector near vcc read 1.89 V at fast_cold.
+     - The ceiling scaled to what the cold corners hold while the loop settles, the pair's base
+       divider on a V_be/R line, 6 kohm under the PTAT cell's wide device and a diode under the
+       steering pair's far side (doc/failures.md, LO level loop). ``vce_max`` and ``vbc_max`` are
+       judged over the whole upconv transient, settle included.
+     - **covered**: ``vce_max``, ``vbc_max``, ``vce_max_iref``, ``vbc_max_iref``.
+   * - J2
+     - Reading the driver's rectification on the LO stage's whole supply let the output pair's
+       fixed 2 mA tail dilute it; with the loop's tail in that supply the figure would follow the
+       loop.
+     - ``lodrv_bias`` reads the driver's own feed (the drop across its feed resistor, with the LO
+       and without it).
+     - **open**: ``lodrv_rectification`` 1.117 at fast_cold (row 0.9 to 1.1).
 
 Crossed corners
 ---------------

@@ -436,6 +436,8 @@ def lodrv():
     strips = place(cell, pbias_m, 1.3, tail_bottom)
     nmos_wiring(cell, strips[::-1], pbias_bar, gate_bar, gnd_bus[0])
     cuts(cell, VIA1, strips[0][0] - 0.07, pbias_bar[0], strips[0][2] + 0.07, pbias_bar[1])
+    rect(cell, METAL1, strips[0][0] - 0.07, gate_bar[0], strips[-1][2] + 0.07, gate_bar[1])
+    port(cell, "vbpb", METAL1, (strips[0][0] + strips[-1][2]) / 2, sum(gate_bar) / 2, half=0.1)
 
     # one thick-oxide region with the tail beside it, which sits closer than their minimum spacing
     rect(cell, THICK_OXIDE, strips[1][2], gate_bar[0] - 0.3, 3.8, tail_top + 0.52)
@@ -446,10 +448,15 @@ def lodrv():
     for sx in (-1, 1):
         tap(cell, sx * 1.2, gnd_bus[0] + 0.08, sx * (edge - 0.3), gnd_bus[1] - 0.08)
     rect(cell, METAL1, -(columns[3] + 2.6), vb_bus[0], columns[3] + 2.6, vb_bus[1])
-    rect(cell, METAL1, -17.9, gate_bar[0], 17.9, gate_bar[1])
     port(cell, "gnd", METAL1, -edge + 0.5, sum(gnd_bus) / 2)
     port(cell, "vb_lo", METAL1, -columns[3], sum(vb_bus) / 2)
-    port(cell, "vbn_hv", METAL1, -10.0, sum(gate_bar) / 2, half=0.1)
+
+    # tail gates, joined on Metal2 over the pbias gate
+    for sx in (-1, 1):
+        rect(cell, METAL1, sx * 3.8, gate_bar[0], sx * 17.9, gate_bar[1])
+        cuts(cell, VIA1, sx * 3.8, gate_bar[0], sx * 4.4, gate_bar[1])
+    rect(cell, METAL2, -4.4, gate_bar[0], 4.4, gate_bar[1])
+    port(cell, "vtail", METAL1, -10.0, sum(gate_bar) / 2, half=0.1)
     return cell
 
 

@@ -190,6 +190,9 @@ def whole_circuit(env, name, a_i, a_q, vcc, save, tstop, inject=None):
         f".param a_i={a_i:g} a_q={a_q:g}",
     ]
     if inject is not None:
+        # KLU's operating point failed with the supply and lines moved (fast_cold, fast_hot);
+        # the default solver finds it
+        lines.append(".options sparse")
         lines += [f"iinj_{b} 0 xdut.{LINE_DRIVE[b]} dc {i:.6e}"
                   for b, i in zip(BIAS_LINES, inject)]
     lines += [
@@ -354,7 +357,7 @@ def noise_deck(env, name):
         "rsp sp in_p 50",
         "rsn cm in_n 50",
         "xdut in_p in_n bb_p bb_n vcc 0 vbn_lv bbbuf",
-        "xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm mixer",
+        "xmix bb_p bb_n lo_p lo_n mix_p mix_n vcc 0 vbn_lv vlocm det mixer",
         "rlop lo_p 0 100",
         "rlon lo_n 0 100",
         "lmp vcc mix_p 30p",

@@ -5,6 +5,7 @@ figures as `name = number`.
     python3 -m thrquad.post flatness   flatness.par + rf.raw        -> gain_<k>_db ... flat_db
     python3 -m thrquad.post lodrive    lodrive.par + rf_<level>.raw -> gain_<level>_db, low_db, high_db
     python3 -m thrquad.post twotone    twotone.par + rf.raw         -> tone, IM3 and OIP3 figures
+    python3 -m thrquad.post lostep     lostep.par + quads.raw       -> level_mv, lo_overshoot, sp_overshoot, sp_step_db
 
 The .par files are written by the decks' .control blocks, one `key value` pair a line: the window
 start tw (s), flo, swap and, for upconv, fbb; for flatness the tone list fbb_<k> and the tones'
@@ -15,7 +16,9 @@ level; for twotone the tones f1 and f2. Any missing file, key or unparsed line i
 import os
 import sys
 
-from thrquad import raw, sideband, twotone as two
+import numpy as np
+
+from thrquad import raw, sideband, stepresp, twotone as two
 
 FBB_LODRIVE = 1.25e9
 LODRIVE_WINDOW_S = 0.8e-9
@@ -104,6 +107,25 @@ def twotone(d):
         print(f"{k} = {out[k]:.4f}")
 
 
+def lostep(d):
+    ppath = os.path.join(d, "lostep.par")
+    par = read_par(ppath)
+    flo, ts, tsp, dlo = (need(par, k, ppath) for k in ("flo", "ts", "tsp", "dlo"))
+    path = os.path.join(d, "quads.raw")
+    names, data = raw.read(path)
+    if "time" not in data or "vq" not in data:
+        raise raw.RawError(f"{path}: no time or vq vector among {names}")
+    t = data["time"]
+    starts, amps = stepresp.levels(t, data["vq"], flo, 0.0, t[-1])
+    tend = starts[-1] + 1.0 / flo
+    print(f"level_mv = {1000 * stepresp.final(starts, amps, ts):.4f}")
+    direction = 1 if dlo > 1 else -1
+    print(f"lo_overshoot = {stepresp.disturbance_overshoot(starts, amps, ts, tsp, direction):.4f}")
+    over, move = stepresp.setpoint_overshoot(starts, amps, tsp, tend)
+    print(f"sp_overshoot = {over:.4f}")
+    print(f"sp_step_db = {20 * np.log10(1 + move / stepresp.final(starts, amps, tsp)):.4f}")
+
+
 def spread(values):
     """Largest less smallest."""
     if not values:
@@ -114,11 +136,12 @@ def spread(values):
 def main(argv):
     d = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        benches = {"upconv": upconv, "flatness": flatness, "lodrive": lodrive, "twotone": twotone}
+        benches = {"upconv": upconv, "flatness": flatness, "lodrive": lodrive, "twotone": twotone,
+                   "lostep": lostep}
         if len(argv) != 2 or argv[1] not in benches:
             raise sideband.SplitError(f"usage: python3 -m thrquad.post {'|'.join(benches)}")
         benches[argv[1]](d)
-    except (raw.RawError, sideband.SplitError, two.TwoToneError) as e:
+    except (raw.RawError, sideband.SplitError, stepresp.StepError, two.TwoToneError) as e:
         print(f"thrquad.post: {e}", file=sys.stderr)
         return 1
     return 0

@@ -40,6 +40,8 @@ The datasheet is `doc/datasheet.rst`.
  LO ─► match_lo ─► balun_lo ─► lostage(lodrv) ─► hybrid ─► LO_I±, LO_Q± ─► mixers' LO ports
  (50 Ω)                        (quasi-differential   (differential quadrature, isolated port terminated)
                                 driver, switched output pair)
+                                        ▲ vtail                      │ detector followers
+                                        └──────── lolevel ◄──────────┘ on the quad bases (det)
 ```
 
 | block | file | current (design, tt) | what it is |
@@ -47,40 +49,41 @@ The datasheet is `doc/datasheet.rst`.
 | bias | cells/bias.sp | 3.9 mA with its two beta-helper references (bias bench) | IREF mirrors; V_be/R tail line; vlocm = vcc - 0.1 V; vcas = vcc/2 + V_be; beta-helper replica loops for the LO driver and RF buffer, compensated |
 | bbbuf x2 | cells/bbbuf.sp | 4.6 mA each | 100 ohm termination, 12 followers a side, compensated rppd level shift, degenerated pair of 12 a side, rppd loads |
 | mixer x2 | cells/mixer.sp, cells/mixquad.sp (drawn) | 7 mA each | lower pair of 6 a side at 3.5 mA, R_E 200 ohm, 1.5 mA a side bled from vcc; quad of two instances per transistor at 2.0 mA, common-centroid cross-quad; LO port matched to the hybrid |
-| LO driver | cells/lostage.sp, cells/lodrv.sp (drawn) | 10.3 mA with its output pair's 2 mA tail (lodrv_bias) | quasi-differential degenerated cascode, damped chokes, and a current-steering output pair on a 2 mA tail, switched from cutoff |
+| LO driver | cells/lostage.sp, cells/lodrv.sp (drawn) | 7.5 mA and the output pair's tail, 2.0 to 2.5 mA as the loop sets it | quasi-differential degenerated cascode, damped chokes, and a current-steering output pair switched from cutoff, its tail on the loop's line vtail |
+| LO level loop | cells/lolevel.sp, detectors in cells/mixer.sp | about 2.9 mA besides the tail | four followers on the quad bases against a replica, a preamplifier, a pair steering a PTAT ceiling into a 1:5 copy of the pair's tail; PTAT reference with start-up; the pair's base-divider line (V_be/R) |
 | RF buffer | cells/rfbuf.sp | 12 mA | differential common-base cascode, fed by the interstage from the shared mixer collectors |
 | passives | cells/passive/*.sp | - | match_lo, balun_lo, inter, hybrid (two lumped couplers), balun_rf: L in parallel with R_p, in series with the track's R_dc, Q = 15 at 150 GHz; K as fitted |
 
 ## Results
 
-Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone of commit 325cb3f,
-the same as those of 36c2f2d (report `build/signoff/thrquad/spec/table.md`): the whole circuit on transistors, with mixquad and lodrv
-**extracted** from their drawn layout and every other block from its **schematic**, and the
-model's rows from the model, fed by block runs of the same netlists at each corner. Each row is the locked row of the specification or the
-project's own row of that name; the block rows and the review's cases are in
-`doc/design_review.rst`.
+Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone of commit COMMIT
+(report `build/signoff/thrquad/spec/table.md`): the whole circuit on transistors, with mixquad and
+lodrv **extracted** from their drawn layout and every other block from its **schematic**, and the
+model's rows from the model, fed by block runs of the same netlists at each corner. Each row is
+the locked row of the specification or the project's own row of that name; the block rows and the
+review's cases are in `doc/design_review.rst`.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | +4.17 dB | upconv, tt | met |
-| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -7.57 to +9.94 dB | upconv, slow_hot 160 GHz to fast_cold 150 GHz | met |
-| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 37.0 to 49.8 dB | upconv swap=1, five corners | met |
-| image_rejection | >= 20 dB | 37.2 to 61.4 dB | upconv, five corners | met |
-| image_rejection_mismatch (10 samples) | >= 20 dB | 29.2 dB worst | upconv, tt, 140 GHz, sample 5 | met |
-| lo_leakage | <= -20 dBc | -57.4 dBc worst | upconv, fast_hot 160 GHz | met |
-| lo_leakage_mismatch (10 samples) | <= -20 dBc | -17.39 dBc worst, 4 of 30 over | upconv, tt, 160 GHz, sample 8 | **missed** (a new mismatch draw, below) |
-| gain_flatness: 250 MHz, 500 MHz, 1.25 GHz | <= 1 dB | 0.26 dB worst | flatness, fast_cold | met |
-| supply_current | <= 80 mA | 48.8 mA | upconv, tt | met |
-| vce_max, every HBT over the window | <= 1.6 V | 1.570 V | upconv, fast_hot 160 GHz | met |
-| vbc_max, every HBT over the window | <= 0.3 V | 0.290 V | upconv, fast_cold 160 GHz | met |
-| rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.015 | rfmu, fast_cold | met |
+| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | +4.16 dB | upconv, tt | met |
+| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -7.51 to +9.82 dB | upconv, slow_hot 160 GHz to fast_cold 150 GHz | met |
+| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 38.6 to 52.3 dB | upconv swap=1, five corners | met |
+| image_rejection | >= 20 dB | 35.8 to 64.9 dB | upconv, five corners | met |
+| image_rejection_mismatch (10 samples) | >= 20 dB | 21.8 dB worst | upconv, tt, 160 GHz, sample 5 | met |
+| lo_leakage | <= -20 dBc | -49.5 dBc worst | upconv, fast_hot 150 GHz | met |
+| lo_leakage_mismatch (10 samples) | <= -20 dBc | -19.62 dBc worst, 3 of 30 over | upconv, tt, 160 GHz, sample 10 | **missed** (a new mismatch draw, below) |
+| gain_flatness: 250 MHz, 500 MHz, 1.25 GHz | <= 1 dB | 0.31 dB worst | flatness, fast_cold | met |
+| supply_current | <= 80 mA | 51.6 mA | upconv, tt | met |
+| vce_max, every HBT over the whole transient | <= 1.6 V | 1.572 V | upconv, fast_hot 160 GHz | met |
+| vbc_max, every HBT over the whole transient | <= 0.3 V | 0.290 V | upconv, fast_cold 160 GHz | met |
+| rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.015 | rfmu, 1 GHz, every corner | met |
 | bias_loop_stability | >= 45 deg | 64.3 deg | biasloop, fast_hot | met |
-| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -44.8 dBc worst | trim, tt, sample 8 | met |
-| model_agreement: model against upconv, 150 GHz | <= 1 dB | 0.11 dB worst | model, five corners | met |
-| oip3 (model), 150 GHz | >= 0 dBm | -3.11 dBm at slow_hot, +3.93 dBm at slow_cold | model, five corners | missed at slow_hot |
-| oip3_stretch (model) | >= +5 dBm | +6.24 dBm at tt | model | stretch, missed at slow_hot and slow_cold |
-| spur_sideband: 20 mVpp at 70 MHz through 1 ohm | <= -45 dBc | -51.1 dBc worst | model, slow_hot | met |
-| spur_lo | <= -45 dBc | -70.8 dBc worst | model, slow_hot | met |
+| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -33.1 dBc worst | trim, tt, sample 10 | stretch, missed (below) |
+| model_agreement: model against upconv, 150 GHz | <= 1 dB | 0.17 dB worst | model, five corners | met |
+| oip3 (model), 150 GHz | >= 0 dBm | -2.15 dBm at slow_hot, +3.81 dBm at slow_cold | model, five corners | missed at slow_hot |
+| oip3_stretch (model) | >= +5 dBm | +6.46 dBm at tt | model | stretch, missed at slow_hot and slow_cold |
+| spur_sideband: 20 mVpp at 70 MHz through 1 ohm | <= -45 dBc | -51.3 dBc worst | model, slow_hot | met |
+| spur_lo | <= -45 dBc | -71.0 dBc worst | model, slow_hot | met |
 | logic_bench: failures against the register model | 0 | 0 | regs (Icarus) | met |
 | logic_bench_checks | >= 7936 | 32,110 | regs (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | regs_reset (Icarus) | met |
@@ -88,32 +91,56 @@ project's own row of that name; the block rows and the review's cases are in
 | logic_hold_slack | >= 0 ns | +0.057 ns | regs_flow (ORFS) | met |
 | logic_route_violations | 0 | 0 | regs_flow (ORFS) | met |
 
-lo_leakage_mismatch was met before this change at -20.54 dBc (the same sample). The new rppd
-instances of the passive models (bbbuf's and the mixers' ground returns, the LO stage's feed)
-shift ngspice's mismatch draws of every device after them, so the bleeds and quads of the 10
-samples are a new draw. The same deck with those three resistors ideal reads -20.45 dBc at sample
-8, 160 GHz: the passive models moved it by 0.09 dB and the draw by 3 dB, so the earlier 0.54 dB of
-margin was that of one draw. It stands in `signoff/pending` for the work on the leakage budget.
+The LO level at the quads is held by a loop (cells/lolevel.sp): four followers on the I and Q
+quad bases, a replica, a preamplifier and a steering pair set the output pair's tail between a
+floor and a PTAT ceiling. The project's rows of the LO level:
 
-The project's own rows that miss (each with its figure in `signoff/pending`): the LO level at the
-quads, 113 to 199 mV against 120 to 200 (lo_swing_i/q), and its fall with -6 dBm of LO
-(lo_level_low_drive -1.98 dB, lo_swing_low_drive, lo_drive_low -1.66 dB); the chain's IIP3,
-+8.69 dBm at slow_hot against +12; bbbuf's offset, 2.05 mV sigma against 1.7; the I mixer's
-wanted current at slow_hot, 0.872 mA against 0.9; and the project's tighter headroom targets (V_ce
-1.5 V and V_bc 0.2 V in the LO driver, V_bc 0.2 V in bbbuf), where the locked 1.6 V and 0.3 V rows
-hold. The quads' V_bc now meets its 0.2 V target (0.192 V at fast_cold). The RF buffer draws 11.53
-to 12.46 mA over the corners on kit resistors alone (rfbuf_current, 12 mA +-10 %), and its own
-OIP3 is +13.7 dBm at slow_hot (row +13). The project's row model_image_rejection reads 44.5 dB
-(tt, row 30 dB).
+| row | limit | result | before the loop | status |
+|---|---|---|---|---|
+| lo_swing_i and lo_swing_q, five corners, 140 to 160 GHz | 140 to 190 mV | 114.8 to 182.7 mV | 112.8 to 199.4 mV | missed at slow_hot and at slow_cold 160 GHz |
+| lo_level_low_drive, -6 dBm against 0 dBm, tt | +-0.7 dB | -1.20 dB | -1.98 dB | missed |
+| lo_level_high_drive, +3 dBm, tt | +-0.7 dB | +0.23 dB | +0.59 dB | met |
+| lo_swing_low_drive, -6 dBm, slow_hot | >= 120 mV | 67.5 to 84.4 mV | 68.6 to 80.1 mV | missed |
+| lo_drive_low, conversion gain at -6 dBm against 0 dBm, tt | +-1 dB | -1.02 dB | -1.66 dB | missed |
+| lo_drive_high, +3 dBm, tt | +-1 dB | +0.19 dB | | met |
+| lo_loop_step, 1 dB LO step, both ends of the LO range | <= 0.2 | 0.121 worst (fast_cold, +3 dBm) | | met |
+| lo_loop_setpoint_step | <= 0.2 | 0.170 worst (slow_cold, +3 dBm) | | met |
+| vce_max_iref, IREF 80 and 120 uA, slow_cold and fast_cold | <= 1.6 V | 1.558 V | 1.712 V (make iref) | met |
+| vbc_max_iref | <= 0.3 V | 0.353 V at slow_cold, 120 uA | 0.345 V (make iref) | missed |
+
+At slow_hot the loop sits at its ceiling, which the output pair's V_ce and V_bc at the cold
+corners set while the loop settles (with no LO it rests there), and the pair is not switched
+with -6 dBm of LO. The IREF +20 % miss is no longer the output pair (its tail and base divider are
+now IREF-free): it is the LO driver's input devices, whose vb_lo copy follows IREF, and the bias
+cell's references. The conversion gain at 150 GHz spreads 14.2 dB over the corners (-4.41 dB at
+slow_hot to +9.82 dB at fast_cold), against 14.6 dB before the loop.
+
+lo_leakage_mismatch reads a new draw again: the level loop's devices sit before the mixers in the
+netlist, and ngspice draws in netlist order, so every bleed and quad of the 10 samples drew anew
+(-17.39 dBc before the loop, -20.54 dBc before the passive models). The design's spread decides
+the row on any draw; the next issue budgets it. The trimmed leakage (stretch) fell from -44.8 to
+-33.1 dBc worst: the trim search reads the LO from a run that starts with the loop at its ceiling,
+and the loop's residual settling between its runs is larger than the trim's 1 % null.
+
+The project's own rows that miss (each with its figure in `signoff/pending`): the LO level rows
+above; the chain's IIP3, +8.69 dBm at slow_hot against +12; bbbuf's offset, 2.05 mV sigma against
+1.7; the LO stage's supply current, 11.08 mA at fast_hot against 9 to 11 (it now carries the
+loop's tail), and the driver's own rectification, 1.117 at fast_cold against 1.1 (read now on
+its own feed); and the project's tighter headroom targets (V_ce 1.5 V and V_bc 0.2 V in the LO
+driver, V_bc 0.2 V in bbbuf), where the locked 1.6 V and 0.3 V rows hold. The I mixer's wanted
+current at slow_hot now meets its 0.9 mA (0.906 mA, model). The RF buffer draws 11.53 to 12.46 mA
+over the corners (rfbuf_current, 12 mA +-10 %), and its own OIP3 is +13.7 dBm at slow_hot (row
++13). The project's row model_image_rejection reads 45.5 dB (tt, row 30 dB).
 
 The drawn cells are signed off on their own by `signoff run signoff/mixquad.toml` and
 `signoff/lodrv.toml` (DRC, LVS, and one row each on the extracted netlist at five corners):
 SIGNOFF PASS for both in the same CI run. mixquad: 8 devices, 26.4 fF of wiring,
 quad_commutation 0.521 worst (slow_hot, row 0.45), and the planted crossed base strap caught by
-LVS. lodrv: 35 devices, 151.6 fF of wiring, lodrv_output_current 1.196 mA worst (row 0.85 mA).
-The planted swap of the hybrid's outputs is caught by function_typical (-45.5 dB), the Q mixer's
-LO taken from the hybrid's I port by model_image_rejection (0.01 dB at tt), and the register
-address decoded one bit short by logic_bench (147 failures).
+LVS. lodrv, redrawn with its tail gates on their own line (vtail) and the base divider's sink on
+vbpb: 35 devices, 151.8 fF of wiring, lodrv_output_current 1.195 mA worst (row 0.85 mA, with the
+tail on the IREF line in that bench). The planted swap of the hybrid's outputs is caught by
+function_typical, the Q mixer's LO taken from the hybrid's I port by model_image_rejection, and
+the register address decoded one bit short by logic_bench.
 
 ## Run time
 
@@ -178,6 +205,7 @@ make layout     # draw mixquad and lodrv into build/gds (gdstk); make layout-png
 make gains      # each block's share of the conversion gain, five corners, 140 to 160 GHz
 make leakterms  # each mismatch term of the LO leakage alone, tt, 10 samples
 make iref       # headroom with IREF at 80 and 120 uA, slow_cold and fast_cold
+make lolevel    # the LO level at the quads against LO power, tt, slow_hot, fast_cold (doc/lo_level.png)
 make crossings  # each block's shortest bench at the crossed corners (signoff/crossings)
 make twotone    # whole-circuit two-tone OIP3 at slow_hot, 150 GHz, against the model's
 make regs       # the register logic's Icarus bench and reset test, into build/regs
@@ -195,8 +223,8 @@ then calls `make check`.
 
 ## Repository
 
-- `cells/`: one subcircuit a file. The leaf cells are bias, bbbuf, mixquad, lodrv and rfbuf, and
-  `signoff/thrquad.toml` lists them; mixquad and lodrv are drawn. The parents (mixer, lostage,
+- `cells/`: one subcircuit a file. The leaf cells are bias, bbbuf, mixquad, lodrv, rfbuf and lolevel,
+  and `signoff/thrquad.toml` lists them; mixquad and lodrv are drawn. The parents (mixer, lostage,
   thrquad) and the lumped passives in `cells/passive/` are included by the decks.
 - `benches/`: plain ngspice decks. `whole_circuit.inc` holds the specification's sources and
   load, and the upconv, flatness, lodrive, twotone and trim benches and the model all use it.
@@ -205,7 +233,7 @@ then calls `make check`.
   (`pcell.py`); `plot.py` makes the PNGs in `doc/`. No GDS is committed; CI builds it.
 - `thrquad/`: the model (`model.py`, the bench `model`) and the project's measurement code. `raw.py` reads ngspice raw files, `sideband.py`
   splits the sidebands from a coherent window, `post.py` holds the whole-circuit post scripts,
-  `mu.py` and `mupost.py` compute stability, `trim.py` runs the LO trim bench, `probes.py`
+  `mu.py` and `mupost.py` compute stability, `stepresp.py` reads the level loop's step responses (the bench `lostep`), `lodrivecurve.py` is `make lolevel`, `trim.py` runs the LO trim bench, `probes.py`
   writes the HBT probes, `twotone.py` reads the two-tone intercept, `plots.py` draws the
   datasheet's plots, `passives.py` holds the inductors' planned tracks and their loss model,
   `runtimes.py` sums run-minutes by bench, and gains, leakterms, irefsweep and crossings are the

@@ -200,7 +200,7 @@ schematic unless a line says otherwise; the bench that showed each is named.
   differential against the hybrid's 230, so 41 of 244 uW reached each mixer. Fix: 37.7 fF in
   series and 43.2 pH across the port, the hybrid refitted for it: 105 uW a mixer, 116 to 201 mV
   over corners and band (schematic driver).
-- **LO level over corners and drive (open).** With the drawn driver the level runs from 110 mV
+- **LO level over corners and drive, open loop.** With the drawn driver the level runs from 110 mV
   (slow_hot, 160 GHz) to 210 mV (fast_cold, 160 GHz), 5.6 dB against the 4.4 dB window, and
   -6 dBm of LO gives 2 to 4 dB less than 0 dBm. The quads' port seen through the hybrid moves
   4.4 dB of it; the stage's output moves 1.5 dB. Attempts, lo_swing:
@@ -216,6 +216,41 @@ schematic unless a line says otherwise; the bench that showed each is named.
      feed: 110 to 210 mV. Every way of cutting the driver's swing at the fast corners (damping,
      detuned chokes, less input) cost level at slow_hot, and the pair's fundamental keeps rising
      with drive up to its clamp.
+  The level loop below took over from these open-loop attempts.
+
+## LO level loop
+
+The loop (cells/lolevel.sp) was built in steps on a copy of the LO chain's bench run from t = 0,
+reading the level at the I quads cycle by cycle, with the previous drawing's extracted core and
+its tail gates cut by hand to the loop's line. Attempts:
+
+1. **Thermal drift in the preamplifier.** A BJT preamplifier at 800 uA steered fully one way
+   with no LO (the loop's start) and to balance with it; each device's self-heating (about a
+   nanosecond) then moved its V_be for a nanosecond after the LO arrived, and the level drifted
+   from 207 to 184 mV between 0.1 and 1.2 ns at tt with the loop still moving. Fix: the
+   preamplifier at 400 uA with 1 kohm loads and a gain near 7, whose dissipation moves little.
+2. **Slow mirror.** The tail line copied through an hv-PMOS mirror of L = 1 um (about 400 fF on
+   its gate node) took 0.8 ns to settle at tt. Fix: L = 0.45 um in the mirror and a 1:5 copy
+   of the tail (four of its 20 fingers) as the line's diode.
+3. **Ceiling against V_ce and V_bc while the loop settles.** With no LO the loop rests at its
+   ceiling, and the first LO cycles see it. A PTAT ceiling of 3.9 mA at tt put the output pair's
+   V_ce at 1.64 V in the first 0.1 ns (tt) and 1.68 V in steady state at slow_hot; a flat one of
+   2.3 mA left slow_hot at 120 mV. Fix: a PTAT ceiling scaled to the V_ce that fast_cold and
+   slow_cold hold while settling (2.2 mA at slow_cold, 2.9 mA at fast_cold, 2.8 mA at slow_hot;
+   the PMOS copies gain with vcc), and the pair's base divider on an 80 uA V_be/R line, which
+   takes its IREF dependence away and lowers its emitters' drop by 10 %.
+4. **The detector's temperature slope.** A set point scaled with V_be alone held 145 mV at
+   slow_cold and 180 mV at fast_hot (150 GHz). A replica at 2.5 times the followers' current
+   density over-corrected (hot 1.3 dB under cold); 1.6 times was taken.
+5. **The loop's own HBTs past BVceo.** The whole-circuit transient read 1.89 V (fast_cold) on
+   the PTAT cell's eight-emitter device and on the steering pair's far side, each with its
+   collector near vcc. Fix: 6 kohm in the first's collector, and the second's collector into a
+   PMOS diode held on by 80 uA.
+
+What stays open: at slow_hot the ceiling that the pair's V_ce allows gives about 133 mV at
+150 GHz and 118 mV at 160 GHz, and the loop's finite gain leaves fast_cold near 190 mV at
+160 GHz; -6 dBm of LO at tt reaches the ceiling at about 147 mV, 1.2 dB under 0 dBm (lo_swing,
+extracted core; the figures CI reads are in signoff/pending).
 
 ## Drawn core
 
