@@ -10,7 +10,8 @@
 #   make leakterms  each mismatch term of the LO leakage alone, tt, 10 samples
 #   make crossings  each block's shortest bench at the crossed corners (signoff/crossings)
 #   make twotone  whole-circuit two-tone OIP3 at slow_hot, 150 GHz, against the model's
-#   make probes  rewrite benches/upconv_probes.inc, the V_ce and V_bc probes of every HBT
+#   make probes  rewrite benches/upconv_probes.inc and upconv_mos.inc, the voltage probes of every
+#                HBT and MOS transistor
 #   make layout  draw the core (mixquad, lodrv) into build/gds; make layout-png redraws doc/*.png
 #   make plots   the datasheet's plots in doc/ from a signoff report (REPORT=build/signoff/thrquad)
 #   make runtimes  run-minutes by bench from a signoff output folder (REPORT=build/signoff/thrquad)
@@ -44,11 +45,13 @@ demo-fresh:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+PROBES := benches/upconv_probes.inc benches/upconv_mos.inc
+
 probes:
-	$(PYTHON) -m thrquad.probes benches/upconv_probes.inc thrquad xdut $(TOP_PORTS)
+	$(PYTHON) -m thrquad.probes $(PROBES) thrquad xdut $(TOP_PORTS)
 
 probes-check:
-	$(PYTHON) -m thrquad.probes --check benches/upconv_probes.inc thrquad xdut $(TOP_PORTS)
+	$(PYTHON) -m thrquad.probes --check $(PROBES) thrquad xdut $(TOP_PORTS)
 
 tables:
 	$(PYTHON) -m thrquad.tables

@@ -5,17 +5,19 @@
 .subckt lolevel det vtail vbpb vcc gnd vlocm vbn_lv vbn_hv
 
 * detector sink and set point
-* 400 uA (V_be/R) for the four followers, at which they still follow 150 GHz; R_s drops 42 mV
+* about 470 uA (V_be/R) for the four followers, at which they still follow 150 GHz; R_s drops
+* 50 mV. dets sits a V_be under vlocm and rises with the LO, to 1.8 V at fast_hot, so this sink
+* and the replica's are thick oxide on vbpb (469 and 180 uA at tt)
 xcdet det gnd cap_cmim w=4.5u l=4.5u
 xrs det dets gnd rppd w=4u l=1.365u b=0
-xmd dets vbn_lv gnd gnd sg13_lv_nmos w=80u l=2u ng=8 ad=24p as=24p pd=164.8u ps=164.8u
+xmd dets vbpb gnd gnd sg13_hv_nmos w=51.2u l=1u ng=5 ad=15.36p as=15.36p pd=105.4u ps=105.4u
 
 * replica follower
-* at 1.6 times one detector's current, which takes V_T ln 1.6 (12 mV at 27 C) off R_s's step:
-* the held step then falls from 34 to 25 mV between -40 and 85 C, about as fast as the
+* at about 1.5 times one detector's current, which takes V_T ln 1.5 (11 mV at 27 C) off R_s's
+* step: the held step then falls by about a quarter between -40 and 85 C, about as fast as the
 * followers' own output at a fixed LO level
 xqr vcc vlocm rep gnd npn13G2 Nx=1
-xmr rep vbn_lv gnd gnd sg13_lv_nmos w=32u l=2u ng=4 ad=9.6p as=9.6p pd=66.4u ps=66.4u
+xmr rep vbpb gnd gnd sg13_hv_nmos w=19.6u l=1u ng=2 ad=5.88p as=5.88p pd=40.4u ps=40.4u
 
 * preamplifier, gain about 4.6
 * outputs about V_be below vcc (V_be/R tail through R_cm), which keeps its own V_bc and the
@@ -59,11 +61,12 @@ xmpm vtail pm vcc vcc sg13_hv_pmos w=96u l=0.45u ng=16 ad=28.8p as=28.8p pd=198.
 xmpx dump dump vcc vcc sg13_hv_pmos w=96u l=0.45u ng=16 ad=28.8p as=28.8p pd=198.6u ps=198.6u
 xrdp dump gnd gnd rppd w=1u l=76.7u b=0
 
-* bias line of the pair's base divider, 80 uA V_be/R: an IREF copy would move the pair's
-* emitters by 90 mV with IREF +-20 %
-xmgs pg2 vbn_lv gnd gnd sg13_lv_nmos w=16u l=2u ng=2 ad=4.8p as=4.8p pd=33.2u ps=33.2u
-xmgd pg2 pg2 vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=82.4u ps=82.4u
-xmgm vbpb pg2 vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=82.4u ps=82.4u
+* vbpb, a V_be/R line of about 90 uA for the pair's base divider and the detector sinks
+* an IREF copy would move the pair's emitters by 90 mV with IREF +-20 %. The PMOS mirror runs at
+* about 0.6 V of overdrive, which holds the thin-oxide xmgs's drain (pg2) under 1.3 V.
+xmgs pg2 vbn_lv gnd gnd sg13_lv_nmos w=16.7u l=2u ng=2 ad=5.01p as=5.01p pd=34.6u ps=34.6u
+xmgd pg2 pg2 vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmgm vbpb pg2 vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmgn vbpb vbpb gnd gnd sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
 * tail line: four of the tail's 20 fingers

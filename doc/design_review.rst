@@ -8,7 +8,7 @@ cut, found nine (C1 to C9), and closing the corners and drawing the core found t
 D10). Building the model and the register logic found three more (E1 to E3). The third review, on
 the landed model, logic and drawn core, found eleven (F1 to F11), and honest passive models found
 three more (G1 to G3). The fourth review, on the design with honest passive models, found nine
-(H1 to H9), and the LO level loop added two (J1, J2). Each row names the failing case, the fix in the design, and the test or run that covers it,
+(H1 to H9), and the LO level loop added three (J1 to J3). Each row names the failing case, the fix in the design, and the test or run that covers it,
 with its status: which runs exist now, which figure they gave, and where the figure comes from.
 
 Unless a row says otherwise, a figure comes from the CI run of ``signoff run
@@ -863,6 +863,12 @@ Findings of the fourth review
      - ``lodrv_bias`` reads the driver's own feed (the drop across its feed resistor, with the LO
        and without it).
      - **open**: ``lodrv_rectification`` 1.117 at fast_cold (row 0.9 to 1.1).
+   * - J3
+     - Thin-oxide sinks of the level loop reached 1.81 V at fast_hot against their 1.6 V rating,
+       and no bench read MOS devices.
+     - Sinks moved to thick oxide or lower drains, judged by ``mos_thin_voltage`` and
+       ``mos_thick_voltage``.
+     - **covered** (1.242 and 2.532 V).
 
 Crossed corners
 ---------------

@@ -1,5 +1,5 @@
-"""Tests of the probe generator, the gain-share arithmetic, the leakage-term statistics and the
-demo's reader."""
+"""Tests of the probe generator (HBT and MOS terms), the gain-share arithmetic, the leakage-term
+statistics and the demo's reader."""
 
 import math
 
@@ -21,15 +21,93 @@ def test_include_judges_parallel_devices_once(tmp_path):
                     "xq1 c b e 0 npn13G2 Nx=1\n"
                     "xq2 c b e 0 npn13G2 Nx=1\n"
                     "xq3 b c e 0 npn13G2 Nx=1\n"
+                    "xm1 c b 0 0 sg13_lv_nmos w=1u l=1u\n"
+                    "xm2 c b 0 0 sg13_hv_nmos w=1u l=1u\n"
                     ".ends top\n")
-    found = probes.hbts("top", "xdut", ["nc", "nb", "ne"], files=[str(cell)])
-    text = probes.include(found)
-    assert "3 npn13G2 instances" in text
-    vce = "\n".join(line for line in text.splitlines() if line.startswith("bprobe_vce_"))
+    found = probes.devices("top", "xdut", ["nc", "nb", "ne"], files=[str(cell)])
+    netlist, _ = probes.include(found)
+    assert "3 npn13G2 instances" in netlist
+    vce = "\n".join(line for line in netlist.splitlines() if line.startswith("bprobe_vce_"))
     assert vce.count("v(nc)-v(ne)") == 1 and vce.count("v(nb)-v(ne)") == 1
     assert "bprobe_vce_max probe_vce_max 0 v = max(" in vce
     with pytest.raises(probes.ProbeError):
-        probes.hbts("nothing", "xdut", [], files=[str(cell)])
+        probes.devices("nothing", "xdut", [], files=[str(cell)])
+
+
+def test_mos_terms_by_oxide(tmp_path):
+    # thin oxide: V_ds, V_db and V_gs against one rating; thick oxide: V_ds and V_gs, with V_db
+    # apart. Terminals tied together give no term, and a magnitude is judged once.
+    cell = tmp_path / "cells.sp"
+    cell.write_text(".subckt blk a b c vdd\n"
+                    "xq1 vdd a b 0 npn13G2 Nx=1\n"
+                    "xm1 a b 0 0 sg13_lv_nmos w=1u l=1u\n"
+                    "xm2 b b 0 0 sg13_lv_nmos w=1u l=1u\n"
+                    "xm3 c a vdd vdd sg13_hv_pmos w=1u l=1u\n"
+                    "xm4 c c 0 0 sg13_hv_nmos w=1u l=1u\n"
+                    "xr1 a c 0 rppd w=1u l=1u\n"
+                    ".ends blk\n"
+                    ".subckt top a b c vdd\n"
+                    "xb a b c vdd blk\n"
+                    ".ends top\n")
+    netlist, control = probes.include(probes.devices("top", "xdut", ["na", "nb", "nc", "vdd"],
+                                                     files=[str(cell)]))
+    assert "4 MOS instances" in control
+    saved = " ".join(line for line in netlist.splitlines() if line.startswith(".save"))
+    assert all(f"v({n})" in saved for n in ("na", "nb", "nc", "vdd"))
+    blocks = control.split("let mos_")
+    thin = "".join(b for b in blocks if b.startswith("thin_max_v"))
+    thick = "".join(b for b in blocks if b.startswith("thick_max_v"))
+    vdb = "".join(b for b in blocks if b.startswith("thick_vdb_max_v"))
+    # xm1 gives v(na) and v(nb) against ground; xm2, a diode on nb, repeats v(nb) and adds nothing
+    assert thin.count("vecmax(abs(v(na)-0))") == 1 and thin.count("vecmax(abs(v(nb)-0))") == 1
+    assert thin.count("vecmax(") == 2
+    # xm3: |V_ds| = |nc - vdd|, |V_gs| = |na - vdd|, V_db on its own figure; xm4 adds v(nc)
+    assert "abs(v(nc)-v(vdd))" in thick and "abs(v(na)-v(vdd))" in thick
+    assert "abs(v(nc)-0)" in thick and thick.count("vecmax(") == 3
+    assert vdb.count("vecmax(") == 2 and "abs(v(nc)-v(vdd))" in vdb
+
+
+def test_control_lines_give_the_largest_term():
+    # the fold is max(m, t) = (m + t + |m - t|) / 2, checked here on numbers in both orders
+    found = [("sg13_lv_nmos", "xdut.xm1", ["a", "b", "0", "0"]),
+             ("sg13_hv_nmos", "xdut.xm2", ["c", "b", "0", "0"]),
+             ("npn13g2", "xdut.xq1", ["a", "b", "c", "0"])]
+    _, control = probes.include(found)
+    for values in ({"a": 1.7, "b": 0.4, "c": 2.5}, {"a": 0.3, "b": 1.2, "c": -2.8}):
+        scope = {}
+        for line in control.splitlines():
+            if not line.startswith("let "):
+                continue
+            name, expr = line[4:].split(" = ", 1)
+            for net, v in values.items():
+                expr = expr.replace(f"v({net})", repr(v))
+            scope[name] = eval(expr.replace("vecmax", ""), {"abs": abs}, scope)
+        assert scope["mos_thin_max_v"] == pytest.approx(max(abs(values["a"]), abs(values["b"])))
+        assert scope["mos_thick_max_v"] == pytest.approx(max(abs(values["c"]), abs(values["b"])))
+        assert scope["mos_thick_vdb_max_v"] == pytest.approx(abs(values["c"]))
+
+
+def test_mos_instance_with_missing_pin_fails(tmp_path):
+    cell = tmp_path / "cells.sp"
+    cell.write_text(".subckt top a b\n"
+                    "xq1 a b 0 0 npn13G2 Nx=1\n"
+                    "xm1 a b 0 sg13_lv_nmos w=1u l=1u\n"
+                    "xm2 a b 0 0 sg13_hv_nmos w=1u l=1u\n"
+                    ".ends top\n")
+    with pytest.raises(probes.ProbeError):
+        probes.devices("top", "xdut", ["na", "nb"], files=[str(cell)])
+
+
+def test_circuit_without_thick_oxide_fails(tmp_path):
+    # the deck reads every MOS figure, so a kind with no device is an error, never a zero
+    cell = tmp_path / "cells.sp"
+    cell.write_text(".subckt top a b\n"
+                    "xq1 a b 0 0 npn13G2 Nx=1\n"
+                    "xm1 a b 0 0 sg13_lv_nmos w=1u l=1u\n"
+                    ".ends top\n")
+    found = probes.devices("top", "xdut", ["na", "nb"], files=[str(cell)])
+    with pytest.raises(probes.ProbeError):
+        probes.include(found)
 
 
 def test_shares_add_up_to_the_conversion_gain():

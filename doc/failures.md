@@ -252,6 +252,30 @@ What stays open: at slow_hot the ceiling that the pair's V_ce allows gives about
 160 GHz; -6 dBm of LO at tt reaches the ceiling at about 147 mV, 1.2 dB under 0 dBm (lo_swing,
 extracted core; the figures CI reads are in signoff/pending).
 
+## Thin-oxide sinks of the level loop
+
+The loop's detector and replica sinks and the sink of vbpb's line were thin-oxide NMOS
+(sg13_lv_nmos, which the kit's card rates at 1.6 V of V_ds, V_db and V_gs) with their drains
+about a V_be under vlocm, so the drains followed the supply and rose as V_be fell with
+temperature. No bench read a MOS device: the headroom probes took the HBTs alone, and ngspice
+leaves the kit's safe-operating-area checks off. The rows mos_thin_voltage and
+mos_thick_voltage (upconv, every MOS over the whole transient, settle included) then read
+1.814 V at fast_hot and 1.686 V at fast_cold, with 6 of the 15 corner and frequency points over
+1.6 V and tt at 1.592 V.
+
+Fix: the detector and replica sinks moved to thick oxide, copied from vbpb, and vbpb's PMOS
+mirror was narrowed to about 0.6 V of overdrive, which pulls the thin-oxide xmgs's drain down to
+0.93 to 1.24 V. The first cut sized the new sinks at their nominal 5:1 and 2:1 of vbpb. The
+detector current then fell 6.5 % at tt (operating point, no LO), because the thin-oxide sinks
+had run 11 to 17 % over their design currents there with 1.5 V on their drains, and the loop's
+step fell with it from 38 to 34 mV. The second cut matched the currents that the old sinks ran
+at (469 and 180 uA at tt) and widened xmgs by 4 % to hold vbpb's current against its lower
+drain. The step then moved by -1.7 to +1.7 mV between slow_cold and fast_hot, and the level at
+the quads by -0.9 to +1.7 % (lo_swing, 15 points, both quads). The thin-oxide maximum is now
+1.242 V (upconv, fast_hot, xmgs). Every MOS keeps its four random draws, so the mismatch samples
+of the cells after lolevel draw as before: sample 10 at tt, 160 GHz reads -19.62 dBc of LO
+leakage both before and after.
+
 ## Drawn core
 
 - **Estimated routes to the drawn quad cost 6 dB.** With the quad drawn, mixer.sp carries 17.5 pH
@@ -491,3 +515,9 @@ extracted core; the figures CI reads are in signoff/pending).
   cycle (about 15 run-minutes, same reason; not run); a larger step limit (fails the accuracy
   bars above); self-heating off in bbbuf's pair (1.7 K per device, over the 1 K where it is
   switched off; not run).
+- **Headroom probes as B-sources.** The MOS terms of mos_thin_voltage and mos_thick_voltage,
+  first written as B-sources beside the HBT probes, added 4.7 % to the instructions of an upconv
+  run (callgrind, 0.15 ns at tt, 35.05 against 33.47 G). Read in the control section from saved
+  nets instead, they add 0.1 % (33.50 G), with the same figures to the printed digit at tt and
+  fast_hot. The HBT probes, still B-sources, cost 5.3 % of the same run (33.47 against
+  31.77 G); moving them the same way is a cut found and not taken.
