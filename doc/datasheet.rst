@@ -6,131 +6,190 @@ backhaul radio, built on IHP SG13G2 npn13G2 HBTs at 2.5 V. It takes two differen
 channels and delivers the wanted sideband into a 50 ohm single-ended RF port.
 
 Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit
-36c2f2d (``.ci/run`` on a clean clone, ``signoff run signoff/thrquad.toml``). In that run the
+a7cf686 (``.ci/run`` on a clean clone, ``signoff run signoff/thrquad.toml``). In that run the
 whole circuit is on transistors, with the mixer quads (mixquad) and the LO driver core (lodrv)
 taken from their extracted layout and every other block from its schematic. The tables call this
 source *extracted core*. A bench that contains no drawn cell is marked *schematic*. The model's
 rows are marked *model*, and the register logic's come from its RTL bench and routed block.
-Figures from runs outside CI name the run where they are quoted, and say so where it was made
-before the inductor models were changed (Design).
+Figures from runs outside CI name the run where they are quoted.
 
 Mixer-stack headroom
 --------------------
 
 npn13G2 has a BVceo of about 1.6 V, so every HBT must stay under 1.6 V of V_ce at the high supply,
 and the stacked mixer, buffer and tail devices must keep their headroom at the low supply and
--40 C. The whole-circuit figures (upconv) are the highest V_ce and the highest terminal V_bc of
-every HBT in thrquad over the 4 ns window, read by generated probes on each device, at 140, 150
-and 160 GHz. The block figures come from the model's own whole-circuit run with the Q tone off
-(150 GHz), lodrv_bias (the LO chain loaded as in thrquad, 150 GHz) and rfbuf_bias (the RF buffer
-with a stand-in for the mixers, 0.9 mA pk of 150 GHz drive), each taken over the signal cycle.
+-40 C. The MOS transistors are held to the kit's ratings: 1.6 V of V_ds, V_db and V_gs for the
+thin oxide (sg13_lv), 3.0 V of V_ds and V_gs for the thick oxide (sg13_hv). The whole-circuit
+figures (upconv) are the highest V_ce and terminal V_bc of every HBT and the highest magnitudes of
+every MOS transistor's terminal voltages, read over the whole transient (settle included) at 140,
+150 and 160 GHz. The block figures come from the model's own whole-circuit run with the Q tone
+off (150 GHz), lodrv_bias (the LO chain loaded as in thrquad, 150 GHz) and rfbuf_bias (the RF
+buffer with a stand-in for the mixers, 0.9 mA pk of 150 GHz drive), each taken over the signal
+cycle. The block rows hold the project's tighter targets (1.5 V of V_ce, 0.2 V of V_bc and
+0.3 V of tail V_ds).
 
-The locked limits are 1.6 V of V_ce and 0.3 V of V_bc. The block rows hold the project's tighter
-targets (1.5 V of V_ce, 0.2 V of V_bc and 0.3 V of tail V_ds).
-
-.. list-table:: Headroom at the extreme corners (upconv: highest of the three LO frequencies, in GHz in parentheses)
+.. list-table:: Headroom at each corner (upconv: highest of the three LO frequencies, in GHz in parentheses where it matters)
    :header-rows: 1
-   :widths: 26 9 13 13 13 13 13
+   :widths: 24 8 11 11 11 11 11 8
 
    * - Figure (bench, source)
      - Limit
+     - tt (2.5 V, 27 C)
+     - slow_cold (2.375 V, -40 C)
+     - slow_hot (2.375 V, 85 C)
      - fast_cold (2.625 V, -40 C)
      - fast_hot (2.625 V, 85 C)
-     - slow_cold (2.375 V, -40 C)
-     - Worst of five corners
      - Status
    * - Every HBT, V_ce (upconv, extracted core)
      - <= 1.6 V
-     - 1.545 V (160)
-     - 1.570 V (160)
-     - 1.550 V (140)
-     - 1.570 V, fast_hot
+     - 1.495 V (140)
+     - 1.506 V (140)
+     - 1.461 V (160)
+     - 1.571 V (140)
+     - 1.572 V (160)
      - met
    * - Every HBT, V_bc (upconv, extracted core)
      - <= 0.3 V
+     - 0.138 V (150)
+     - 0.284 V (150)
+     - 0.208 V (140)
      - 0.290 V (160)
-     - 0.135 V (150)
-     - 0.279 V (150)
-     - 0.290 V, fast_cold
+     - 0.227 V (150)
      - met
+   * - Every thin-oxide MOS, V_ds, V_db, V_gs (upconv, extracted core)
+     - <= 1.6 V
+     - 1.078 V
+     - 0.928 V
+     - 0.941 V
+     - 1.228 V
+     - 1.242 V
+     - met
+   * - Every thick-oxide MOS, V_ds, V_gs (upconv, extracted core)
+     - <= 3.0 V
+     - 2.393 V
+     - 2.260 V
+     - 2.250 V
+     - 2.532 V (160)
+     - 2.527 V
+     - met
+   * - Every thick-oxide MOS, V_db (upconv, extracted core)
+     - none judged
+     - 2.393 V
+     - 2.260 V
+     - 2.250 V
+     - 2.532 V (160)
+     - 2.527 V
+     - printed
+   * - Every HBT, V_ce, IREF 80 and 120 uA (upconv, 150 GHz)
+     - <= 1.6 V
+     - not run
+     - 1.510 V (120 uA)
+     - not run
+     - 1.560 V (120 uA)
+     - not run
+     - met
+   * - Every HBT, V_bc, IREF 80 and 120 uA (upconv, 150 GHz)
+     - <= 0.3 V
+     - not run
+     - 0.353 V (120 uA)
+     - not run
+     - 0.326 V (120 uA)
+     - not run
+     - missed
    * - Quad V_ce (model, extracted core)
      - <= 1.5 V
-     - 1.138 V
-     - 0.982 V
-     - 1.089 V
-     - 1.138 V, fast_cold
+     - 1.027 V
+     - 1.087 V
+     - 0.975 V
+     - 1.134 V
+     - 0.985 V
      - met
    * - Quad V_bc (model, extracted core)
      - <= 0.2 V
-     - 0.192 V
-     - 0.107 V
-     - 0.045 V
-     - 0.192 V, fast_cold
+     - 0.070 V
+     - 0.035 V
+     - -0.023 V
+     - 0.187 V
+     - 0.118 V
      - met
    * - Lower pair V_bc (model, extracted core)
      - <= 0.2 V
-     - 0.092 V
-     - 0.046 V
-     - 0.156 V
-     - 0.156 V, slow_cold
+     - 0.082 V
+     - 0.158 V
+     - 0.085 V
+     - 0.093 V
+     - 0.045 V
      - met
    * - Baseband pair V_bc (model, extracted core)
      - <= 0.2 V
+     - 0.064 V
+     - 0.147 V
+     - 0.208 V
      - -0.099 V
      - -0.061 V
-     - 0.147 V
-     - 0.208 V, slow_hot
      - missed
    * - Lower-pair tails, least V_ds (model, extracted core)
      - >= 0.3 V
+     - 0.513 V
+     - 0.311 V
+     - 0.463 V
      - 0.567 V
      - 0.750 V
-     - 0.311 V
-     - 0.311 V, slow_cold
      - met
    * - Baseband tails, least V_ds (model, extracted core)
      - >= 0.3 V
+     - 0.553 V
+     - 0.424 V
+     - 0.650 V
      - 0.441 V
      - 0.675 V
-     - 0.424 V
-     - 0.424 V, slow_cold
      - met
    * - LO driver V_ce (lodrv_bias, extracted core)
      - <= 1.5 V
-     - 1.530 V
-     - 1.557 V
-     - 1.535 V
-     - 1.557 V, fast_hot
+     - 1.487 V
+     - 1.499 V
+     - 1.453 V
+     - 1.542 V
+     - 1.562 V
      - missed
    * - LO driver V_bc (lodrv_bias, extracted core)
      - <= 0.2 V
-     - 0.275 V
-     - 0.133 V
-     - 0.274 V
-     - 0.275 V, fast_cold
+     - 0.136 V (no row)
+     - 0.284 V
+     - 0.183 V
+     - 0.283 V
+     - 0.228 V
      - missed
    * - RF buffer V_ce (rfbuf_bias, schematic)
      - <= 1.5 V
+     - 1.233 V (no row)
+     - 1.174 V (no row)
+     - 1.215 V (no row)
      - 1.271 V
      - 1.285 V
-     - not run
-     - 1.285 V, fast_hot
      - met
 
-Every HBT stays under the locked 1.6 V and 0.3 V at every corner. The highest V_ce of the circuit
-is found at fast_hot, 160 GHz, with slow_cold close behind at 1.550 V. In the block benches the
-LO driver comes nearest the limit, at 1.557 V (fast_hot). The RF buffer's V_ce row is judged at
-the two fast corners only. The project's own 1.5 V and 0.2 V targets are missed in the LO driver
-(V_ce at slow_cold, fast_cold and fast_hot, V_bc at slow_cold and fast_cold) and in the baseband
-pair at slow_hot. These rows stand open in ``signoff/pending``. The quads' V_bc now meets its
-0.2 V target at every corner. It reads 0.192 V at fast_cold, where the CI run of commit dc4fefd
-read 0.238 V.
+Every device stays inside its rating at 2.625 V, over the whole transient, with the nominal
+100 uA of IREF: the highest HBT V_ce is 1.572 V (fast_hot, 160 GHz) and the highest V_bc
+0.290 V (fast_cold, 160 GHz). The level loop starts every run at its ceiling, with no LO, and
+its first LO cycles are counted. The thin-oxide transistors reach 1.242 V at fast_hot on the
+level loop's bias mirror (xmgs in lolevel), the thick-oxide ones 2.532 V of V_ds at fast_cold on
+the vlocm sink of the bias cell. The kit's thick-oxide card also rates V_db at 1.6 V, the thin
+oxide's figure, which every thick-oxide sink near vcc and every PMOS with a low drain passes. The
+SG13G2 Process Specification gives those junctions 12 V of breakdown (sections 2.4 and 2.5), so
+the thick oxide's V_db is printed and not judged; it stands in ``signoff/pending``
+(thick-oxide-vdb).
 
-The headroom holds with the nominal 100 uA of IREF. ``make iref`` (outside CI, gear integration at
-reltol 1e-4, run before the inductor models were changed) found that 120 uA at slow_cold raises
-the LO output pair's tail with it, which gives 1.712 V of V_ce and 0.345 V of V_bc (design
-review, case D9, not mended). With 80 uA the same run read 1.434 V and 0.195 V at slow_cold, and
-1.544 V and 0.227 V at fast_cold.
+At 2.375 V and -40 C (slow_cold) the stack keeps its headroom: the mixer's lower-pair tails hold
+0.311 V of V_ds and the baseband tails 0.424 V, and every V_bc stays under 0.3 V. The project's
+own 1.5 V and 0.2 V targets are missed in the LO driver (V_ce at fast_cold and fast_hot, V_bc at
+slow_cold, fast_cold and fast_hot) and in the baseband pair at slow_hot; these rows stand open in
+``signoff/pending``.
+
+IREF at 80 and 120 uA is a row of its own at slow_cold and fast_cold. V_ce holds (1.560 V),
+since the LO output pair's tail and base divider do not follow IREF. V_bc does not hold at
+120 uA (0.353 V at slow_cold, 0.326 V at fast_cold): the LO driver's input devices, whose bias
+copies IREF into their current, and the bias cell's own references pass 0.3 V there.
 
 Design
 ------
@@ -142,16 +201,47 @@ drives the 50 ohm RF port through a Marchand balun. A bias cell mirrors the 100 
 every block.
 
 Quadrature is made once, at the carrier. The LO pin feeds a matching network and a balun into a
-quasi-differential LO driver, whose current-steering output pair is switched from cutoff on a
-fixed 2 mA tail. The driver drives a differential quadrature hybrid built from two lumped
-couplers, with its isolated port terminated. Its two outputs drive the mixers' LO ports directly,
-with no multiplier or divider. The I mixer takes the hybrid's lagging output and the Q mixer its
+quasi-differential LO driver, whose current-steering output pair is switched from cutoff. The
+driver drives a differential quadrature hybrid built from two lumped couplers, with its isolated
+port terminated. Its two outputs drive the mixers' LO ports directly, with no multiplier or
+divider. The I mixer takes the hybrid's lagging output and the Q mixer its
 through output, so that with the I tone leading Q by 90 degrees the wanted upper sideband adds and
 the image cancels. Swapping I and Q selects the lower sideband.
 
-At the quads the LO runs from 112.8 to 199.4 mV pk differential over the corners and the band,
-with a phase error of -0.58 to +1.27 degrees and an amplitude error of -0.18 to +0.14 dB
-(lo_swing, extracted core).
+A level loop (lolevel) sets the output pair's tail. Four emitter followers on the I and Q quad
+bases share one node, which rises with the LO's amplitude; a replica follower gives its level
+with no LO. A preamplifier compares the two against a step that tracks the followers' own
+temperature slope, and a pair steers a PTAT current between the tail's line and a dump. The tail
+runs between a floor of 0.3 of that current and its ceiling, about 2.2 mA at slow_cold, 2.9 mA at
+fast_cold and 2.8 mA at slow_hot, copied 1:5 into the tail's twenty fingers. With no LO the loop
+rests at the ceiling, so every start sees it for the first LO cycles, and the ceiling is chosen
+so that the pair's V_ce and V_bc hold then. The loop settles within about 0.5 ns (lostep; the
+whole-circuit windows start there). Its detector and replica sinks, whose drains sit a V_be
+under vlocm, are thick-oxide devices on the pair's V_be/R base-divider line.
+
+.. list-table:: LO at the quads (lo_swing, extracted core)
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Case
+     - Held level
+     - Target
+   * - Five corners, 140 to 160 GHz, 0 dBm, both quads
+     - 114.7 to 184.8 mV
+     - 140 to 190 mV
+   * - -6 dBm against 0 dBm, tt, 150 GHz
+     - -1.21 dB
+     - +-0.7 dB
+   * - +3 dBm against 0 dBm, tt, 150 GHz
+     - +0.23 dB
+     - +-0.7 dB
+   * - -6 dBm, slow_hot, 140 to 160 GHz
+     - 67.5 to 84.4 mV
+     - >= 120 mV
+
+The loop sits at its ceiling at slow_hot and at slow_cold at 160 GHz, where the level falls short
+of 140 mV, and at tt with -6 dBm of LO. The phase error between the quads is -0.35 to +0.91
+degrees and the amplitude error -0.20 to +0.25 dB.
 
 The baluns, the hybrid and the matching lines are lumped models of L, C and K and sit outside the
 drawn core. Every inductor, in these models and in the cells, is L in parallel with R_p and in
@@ -187,7 +277,12 @@ which oscillated at 12 GHz at fast_cold with the tracks' 0.15 ohm alone.
        instances per transistor as a common-centroid cross-quad
    * - LO driver
      - cells/lostage.sp, cells/lodrv.sp (drawn)
-     - quasi-differential degenerated cascode with damped chokes, switched output pair
+     - quasi-differential degenerated cascode with damped chokes, switched output pair on the
+       level loop's tail line
+   * - LO level loop
+     - cells/lolevel.sp, detector followers in cells/mixer.sp
+     - followers on the quad bases against a replica, a preamplifier, and a pair that steers a
+       PTAT ceiling into the output pair's tail; the pair's V_be/R base-divider line
    * - RF buffer
      - cells/rfbuf.sp
      - differential common-base cascode fed by the interstage
@@ -280,8 +375,8 @@ Operating conditions
      - 80 uA
      - 100 uA
      -
-     - the bias lines follow IREF from 80 to 120 uA, but 120 uA at slow_cold breaks the headroom
-       limits (see above)
+     - the bias lines follow IREF from 80 to 120 uA, but 120 uA takes the HBTs' V_bc past 0.3 V
+       at slow_cold and fast_cold (see above)
    * - RF load
      -
      - 50 ohm
@@ -354,84 +449,84 @@ amplitude. The whole-circuit decks use the KLU solver.
      - met
    * - sideband_flip
      - >= 20 dB
-     - 37.0 dB
-     - fast_cold, 150 GHz, I and Q swapped
+     - 38.6 dB
+     - slow_hot, 150 GHz, I and Q swapped
      - upconv
      - extracted core
      - met
    * - conv_gain
      - >= -12 dB
-     - -7.57 dB
+     - -7.52 dB
      - slow_hot, 160 GHz
      - upconv
      - extracted core
      - met
    * - image_rejection
      - >= 20 dB
-     - 37.2 dB
-     - fast_cold, 150 GHz
+     - 36.0 dB
+     - fast_hot, 160 GHz
      - upconv
      - extracted core
      - met
    * - image_rejection_mismatch
      - >= 20 dB
-     - 29.2 dB
-     - tt, 140 GHz, sample 5
+     - 21.9 dB
+     - tt, 160 GHz, sample 5
      - upconv
      - extracted core
      - met
    * - lo_leakage
      - <= -20 dBc
-     - -57.4 dBc
-     - fast_hot, 160 GHz
+     - -50.1 dBc
+     - fast_hot, 150 GHz
      - upconv
      - extracted core
      - met
    * - lo_leakage_mismatch
      - <= -20 dBc
-     - -17.39 dBc
-     - tt, 160 GHz, sample 8
+     - -19.62 dBc
+     - tt, 160 GHz, sample 10
      - upconv
      - extracted core
-     - missed (4 of 30 values)
+     - missed (3 of 30 values); also at slow_hot (below)
    * - gain_flatness
      - <= 1 dB
-     - 0.26 dB
+     - 0.31 dB
      - fast_cold
      - flatness
      - extracted core
      - met
    * - spur_sideband
      - <= -45 dBc
-     - -51.1 dBc
+     - -51.2 dBc
      - slow_hot
      - model
      - model
      - met
    * - spur_lo
      - <= -45 dBc
-     - -70.8 dBc
+     - -71.0 dBc
      - slow_hot
      - model
      - model
      - met
    * - oip3
      - >= 0 dBm
-     - -3.11 dBm
-     - slow_hot (+3.93 dBm at slow_cold)
+     - -2.16 dBm
+     - slow_hot (+3.71 dBm at slow_cold)
      - model
      - model
      - missed at slow_hot
    * - supply_current
      - <= 80 mA
-     - 48.8 mA
+     - 51.6 mA
      - tt, 150 GHz
      - upconv
      - extracted core
      - met
    * - vce_max
      - <= 1.6 V
-     - 1.570 V
+     - 1.572 V
      - fast_hot, 160 GHz
      - upconv
      - extracted core
@@ -459,22 +554,22 @@ amplitude. The whole-circuit decks use the KLU solver.
      - met
    * - model_agreement
      - <= 1 dB
-     - 0.11 dB
-     - fast_cold
+     - 0.18 dB
+     - slow_hot
      - model
      - model against extracted core
      - met
    * - lo_leakage_trimmed (stretch)
      - <= -35 dBc
-     - -44.80 dBc
-     - tt, 150 GHz, sample 8
+     - -33.18 dBc
+     - tt, 150 GHz, sample 10
      - trim
      - extracted core
-     - met
+     - missed (2 of 10 samples)
    * - oip3_stretch (stretch)
      - >= 5 dBm
-     - -3.11 dBm
-     - slow_hot (+6.24 dBm at tt)
+     - -2.16 dBm
+     - slow_hot (+6.48 dBm at tt)
      - model
      - model
      - missed at slow_hot and slow_cold
@@ -493,15 +588,13 @@ amplitude. The whole-circuit decks use the KLU solver.
      - routed block (ORFS)
      - met
 
-The LO leakage with mismatch misses its row. Sample 8 reads -17.97, -17.98 and -17.39 dBc at 140,
-150 and 160 GHz, and sample 6 reads -19.97 dBc at 160 GHz, so 4 of the 30 values lie over
--20 dBc. The CI run of commit dc4fefd met the row with -20.54 dBc at the same sample and
-frequency. The rppd resistors added with the new inductor models shift ngspice's mismatch draws
-of the bleeds and the quads, so these ten samples are a new draw. With those resistors made ideal,
-so that no draw moves, the same sample reads -20.45 dBc (upconv at tt, 160 GHz, outside CI). The
-inductor models therefore moved it by 0.09 dB and the new draw by about 3 dB, and the margin of
-the earlier run was that of one draw. The row stands open in ``signoff/pending``. The trim by DC
-offsets at the baseband inputs brings every sample to -44.80 dBc or less at 150 GHz.
+The LO leakage with mismatch misses its row on one sample. Sample 10 reads -19.87, -19.80 and
+-19.62 dBc at 140, 150 and 160 GHz, so 3 of the 30 values lie over -20 dBc; the next worst,
+sample 6, reads -21.44 dBc at 150 GHz. The row runs its ten samples at tt alone, as every
+mismatch row does. Run with the same ten samples at slow_hot, 160 GHz, it fails there too, by
+more than at tt; the other corners are not run with mismatch. The row stands open in
+``signoff/pending``. The trim by DC offsets at the baseband inputs brings 8 of the 10 samples
+under the stretch row's -35 dBc at 150 GHz; samples 2 and 10 stay at -34.59 and -33.18 dBc.
 
 .. list-table:: Conversion gain, dB (upconv, extracted core, 1.25 GHz tones)
    :header-rows: 1
@@ -511,44 +604,43 @@ offsets at the baseband inputs brings every sample to -44.80 dBc or less at 150 
      - 150 GHz
      - 160 GHz
    * - tt
-     - +4.31
+     - +4.66
      - +4.17
-     - +2.44
+     - +2.48
    * - slow_cold
-     - +3.64
-     - +2.78
-     - +0.61
+     - +3.40
+     - +2.32
+     - +0.06
    * - slow_hot
-     - -3.10
-     - -4.62
-     - -7.57
+     - -2.65
+     - -4.42
+     - -7.52
    * - fast_cold
-     - +8.80
-     - +9.94
-     - +9.45
+     - +9.12
+     - +9.84
+     - +9.22
    * - fast_hot
-     - +5.10
-     - +5.89
-     - +4.91
+     - +5.87
+     - +6.17
+     - +5.08
 
 .. figure:: conv_gain.png
    :alt: conversion gain against LO frequency at five corners
 
    Conversion gain against LO frequency at the five corners, 1.25 GHz tones, with the -12 dB
-   limit. upconv, extracted core, CI run of commit 36c2f2d. Drawn by ``make plots`` from that
-   run's ``spec/values.csv``.
+   limit. upconv, extracted core. Drawn by ``make plots`` from the run's ``spec/values.csv``.
 
 .. figure:: lo_leakage_mismatch.png
    :alt: LO leakage of each mismatch sample at tt
 
    LO leakage before trim for each of the 10 mismatch samples at tt, at 140, 150 and 160 GHz, with
-   the -20 dBc limit. upconv, extracted core, CI run of commit 36c2f2d. Drawn by ``make plots``.
+   the -20 dBc limit. upconv, extracted core. Drawn by ``make plots``.
 
 .. figure:: image_rejection_mismatch.png
    :alt: image rejection of each mismatch sample at tt
 
    Image rejection for each of the 10 mismatch samples at tt, at 140, 150 and 160 GHz, with the
-   20 dB limit. upconv, extracted core, CI run of commit 36c2f2d. Drawn by ``make plots``.
+   20 dB limit. upconv, extracted core. Drawn by ``make plots``.
 
 Drawn core
 ----------
@@ -575,9 +667,9 @@ SIGNOFF PASS in the same CI run.
      - quad_commutation 0.521 worst (slow_hot), limit 0.45
    * - lodrv
      - no violation
-     - 35 devices, 13 ports match
-     - 151.6 fF
-     - lodrv_output_current 1.196 mA worst (slow_hot), limit 0.85 mA
+     - 35 devices, 14 ports match
+     - 151.8 fF
+     - lodrv_output_current 1.195 mA worst (slow_hot), limit 0.85 mA
 
 .. figure:: mixquad.png
    :alt: mixquad layout
@@ -594,7 +686,7 @@ SIGNOFF PASS in the same CI run.
 Supply current
 --------------
 
-thrquad draws 48.8 mA at tt (upconv, supply_current), and 44.9 to 53.5 mA over the five corners
+thrquad draws 51.6 mA at tt (upconv, supply_current), and 47.7 to 56.4 mA over the five corners
 and three LO frequencies (upconv run logs, no row). That is within the 80 mA row but above the
 specification's budget of about 40 mA.
 
@@ -616,8 +708,13 @@ specification's budget of about 40 mA.
      - design value, 6.7 mA each (two 3.36 mA lower-pair tails)
    * - LO driver
      - 10 mA
-     - 10.35 mA
-     - lodrv_bias, row lodrv_current, with the LO applied, including the output pair's 2 mA tail
+     - 10.50 mA
+     - lodrv_bias, row lodrv_current, with the LO applied, including the output pair's tail as
+       the level loop sets it
+   * - LO level loop
+     -
+     - 2.9 mA
+     - design value, besides the output pair's tail
    * - RF buffer
      - 12 mA
      - 12.05 mA
@@ -628,16 +725,17 @@ specification's budget of about 40 mA.
      - bias bench, icc_bias_ma in its run log (no row), with IREF itself
    * - Total
      - about 40 mA
-     - 48.8 mA
+     - 51.6 mA
      - upconv, row supply_current
 
-No bench measures a buffer or a mixer alone, so their figures are design values, and the block
-column adds to 48.7 mA rather than exactly to the 48.8 mA measured. The budget is exceeded in
-three places. The mixers run 3.36 mA tails to hold the lower pair's intercept. The buffers' pairs
-run 1.75 mA so that 579 ohm loads hold the output pole (Design failures, Baseband buffer and
-mixer). The bias cell's two beta-helper references run at the currents of the stage instances
-that they copy (1.25 mA for the LO driver, 1.0 mA for the RF buffer), because a 1:10 copy missed
-by V_T ln 10 (Design failures, Bias cell).
+No bench measures a buffer, a mixer or the level loop alone, so their figures are design values,
+and the block column adds to 51.7 mA rather than exactly to the 51.6 mA measured. The budget is
+exceeded in four places. The mixers run 3.36 mA tails to hold the lower pair's intercept. The
+buffers' pairs run 1.75 mA so that 579 ohm loads hold the output pole (Design failures, Baseband
+buffer and mixer). The bias cell's two beta-helper references run at the currents of the stage
+instances that they copy (1.25 mA for the LO driver, 1.0 mA for the RF buffer), because a 1:10
+copy missed by V_T ln 10 (Design failures, Bias cell). The level loop has no budget of its own in
+the plan.
 
 Model
 -----
@@ -671,7 +769,7 @@ which the model takes from the LO at the two quads:
 
    \mathrm{IRR} = \frac{1 + 2 g \cos\varphi + g^2}{1 - 2 g \cos\varphi + g^2}
 
-At tt, 150 GHz this gives 44.5 dB (model_image_rejection, the project's 30 dB row).
+At tt, 150 GHz this gives 45.6 dB (model_image_rejection, the project's 30 dB row).
 
 LO feed-through is the leakage phasor :math:`L_0` with no offset, plus the DC offsets
 :math:`V_{os,I}` and :math:`V_{os,Q}` at the baseband inputs through their gains :math:`k_I` and
@@ -712,7 +810,7 @@ the imaginary part of the ripple put them (from an .ac run of the whole circuit 
 The noise floor is printed as an estimate from .noise of the baseband buffer and the lower pair
 alone, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-.. list-table:: The model at each corner (model bench, signoff sim)
+.. list-table:: The model at each corner (model bench)
    :header-rows: 1
 
    * - corner
@@ -724,45 +822,45 @@ alone, because ngspice has no periodic noise analysis and its devices are silent
      - noise floor estimate, dBm/Hz
    * - tt
      - +4.20 / +4.17
-     - +6.24
-     - -53.9
-     - -73.7
-     - 0.41
+     - +6.48
+     - -54.4
+     - -73.3
+     - 0.39
      - -153.5
    * - slow_cold
-     - +2.83 / +2.78
-     - +3.93
-     - -52.6
-     - -72.5
-     - 0.48
-     - -154.9
+     - +2.42 / +2.32
+     - +3.71
+     - -52.9
+     - -72.1
+     - 0.46
+     - -155.3
    * - slow_hot
-     - -4.58 / -4.62
-     - -3.11
-     - -51.1
-     - -70.8
-     - 0.57
-     - -162.4
+     - -4.24 / -4.42
+     - -2.16
+     - -51.2
+     - -71.0
+     - 0.56
+     - -162.0
    * - fast_cold
-     - +10.05 / +9.94
-     - +12.76
-     - -58.0
-     - -77.7
-     - 0.26
-     - -147.4
+     - +9.89 / +9.84
+     - +12.53
+     - -57.5
+     - -75.1
+     - 0.27
+     - -147.5
    * - fast_hot
-     - +5.95 / +5.89
-     - +9.36
-     - -55.0
-     - -74.7
-     - 0.36
-     - -151.6
+     - +6.24 / +6.17
+     - +9.88
+     - -55.5
+     - -73.9
+     - 0.34
+     - -151.3
 
 The whole-circuit two-tone check (``make twotone``, slow_hot, 150 GHz, transistors with the
-extracted core) was run before the inductor models were changed. It read -3.60 and -3.47 dBm at
-0.25 and 0.5 of the specification's tone, with an IM3 slope of 3.0, against the model's
--3.44 dBm on the same circuit. It has not been repeated against the model's -3.11 dBm of this
-run.
+extracted core) was run before the inductor models were changed and before the level loop. It
+read -3.60 and -3.47 dBm at 0.25 and 0.5 of the specification's tone, with an IM3 slope of 3.0,
+against the model's -3.44 dBm on the same circuit. It has not been repeated against the model's
+-2.16 dBm of this run.
 
 Register map
 ------------
@@ -821,32 +919,41 @@ are later work.
 Limitations
 -----------
 
-* The LO leakage with mismatch misses the specification's -20 dBc on 4 of 30 values, with
-  -17.39 dBc worst (sample 8, 160 GHz). It was met by 0.54 dB before the inductor models were
-  changed, on a draw that the new rppd instances have replaced (Results). The trim meets its
-  stretch row on every sample.
-* The model's OIP3 at slow_hot is -3.11 dBm, under the specification's 0 dBm. The quads'
+* The LO leakage with mismatch misses the specification's -20 dBc on 3 of 30 values, all on
+  sample 10, with -19.62 dBc worst (160 GHz, tt). The row is run at tt alone. With the same ten
+  samples it also fails at slow_hot, 160 GHz, by more than at tt, and the other corners are not
+  run with mismatch. The trim reaches the stretch row's -35 dBc on 8 of the 10 samples
+  (-33.18 dBc worst).
+* The model's OIP3 at slow_hot is -2.16 dBm, under the specification's 0 dBm. The quads'
   compression sets it. The whole-circuit two-tone check agreed with the model before the inductor
-  models were changed (Model).
-* The LO level at the quads leaves its 120 to 200 mV window at 2 of 30 points, both at slow_hot,
-  160 GHz (112.8 mV at the I quads and 113.0 mV at the Q quads). It reaches 199.4 mV at fast_cold,
+  models were changed and before the level loop (Model).
+* The LO level at the quads leaves its 140 to 190 mV window at 4 of 15 points on each quad: at
+  slow_hot at every frequency, down to 114.7 mV at 160 GHz, and at slow_cold at 160 GHz
+  (135.8 mV), where the level loop sits at its ceiling. It reaches 184.8 mV at fast_cold,
   160 GHz.
-* With -6 dBm of LO the gain at tt, 150 GHz falls 1.66 dB from its value at 0 dBm, against the
-  project's 1 dB row. With +3 dBm it rises 0.42 dB.
-* The I mixer's wanted current at slow_hot is 0.872 mA, under the project's 0.9 mA row, where the
-  quads see 127 mV of LO (model, run with the Q tone off).
+* With -6 dBm of LO the gain at tt, 150 GHz falls 1.03 dB from its value at 0 dBm, against the
+  project's 1 dB row, and the level falls 1.21 dB; at slow_hot the quads see 67.5 to 84.4 mV.
+  With +3 dBm the gain rises 0.19 dB.
+* With IREF at 120 uA the HBTs' V_bc reaches 0.353 V at slow_cold and 0.326 V at fast_cold,
+  over the locked 0.3 V that holds at the nominal 100 uA.
 * The chain's IIP3 (baseband buffer and lower pair) is +8.69 dBm at slow_hot and +10.10 dBm at tt,
   against the project's +12 dBm.
 * The buffer's input offset is 2.05 mV sigma (10 samples at tt), against its 1.7 mV allocation in
   the leakage budget.
-* The conversion gain at fast_cold, 150 GHz is +9.94 dB, above the plan's +6 dB target for the
+* The LO stage draws 11.12 mA at fast_hot, over the project's 9 to 11 mA, and the driver's current
+  rises 1.117 times with the LO at fast_cold, over its 1.1.
+* The conversion gain at fast_cold, 150 GHz is +9.84 dB, above the plan's +6 dB target for the
   best corner.
+* The kit's thick-oxide card rates V_db at 1.6 V, which the thick-oxide devices pass (2.532 V at
+  fast_cold); the process specification's 12 V junction breakdown is taken instead (Mixer-stack
+  headroom).
 * At fast_cold, 160 GHz the CI time step (0.2 ps at reltol 4e-4) reads the gain 0.06 dB low and
   the image rejection 1.2 dB high against a reference at 0.1 ps and reltol 1e-4 (upconv, outside
-  CI, Design failures, Run time). At tt, 150 GHz both lie within their 0.05 dB and 0.5 dB bars.
-* ``make crossings`` (outside CI, trap at reltol 4e-4, with the new inductor models) found misses
-  at corners that combine fast passives with slow HBTs and the other way round, such as 0.746 mA
-  of wanted mixer current and an LO driver V_bc of 0.291 V. The RF buffer's current stays within
-  its 10.8 to 13.2 mA there (11.07 and 13.10 mA). None is mended.
+  CI, before the level loop, Design failures, Run time). At tt, 150 GHz both lie within their
+  0.05 dB and 0.5 dB bars.
+* ``make crossings`` (outside CI, trap at reltol 4e-4, with the new inductor models, before the
+  level loop) found misses at corners that combine fast passives with slow HBTs and the other way
+  round, such as 0.746 mA of wanted mixer current and an LO driver V_bc of 0.291 V. The RF
+  buffer's current stays within its 10.8 to 13.2 mA there (11.07 and 13.10 mA). None is mended.
 
 Each stands in ``signoff/pending`` with its reason, and ``Design failures`` records the attempts.

@@ -11,12 +11,15 @@ three more (G1 to G3). The fourth review, on the design with honest passive mode
 (H1 to H9), and the LO level loop added three (J1 to J3). Each row names the failing case, the fix in the design, and the test or run that covers it,
 with its status: which runs exist now, which figure they gave, and where the figure comes from.
 
-Unless a row says otherwise, a figure comes from the CI run of ``signoff run
-signoff/thrquad.toml`` on a clean clone (``.ci/run``, of the same commit as this file; its run time is in the README): the whole circuit on transistors,
-with the mixer quads and the LO driver extracted from their drawn layout (``layout/core.py``) and
-every other block from its schematic; the model's rows come from the model, fed by block runs
-of the same netlists at each corner. Rows are the rows of ``signoff/thrquad.toml`` and its locked limits. A figure not met stands in
-``signoff/pending``.
+Figures in a row's status come from clean-clone CI runs of ``signoff run signoff/thrquad.toml``
+(``.ci/run``): the whole circuit on transistors, with the mixer quads and the LO driver extracted
+from their drawn layout (``layout/core.py``) and every other block from its schematic; the
+model's rows come from the model, fed by block runs of the same netlists at each corner. The
+statuses of R1, C2, C3, F3, F4, F8, F9, G3 and J1 to J3 give the CI run of commit a7cf686 (the
+README's Results). The others give the CI run that was current when the row was last written
+and have not been refreshed since, which H4 keeps open. Figures of make targets and other runs
+outside CI name their runs. Rows are the rows of ``signoff/thrquad.toml`` and its locked limits.
+A figure not met stands in ``signoff/pending``.
 
 Status words:
 
@@ -45,7 +48,10 @@ Findings of the first review
      - Locked row ``lo_leakage_mismatch`` (upconv, 10 samples, 3 LO frequencies); rows
        ``bbbuf_offset`` (sigma of 10 samples) and ``quad_leak_mismatch`` (quad_leak, balanced
        tails, 10 samples); ``make leakterms``.
-     - ``lo_leakage_mismatch`` **open**: -17.39 dBc worst (tt, 160 GHz, sample 8), 26 of 30 samples under -20 dBc on the draw since the passive models (G3); -20.54 dBc on the earlier draw. ``quad_leak_mismatch`` **covered**: 0.0220 mean of 10 samples (row 0.025).
+     - ``lo_leakage_mismatch`` **open**: -19.62 dBc worst (tt, 160 GHz, sample 10), 27 of 30
+       values under -20 dBc; with the same samples it also fails at slow_hot, 160 GHz, and the
+       other corners are not run with mismatch. ``quad_leak_mismatch`` **covered**: 0.0220 mean
+       of 10 samples (row 0.025).
        ``bbbuf_offset`` **open**: 2.05 mV sigma against the 1.7 mV allocation.
    * - R2
      - OIP3 below 0 dBm at the lowest-gain corner.
@@ -99,7 +105,7 @@ Findings of the first review
      - **covered**: ``spur_sideband`` -51.1 dBc worst (slow_hot, S = 0.57 /V on the complex
        gain), ``spur_lo`` -70.8 dBc worst. ``tests/test_model.py`` checks the formula on
        synthetic AM, PM and mixed signals of known depth (both sidebands within 0.05 dB of
-       1/2 |S| V_r), which catches the power-gain reading's factor of 2.
+       1/2 abs(S) V_r), which catches the power-gain reading's factor of 2.
    * - R9
      - CI time is over budget.
      - Trim in one session per sample with two short runs; faults on short rows; only the RF
@@ -244,14 +250,19 @@ Cases of the second review
        LO port matched to the hybrid (doc/failures.md, LO level over corners, four attempts).
        Rows ``lo_swing_i/q`` (five corners, three frequencies), ``lo_level_low_drive``,
        ``lo_level_high_drive``, ``lo_swing_low_drive``, ``lo_drive_low``, ``lo_drive_high``.
-     - **open**: 110.0 to 210.4 mV (slow_hot 160 GHz to fast_cold 160 GHz), 7 of 30 points outside 120 to 200 mV; with -6 dBm of LO 66.4 to 76.8 mV at slow_hot, -2.08 dB of level and -1.71 dB of gain at tt; ``lo_drive_high`` +0.42 dB, met; ``lo_level_high_drive`` +0.61 dB, met.
+     - **open**: the level loop (cells/lolevel.sp, F8 and F9) holds 114.7 to 184.8 mV over the
+       corners and the band against the tightened 140 to 190 mV (112.8 to 199.4 mV before it), 4
+       of 15 points under, at slow_hot and at slow_cold 160 GHz, where the loop sits at its
+       ceiling; -6 dBm of LO gives -1.21 dB of level and -1.03 dB of gain at tt (-1.98 and -1.66
+       dB before), 67.5 to 84.4 mV at slow_hot; ``lo_level_high_drive`` +0.23 dB and
+       ``lo_drive_high`` +0.19 dB, met.
    * - C3
      - LO leakage with mismatch misses (8 of 30 samples above -20 dBc).
      - Each term alone at tt, 10 samples (``make leakterms``, table below). The quads' DC
        current, not their C_bc, led (D1): bleeds carry 1.5 mA of each lower-pair tail. The lower
        pair's R_E doubled its V_be mismatch (D2): six devices a side. No quad instances added.
-     - ``lo_leakage_mismatch`` **open**: -17.39 dBc worst (tt, 160 GHz, sample 8), 26 of 30 under -20 dBc (G3); ``image_rejection_mismatch`` **covered**:
-       25.4 dB worst (tt, 150 GHz, sample 5). ``bbbuf_offset`` **open** (R1).
+     - ``lo_leakage_mismatch`` **open** (R1); ``image_rejection_mismatch`` **covered**: 21.9 dB
+       worst (tt, 160 GHz, sample 5). ``bbbuf_offset`` **open** (R1).
    * - C4
      - The beta-helper loops had no stability shown.
      - biasloop: Tian's two injections at the break of each line, loaded by its stage's bases
@@ -528,7 +539,8 @@ fraction of the wanted sideband per axis, beside the budget of the plan:
      - 0.0138
      - 0.020
 
-The whole circuit met ``lo_leakage_mismatch`` on the earlier draw (-20.54 dBc worst, tt, 160 GHz, sample 8) and misses it on the draw since the passive models (-17.39 dBc, G3), because the terms add with random
+The whole circuit misses ``lo_leakage_mismatch`` on the present draw (-19.62 dBc worst, tt,
+160 GHz, sample 10) and met it on an earlier one (-20.54 dBc), because the terms add with random
 phases; the buffer term is the largest and is open (``bbbuf_offset``).
 
 The model at each corner
@@ -537,7 +549,7 @@ The model at each corner
 The model bench (``python3 -m thrquad.model``, ``signoff sim`` at each corner, the same netlists as
 the CI run: schematic blocks with the extracted core, trap integration at reltol 4e-4). The table
 below predates the passive models of the third review; the datasheet (Model) gives the model's
-figures from the CI run of commit 36c2f2d. Its
+figures from the CI run of commit a7cf686. Its
 conversion gain is built from the block runs and compared with the whole circuit's upconv
 transient, which the bench runs itself. The input intercepts are referred to both sources and
 read at each node of the front: bbbuf's output, the lower pair's collectors and the quads'
@@ -685,12 +697,19 @@ Findings of the third review
      - **covered** for the model; the run time is F6.
    * - F3
      - The quads' current is not the lever for OIP3 at slow_hot.
-     - The LO level held and gain added where the devices are slow (next issues).
-     - **open**: ``oip3`` -3.11 dBm at slow_hot (model).
+     - The LO level held by a loop (F8); at slow_hot it sits at its ceiling, which raised the LO
+       there from 127 to 133 mV (model). Gain where the devices are slow is the next issue.
+     - **open**: ``oip3`` -2.16 dBm at slow_hot (model; -3.11 dBm before the loop);
+       ``mixer_wanted_current`` now met (0.905 mA at slow_hot).
    * - F4
      - IREF +20 % takes the LO output pair past BVceo (vce_max 1.712 V at slow_cold).
-     - The held LO level sets that tail (next issue).
-     - **open**: ``iref-headroom`` in ``signoff/pending``.
+     - The loop sets the pair's tail from a PTAT ceiling and its base divider from a V_be/R line,
+       so IREF moves neither. Rows ``vce_max_iref`` and ``vbc_max_iref`` (upconv, 150 GHz, 80 and
+       120 uA, slow_cold and fast_cold, over the whole transient) run in CI.
+     - ``vce_max_iref`` **covered** (1.560 V). ``vbc_max_iref`` **open**: 0.353 V at slow_cold
+       with 120 uA, in the LO stage, whose driver's vb_lo copy follows IREF, and 0.329 V in the
+       bias cell's references (per-block probes, upconv at slow_cold with 120 uA, outside CI, on
+       the circuit of a7cf686).
    * - F5
      - The quads clip 3.7 dB above the specification's tone; no bench drives more.
      - A compression curve as a make target (later issue).
@@ -711,12 +730,26 @@ Findings of the third review
      - **open**: ``gain-spread-best`` in ``signoff/pending``.
    * - F8
      - A level loop's range and start-up.
-     - Next issue (the LO level).
-     - **open**: the LO level rows in ``signoff/pending``.
+     - A loop, chosen on the plant's numbers (LO level: a loop, not an open-loop tail). Its tail
+       runs between a floor of 0.3 and a PTAT ceiling; with no LO it rests at the ceiling, which
+       the output pair's V_ce and V_bc at the cold corners set while it settles (2.2 mA at
+       slow_cold, 2.9 mA at fast_cold); the ceiling is the clamp on the pair's swing. The PTAT
+       cell cannot rest at zero current (5 uA pulled through its PMOS diode); its operating point
+       is on the PTAT branch at the five corners (46.9 to 71.5 mV across R_p). ``vce_max`` and
+       ``vbc_max`` are judged over the whole upconv transient, settle included.
+     - **covered** for the headroom (1.572 and 0.290 V); the range is **open** at slow_hot
+       (``lo_swing_i/q``, J1).
    * - F9
      - A level loop's stability cannot be shown by .ac.
-     - Next issue, if a loop is chosen.
-     - **later**: ``lo-level-mechanism`` in ``signoff/pending``.
+     - Bench ``lostep``: after settling, a 1 dB LO step (up from -6 dBm, down from +3 dBm) and a
+       set-point step of about 0.2 dB, read cycle by cycle at the quads (``thrquad/stepresp.py``,
+       tested on envelopes of known overshoot). The model's spur rows take the loop's response
+       to the supply from its quasi-static whole-circuit runs at the moved supply, which the
+       loop follows within its settle.
+     - **covered**: ``lo_loop_step`` 0.121 worst (fast_cold, +3 dBm), ``lo_loop_setpoint_step``
+       0.124 worst (slow_hot, +3 dBm), five corners. Where the loop sits at its ceiling
+       (slow_hot, -6 dBm) or floor (fast_hot, +3 dBm) it does not follow its set point, and the
+       bench prints the step's move beside the figure.
    * - F10
      - CI cannot fit a 2-core machine.
      - CI is budgeted for the 8-core machine; each transient's CPU time is recorded.
@@ -745,7 +778,8 @@ Findings of the third review
      - The same deck with the three new resistors ideal reads -20.45 dBc at sample 8, 160 GHz:
        the design moved it by 0.09 dB, the draw by 3 dB. The margin belonged to one draw; the
        leakage budget (bbbuf's offset first) is the next work.
-     - **open**: ``lo_leakage_mismatch`` -17.39 dBc (tt, 160 GHz, sample 8).
+     - **open**: ``lo_leakage_mismatch`` -19.62 dBc (tt, 160 GHz, sample 10) on the present
+       draw (R1).
 
 LO level: a loop, not an open-loop tail
 ---------------------------------------
@@ -855,7 +889,8 @@ Findings of the fourth review
        divider on a V_be/R line, 6 kohm under the PTAT cell's wide device and a diode under the
        steering pair's far side (doc/failures.md, LO level loop). ``vce_max`` and ``vbc_max`` are
        judged over the whole upconv transient, settle included.
-     - **covered**: ``vce_max``, ``vbc_max``, ``vce_max_iref``, ``vbc_max_iref``.
+     - **covered**: ``vce_max``, ``vbc_max``, ``vce_max_iref``; ``vbc_max_iref`` is open at
+       120 uA (F4).
    * - J2
      - Reading the driver's rectification on the LO stage's whole supply let the output pair's
        fixed 2 mA tail dilute it; with the loop's tail in that supply the figure would follow the
@@ -891,12 +926,37 @@ met every row. Misses:
 * slow passives, fast HBTs: LO up to 213 mV, ``lodrv_cascode_vce`` 1.518 V, ``lodrv_vbc``
   0.291 V, ``lo_level_low_drive`` -1.30 dB.
 
-None is mended; they stand in ``signoff/pending`` (``crossed-corners``).
+None is mended; they stand in ``signoff/pending`` (``crossed-corners``). These runs predate the
+level loop and were not repeated with it.
 
 IREF at +-20 %
 --------------
 
-``make iref`` (schematic blocks with the extracted core, gear at reltol 1e-4 before the change to
-trap and before the passive models; not rerun): with 80 uA at slow_cold vce_max reads
-1.434 V and vbc_max 0.195 V; with 120 uA 1.712 V and 0.345 V (D9). At fast_cold with 80 uA,
-1.544 V and 0.227 V; the 120 uA run at fast_cold was not recorded.
+The rows ``vce_max_iref`` and ``vbc_max_iref`` run upconv at 150 GHz with IREF at 80 and
+120 uA at slow_cold and fast_cold, over the whole transient (CI run of commit a7cf686):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Case
+     - vce_max
+     - vbc_max
+   * - slow_cold, 80 uA
+     - 1.485 V
+     - 0.206 V
+   * - slow_cold, 120 uA
+     - 1.510 V
+     - 0.353 V
+   * - fast_cold, 80 uA
+     - 1.546 V
+     - 0.232 V
+   * - fast_cold, 120 uA
+     - 1.560 V
+     - 0.326 V
+
+Before the loop ``make iref`` read 1.712 V and 0.345 V at slow_cold with 120 uA, which D9
+traced to the output pair's 1:1 IREF tail. The pair's tail and base divider no longer follow
+IREF, and V_ce holds. V_bc at 120 uA is now set in the LO stage, whose driver's vb_lo replica
+copies IREF into its current, and by the bias cell's own references (0.329 V at slow_cold, F4),
+which is the next work on IREF.

@@ -19,12 +19,12 @@ transistors at the five corners of the specification, with the mixer quads and t
 drawn (`layout/core.py`) and extracted. The model (`thrquad/model.py`) takes its parameters from
 block runs at each corner and carries the spur and OIP3 rows; the register logic (`rtl/`) passes
 its bench and reset test and goes through the kit's OpenROAD flow. Every locked row is met except
-the model's OIP3 at slow_hot (-3.11 dBm against 0 dBm) and, since the passive models' new
-resistors changed the mismatch draw, the LO leakage with mismatch (-17.39 dBc on one sample of 10
-against -20 dBc; Results, below). Also open: several of the project's own tighter
-rows (the LO level window, the chain's intercept, the buffer offset, the I mixer's current at
-slow_hot, the 0.2 V and 1.5 V headroom targets), and the CI time, which is over its budget (Run
-time, below). `signoff/pending` lists everything that is open, with its reason, and CI prints it.
+the model's OIP3 at slow_hot (-2.16 dBm against 0 dBm) and the LO leakage with mismatch
+(-19.62 dBc on one sample of 10 against -20 dBc; Results, below). Also open: several of the
+project's own tighter rows (the LO level window, the chain's intercept, the buffer offset, the
+0.2 V and 1.5 V headroom targets, V_bc with IREF at 120 uA), and the CI time, which is over its
+budget (Run time, below). `signoff/pending` lists everything that is open, with its reason, and
+CI prints it.
 The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
@@ -56,7 +56,7 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone of commit COMMIT
+Figures from `signoff run signoff/thrquad.toml` in `.ci/run` on a clean clone of commit a7cf686
 (report `build/signoff/thrquad/spec/table.md`): the whole circuit on transistors, with mixquad and
 lodrv **extracted** from their drawn layout and every other block from its **schematic**, and the
 model's rows from the model, fed by block runs of the same netlists at each corner. Each row is
@@ -65,24 +65,26 @@ review's cases are in `doc/design_review.rst`.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | +4.16 dB | upconv, tt | met |
-| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -7.51 to +9.82 dB | upconv, slow_hot 160 GHz to fast_cold 150 GHz | met |
-| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 38.6 to 52.3 dB | upconv swap=1, five corners | met |
-| image_rejection | >= 20 dB | 35.8 to 64.9 dB | upconv, five corners | met |
-| image_rejection_mismatch (10 samples) | >= 20 dB | 21.8 dB worst | upconv, tt, 160 GHz, sample 5 | met |
-| lo_leakage | <= -20 dBc | -49.5 dBc worst | upconv, fast_hot 150 GHz | met |
-| lo_leakage_mismatch (10 samples) | <= -20 dBc | -19.62 dBc worst, 3 of 30 over | upconv, tt, 160 GHz, sample 10 | **missed** (a new mismatch draw, below) |
+| function_typical: conversion gain, tt, 150 GHz | >= -12 dB | +4.17 dB | upconv, tt | met |
+| conv_gain: 140, 150, 160 GHz, five corners | >= -12 dB | -7.52 to +9.84 dB | upconv, slow_hot 160 GHz to fast_cold 150 GHz | met |
+| sideband_flip: I and Q swapped, LSB over USB | >= 20 dB | 38.6 to 52.4 dB | upconv swap=1, five corners | met |
+| image_rejection | >= 20 dB | 36.0 to 64.8 dB | upconv, five corners | met |
+| image_rejection_mismatch (10 samples) | >= 20 dB | 21.9 dB worst | upconv, tt, 160 GHz, sample 5 | met |
+| lo_leakage | <= -20 dBc | -50.1 dBc worst | upconv, fast_hot 150 GHz | met |
+| lo_leakage_mismatch (10 samples) | <= -20 dBc | -19.62 dBc worst, 3 of 30 over | upconv, tt, 160 GHz, sample 10 | **missed** at tt, and at slow_hot (below) |
 | gain_flatness: 250 MHz, 500 MHz, 1.25 GHz | <= 1 dB | 0.31 dB worst | flatness, fast_cold | met |
 | supply_current | <= 80 mA | 51.6 mA | upconv, tt | met |
 | vce_max, every HBT over the whole transient | <= 1.6 V | 1.572 V | upconv, fast_hot 160 GHz | met |
 | vbc_max, every HBT over the whole transient | <= 0.3 V | 0.290 V | upconv, fast_cold 160 GHz | met |
+| mos_thin_voltage, every thin-oxide MOS, \|V_ds\|, \|V_db\|, \|V_gs\| | <= 1.6 V | 1.242 V | upconv, fast_hot | met |
+| mos_thick_voltage, every thick-oxide MOS, \|V_ds\|, \|V_gs\| | <= 3.0 V | 2.532 V | upconv, fast_cold 160 GHz | met |
 | rfbuf_mu, 1 to 400 GHz, 0 to 60 pH sweep | >= 1 | 1.015 | rfmu, 1 GHz, every corner | met |
 | bias_loop_stability | >= 45 deg | 64.3 deg | biasloop, fast_hot | met |
-| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -33.1 dBc worst | trim, tt, sample 10 | stretch, missed (below) |
-| model_agreement: model against upconv, 150 GHz | <= 1 dB | 0.17 dB worst | model, five corners | met |
-| oip3 (model), 150 GHz | >= 0 dBm | -2.15 dBm at slow_hot, +3.81 dBm at slow_cold | model, five corners | missed at slow_hot |
-| oip3_stretch (model) | >= +5 dBm | +6.46 dBm at tt | model | stretch, missed at slow_hot and slow_cold |
-| spur_sideband: 20 mVpp at 70 MHz through 1 ohm | <= -45 dBc | -51.3 dBc worst | model, slow_hot | met |
+| lo_leakage_trimmed (stretch, 10 samples) | <= -35 dBc | -33.18 dBc worst, 2 of 10 over | trim, tt, sample 10 | stretch, missed (below) |
+| model_agreement: model against upconv, 150 GHz | <= 1 dB | 0.18 dB worst | model, slow_hot | met |
+| oip3 (model), 150 GHz | >= 0 dBm | -2.16 dBm at slow_hot, +3.71 dBm at slow_cold | model, five corners | missed at slow_hot |
+| oip3_stretch (model) | >= +5 dBm | +6.48 dBm at tt | model | stretch, missed at slow_hot and slow_cold |
+| spur_sideband: 20 mVpp at 70 MHz through 1 ohm | <= -45 dBc | -51.2 dBc worst | model, slow_hot | met |
 | spur_lo | <= -45 dBc | -71.0 dBc worst | model, slow_hot | met |
 | logic_bench: failures against the register model | 0 | 0 | regs (Icarus) | met |
 | logic_bench_checks | >= 7936 | 32,110 | regs (Icarus) | met |
@@ -91,54 +93,63 @@ review's cases are in `doc/design_review.rst`.
 | logic_hold_slack | >= 0 ns | +0.057 ns | regs_flow (ORFS) | met |
 | logic_route_violations | 0 | 0 | regs_flow (ORFS) | met |
 
+The MOS rows judge every MOS transistor's terminal voltages over the whole transient, against the
+kit's card: 1.6 V for the thin oxide and 3.0 V of V_ds and V_gs for the thick oxide. The thin
+oxide's highest is the level loop's bias mirror (1.242 V), the thick oxide's the vlocm sink in
+the bias cell. The thick-oxide card also gives V_db 1.6 V, which every thick-oxide sink near vcc
+and every PMOS with a low drain passes (2.532 V); the SG13G2 Process Specification gives those
+junctions 12 V of breakdown, so that figure is printed and not judged (`signoff/pending`,
+thick-oxide-vdb).
+
 The LO level at the quads is held by a loop (cells/lolevel.sp): four followers on the I and Q
 quad bases, a replica, a preamplifier and a steering pair set the output pair's tail between a
 floor and a PTAT ceiling. The project's rows of the LO level:
 
-| row | limit | result | before the loop | status |
-|---|---|---|---|---|
-| lo_swing_i and lo_swing_q, five corners, 140 to 160 GHz | 140 to 190 mV | 114.8 to 182.7 mV | 112.8 to 199.4 mV | missed at slow_hot and at slow_cold 160 GHz |
-| lo_level_low_drive, -6 dBm against 0 dBm, tt | +-0.7 dB | -1.20 dB | -1.98 dB | missed |
-| lo_level_high_drive, +3 dBm, tt | +-0.7 dB | +0.23 dB | +0.59 dB | met |
-| lo_swing_low_drive, -6 dBm, slow_hot | >= 120 mV | 67.5 to 84.4 mV | 68.6 to 80.1 mV | missed |
-| lo_drive_low, conversion gain at -6 dBm against 0 dBm, tt | +-1 dB | -1.02 dB | -1.66 dB | missed |
-| lo_drive_high, +3 dBm, tt | +-1 dB | +0.19 dB | | met |
-| lo_loop_step, 1 dB LO step, both ends of the LO range | <= 0.2 | 0.121 worst (fast_cold, +3 dBm) | | met |
-| lo_loop_setpoint_step | <= 0.2 | 0.170 worst (slow_cold, +3 dBm) | | met |
-| vce_max_iref, IREF 80 and 120 uA, slow_cold and fast_cold | <= 1.6 V | 1.558 V | 1.712 V (make iref) | met |
-| vbc_max_iref | <= 0.3 V | 0.353 V at slow_cold, 120 uA | 0.345 V (make iref) | missed |
+| row | limit | result | status |
+|---|---|---|---|
+| lo_swing_i and lo_swing_q, five corners, 140 to 160 GHz | 140 to 190 mV | 114.7 to 184.8 mV | missed at slow_hot and at slow_cold 160 GHz |
+| lo_level_low_drive, -6 dBm against 0 dBm, tt | +-0.7 dB | -1.21 dB | missed |
+| lo_level_high_drive, +3 dBm, tt | +-0.7 dB | +0.23 dB | met |
+| lo_swing_low_drive, -6 dBm, slow_hot | >= 120 mV | 67.5 to 84.4 mV | missed |
+| lo_drive_low, conversion gain at -6 dBm against 0 dBm, tt | +-1 dB | -1.03 dB | missed |
+| lo_drive_high, +3 dBm, tt | +-1 dB | +0.19 dB | met |
+| lo_loop_step, 1 dB LO step, both ends of the LO range | <= 0.2 | 0.121 worst (fast_cold, +3 dBm) | met |
+| lo_loop_setpoint_step | <= 0.2 | 0.124 worst (slow_hot, +3 dBm) | met |
+| vce_max_iref, IREF 80 and 120 uA, slow_cold and fast_cold | <= 1.6 V | 1.560 V | met |
+| vbc_max_iref | <= 0.3 V | 0.353 V at slow_cold, 120 uA | missed |
 
 At slow_hot the loop sits at its ceiling, which the output pair's V_ce and V_bc at the cold
 corners set while the loop settles (with no LO it rests there), and the pair is not switched
-with -6 dBm of LO. The IREF +20 % miss is no longer the output pair (its tail and base divider are
-now IREF-free): it is the LO driver's input devices, whose vb_lo copy follows IREF, and the bias
-cell's references. The conversion gain at 150 GHz spreads 14.2 dB over the corners (-4.41 dB at
-slow_hot to +9.82 dB at fast_cold), against 14.6 dB before the loop.
+with -6 dBm of LO. The IREF +20 % miss is not in the output pair (its tail and base divider do
+not follow IREF): it is the LO driver's input devices, whose vb_lo copy follows IREF, and the bias
+cell's references. The conversion gain at 150 GHz spreads 14.3 dB over the corners (-4.42 dB at
+slow_hot to +9.84 dB at fast_cold).
 
-lo_leakage_mismatch reads a new draw again: the level loop's devices sit before the mixers in the
-netlist, and ngspice draws in netlist order, so every bleed and quad of the 10 samples drew anew
-(-17.39 dBc before the loop, -20.54 dBc before the passive models). The design's spread decides
-the row on any draw; the next issue budgets it. The trimmed leakage (stretch) fell from -44.8 to
--33.1 dBc worst: the trim search reads the LO from a run that starts with the loop at its ceiling,
-and the loop's residual settling between its runs is larger than the trim's 1 % null.
+lo_leakage_mismatch misses on sample 10, which reads -19.87, -19.80 and -19.62 dBc at 140, 150
+and 160 GHz; the next worst, sample 6, reads -21.44 dBc. The row runs its ten samples at tt
+alone, as every mismatch row does. Run with the same ten samples at slow_hot, 160 GHz, it fails
+there too, by more than at tt; the other corners are not run with mismatch. The design's spread
+decides the row on any draw, and the next issue budgets it. The trimmed leakage (stretch) reads
+-33.18 dBc worst: the trim search reads the LO from a run that starts with the loop at its
+ceiling, and the loop's residual settling between its runs is larger than the trim's 1 % null.
 
 The project's own rows that miss (each with its figure in `signoff/pending`): the LO level rows
 above; the chain's IIP3, +8.69 dBm at slow_hot against +12; bbbuf's offset, 2.05 mV sigma against
-1.7; the LO stage's supply current, 11.08 mA at fast_hot against 9 to 11 (it now carries the
-loop's tail), and the driver's own rectification, 1.117 at fast_cold against 1.1 (read now on
-its own feed); and the project's tighter headroom targets (V_ce 1.5 V and V_bc 0.2 V in the LO
-driver, V_bc 0.2 V in bbbuf), where the locked 1.6 V and 0.3 V rows hold. The I mixer's wanted
-current at slow_hot now meets its 0.9 mA (0.906 mA, model). The RF buffer draws 11.53 to 12.46 mA
-over the corners (rfbuf_current, 12 mA +-10 %), and its own OIP3 is +13.7 dBm at slow_hot (row
-+13). The project's row model_image_rejection reads 45.5 dB (tt, row 30 dB).
+1.7; the LO stage's supply current, 11.12 mA at fast_hot against 9 to 11 (it carries the loop's
+tail), and the driver's own rectification, 1.117 at fast_cold against 1.1 (read on its own feed);
+and the project's tighter headroom targets (V_ce 1.5 V and V_bc 0.2 V in the LO driver, V_bc
+0.2 V in bbbuf), where the locked 1.6 V and 0.3 V rows hold. The I mixer's wanted current at
+slow_hot meets its 0.9 mA (0.905 mA, model). The RF buffer draws 11.53 to 12.46 mA over the
+corners (rfbuf_current, 12 mA +-10 %), and its own OIP3 is +13.7 dBm at slow_hot (row +13). The
+project's row model_image_rejection reads 45.6 dB (tt, row 30 dB).
 
 The drawn cells are signed off on their own by `signoff run signoff/mixquad.toml` and
 `signoff/lodrv.toml` (DRC, LVS, and one row each on the extracted netlist at five corners):
 SIGNOFF PASS for both in the same CI run. mixquad: 8 devices, 26.4 fF of wiring,
 quad_commutation 0.521 worst (slow_hot, row 0.45), and the planted crossed base strap caught by
-LVS. lodrv, redrawn with its tail gates on their own line (vtail) and the base divider's sink on
-vbpb: 35 devices, 151.8 fF of wiring, lodrv_output_current 1.195 mA worst (row 0.85 mA, with the
-tail on the IREF line in that bench). The planted swap of the hybrid's outputs is caught by
+LVS. lodrv, with its tail gates on their own line (vtail) and the base divider's sink on vbpb:
+35 devices, 151.8 fF of wiring, lodrv_output_current 1.195 mA worst (row 0.85 mA, with the tail
+on the IREF line in that bench). The planted swap of the hybrid's outputs is caught by
 function_typical, the Q mixer's LO taken from the hybrid's I port by model_image_rejection, and
 the register address decoded one bit short by logic_bench.
 
@@ -146,41 +157,39 @@ the register address decoded one bit short by logic_bench.
 
 The locked rows need 50 whole-circuit transients of 4.5 ns (15 nominal, 5 with I and Q swapped,
 30 with mismatch) and 5 for flatness, which drives its three tones in one transient, besides the
-model, the trim search and the block benches. The whole-circuit decks run trap integration at
-reltol 4e-4 with a 0.2 ps step limit and the KLU solver. One upconv transient with the extracted
-core took 406 s of CPU at tt, 150 GHz, and 536 s at fast_cold, 160 GHz, with nine runs side by
-side and other work on the machine (`rusage all`; doc/failures.md, Run time, has the table before
-and after the passive models, the step-limit choice and the solver).
+model, the trim search and the block benches; the project's IREF rows add 4 more. The
+whole-circuit decks run trap integration at reltol 4e-4 with a 0.2 ps step limit and the KLU
+solver. In the CI run below one upconv transient with the extracted core took 428 s at tt,
+150 GHz, and 475 s at fast_cold, 160 GHz (275 to 532 s over the 54 runs), each on a core of its
+own.
 
-The CI run of commit 325cb3f (`.ci/run` on a clean clone, 8 cores, empty HOME, nothing else on
-the machine) took 53 min 05 s wall and 393 CPU minutes (user and system, `time`); it ended SIGNOFF
-OPEN for thrquad and SIGNOFF PASS for mixquad and lodrv. The run of 36c2f2d before it, with the
-same circuits and benches, took 58 min 23 s and 433 CPU minutes with two ngspice runs of other
-work beside its first minutes, and gave the same figures. By bench (`make runtimes`, the wall
-time of each run, which is close to its CPU time since every run is one ngspice process on a core
-of its own, except the model's four side by side):
+The CI run of commit a7cf686 (`.ci/run` on a clean clone, 8 cores, empty HOME, nothing else on
+the machine) took 87 min 03 s wall and 660 CPU minutes (user and system, `time`); it ended
+SIGNOFF OPEN for thrquad and SIGNOFF PASS for mixquad and lodrv. By bench (`make runtimes`, the
+wall time of each run, which is close to its CPU time since every run is one ngspice process on a
+core of its own, except the model's four side by side):
 
-| bench | runs | run-minutes | in the review's run of 647688d |
-|---|---|---|---|
-| upconv | 50 | 189.0 | 259 |
-| trim | 10 | 52.3 | 62 |
-| model | 5 | 42.8 | about 45 |
-| lo_swing | 20 | 26.9 | 29 |
-| flatness | 5 | 24.7 | 112 |
-| faults (hybrid swap, model at tt, logic) | 10 | 14.6 | about 50 |
-| regs_flow | 1 | 10.7 | |
-| lodrv_bias | 5 | 8.0 | |
-| rfbuf_gain | 2 | 5.3 | |
-| the other block benches | 67 | 14.5 | |
-| mixer | 0 | 0 | 12 |
-| total, thrquad | 175 | 388.8 | |
+| bench | runs | run-minutes |
+|---|---|---|
+| upconv | 54 | 317.2 |
+| trim | 10 | 71.0 |
+| lo_swing | 20 | 64.0 |
+| model | 5 | 61.4 |
+| flatness | 5 | 36.7 |
+| lostep | 10 | 32.9 |
+| lodrv_bias | 5 | 20.2 |
+| faults (hybrid swap, model at tt, logic) | 10 | 19.2 |
+| regs_flow | 1 | 11.9 |
+| the other block benches | 69 | 22.7 |
+| total, thrquad | 189 | 657.3 |
 
-`make demo` on a fresh clone (about 5 CPU minutes) runs beside the check, and mixquad and lodrv
-take 2 run-minutes. That is over the target of 45 minutes and 330 CPU minutes: the upconv
-transients alone are 189 run-minutes, and the step limit can not rise without missing the
-accuracy bars (doc/failures.md, Run time). On a 2-core machine this run would take about
-3.3 hours, over CI's 120 minutes; CI is budgeted for the 8-core machine. The overrun stands in
-`signoff/pending` (ci-time).
+`make demo` on a fresh clone runs beside the check, and mixquad and lodrv take about 2 minutes.
+That is far over the target of 45 minutes and 330 CPU minutes. Each upconv transient takes about
+half as long again as in the CI run of commit 325cb3f, before the level loop (189 run-minutes for
+50 runs), and the loop's own benches (lostep, the longer lo_swing settle) add about 70
+run-minutes. On a 2-core machine this run would take about 5.5 hours, over CI's 120 minutes;
+CI is budgeted for the 8-core machine. The overrun stands in `signoff/pending` (ci-time), with
+the cuts found and not taken in doc/failures.md (Run time).
 
 ## Tools
 
