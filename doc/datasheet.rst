@@ -169,8 +169,8 @@ cycle. The block rows hold the project's tighter targets (1.5 V of V_ce, 0.2 V o
      - 1.285 V
      - met
 
-Every device stays inside its rating at 2.625 V, over the whole transient, with the nominal
-100 uA of IREF: the highest HBT V_ce is 1.572 V (fast_hot, 160 GHz) and the highest V_bc
+Every HBT and MOS transistor stays inside the ratings that its rows judge at 2.625 V, over the
+whole transient, with the nominal 100 uA of IREF: the highest HBT V_ce is 1.572 V (fast_hot, 160 GHz) and the highest V_bc
 0.290 V (fast_cold, 160 GHz). The level loop starts every run at its ceiling, with no LO, and
 its first LO cycles are counted. The thin-oxide transistors reach 1.242 V at fast_hot on the
 level loop's bias mirror (xmgs in lolevel), the thick-oxide ones 2.532 V of V_ds at fast_cold on
@@ -713,8 +713,9 @@ specification's budget of about 40 mA.
        the level loop sets it
    * - LO level loop
      -
-     - 2.9 mA
-     - design value, besides the output pair's tail
+     - 2.8 mA
+     - operating point of the whole circuit with no LO (outside CI): 2.3 mA into lolevel and
+       0.47 mA through the detector followers, besides the output pair's tail
    * - RF buffer
      - 12 mA
      - 12.05 mA
@@ -728,8 +729,8 @@ specification's budget of about 40 mA.
      - 51.6 mA
      - upconv, row supply_current
 
-No bench measures a buffer, a mixer or the level loop alone, so their figures are design values,
-and the block column adds to 51.7 mA rather than exactly to the 51.6 mA measured. The budget is
+No bench measures a buffer or a mixer alone, so their figures are design values, and the block
+column adds to 51.6 mA, the figure measured. The budget is
 exceeded in four places. The mixers run 3.36 mA tails to hold the lower pair's intercept. The
 buffers' pairs run 1.75 mA so that 579 ohm loads hold the output pole (Design failures, Baseband
 buffer and mixer). The bias cell's two beta-helper references run at the currents of the stage

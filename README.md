@@ -50,7 +50,7 @@ The datasheet is `doc/datasheet.rst`.
 | bbbuf x2 | cells/bbbuf.sp | 4.6 mA each | 100 ohm termination, 12 followers a side, compensated rppd level shift, degenerated pair of 12 a side, rppd loads |
 | mixer x2 | cells/mixer.sp, cells/mixquad.sp (drawn) | 7 mA each | lower pair of 6 a side at 3.5 mA, R_E 200 ohm, 1.5 mA a side bled from vcc; quad of two instances per transistor at 2.0 mA, common-centroid cross-quad; LO port matched to the hybrid |
 | LO driver | cells/lostage.sp, cells/lodrv.sp (drawn) | 7.5 mA and the output pair's tail, 2.0 to 2.5 mA as the loop sets it | quasi-differential degenerated cascode, damped chokes, and a current-steering output pair switched from cutoff, its tail on the loop's line vtail |
-| LO level loop | cells/lolevel.sp, detectors in cells/mixer.sp | about 2.9 mA besides the tail | four followers on the quad bases against a replica, a preamplifier, a pair steering a PTAT ceiling into a 1:5 copy of the pair's tail; PTAT reference with start-up; the pair's base-divider line (V_be/R) |
+| LO level loop | cells/lolevel.sp, detectors in cells/mixer.sp | about 2.8 mA besides the tail (operating point, tt, no LO) | four followers on the quad bases against a replica, a preamplifier, a pair steering a PTAT ceiling into a 1:5 copy of the pair's tail; PTAT reference with start-up; the pair's base-divider line (V_be/R) |
 | RF buffer | cells/rfbuf.sp | 12 mA | differential common-base cascode, fed by the interstage from the shared mixer collectors |
 | passives | cells/passive/*.sp | - | match_lo, balun_lo, inter, hybrid (two lumped couplers), balun_rf: L in parallel with R_p, in series with the track's R_dc, Q = 15 at 150 GHz; K as fitted |
 
